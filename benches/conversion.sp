@@ -1,0 +1,57 @@
+Conversion of a full-scale ramp
+* A continuous ramp from VREFN to VREFP over 128 clock periods drives VIN through
+* 75 ohm. The clock comes through 50 ohm with 50 ps edges. The first sampling
+* edge is half a period after the ramp starts, so sample k is ideally code k // 2.
+* The encoder runs in Verilator through d_cosim.
+
+.include $ROOT/spice/core.spice
+
+* Supplies and references; IBIAS from its own source so that its power shows
+vdd vdd 0 {vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+vbiassupply biassupply 0 {vdd}
+ibias biassupply ibias 20u
+
+* Ramp from 20 ns to 1300 ns through 75 ohm
+vramp ramp 0 pwl(0 {vrefn} 20n {vrefn} 1300n {vrefp} 1400n {vrefp})
+rsource ramp vin 75
+
+* Clock through 50 ohm, rising edges at 5 + 10 k ns, first sample at 25 ns
+vclock clocksource 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+rclock clocksource clkin 50
+
+* Reset the encoder for the first 12 ns
+vreset resetsource 0 pwl(0 0 12n 0 12.05n {vdd})
+
+* Converter core
+xcore vin vrefp vrefn clkin ibias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 coarse0 coarse1 coarse2 clk vdd 0 core
+
+* Bridges into the encoder, thresholds and delays from vdd
+abits [resetsource clk coarse2 coarse1 coarse0 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] [resetbit clockbit coarsebit2 coarsebit1 coarsebit0 finebit15 finebit14 finebit13 finebit12 finebit11 finebit10 finebit9 finebit8 finebit7 finebit6 finebit5 finebit4 finebit3 finebit2 finebit1 finebit0] tobit
+.model tobit adc_bridge(in_low={0.5*vdd - 0.01} in_high={0.5*vdd + 0.01} rise_delay=10p fall_delay=10p)
+
+* Encoder
+aencoder [resetbit clockbit coarsebit2 coarsebit1 coarsebit0 finebit15 finebit14 finebit13 finebit12 finebit11 finebit10 finebit9 finebit8 finebit7 finebit6 finebit5 finebit4 finebit3 finebit2 finebit1 finebit0] [ovrbit unrbit codebit5 codebit4 codebit3 codebit2 codebit1 codebit0] encoder
+.model encoder d_cosim delay=10p simulation="$ROOT/build/cosim/encoder_cosim.so"
+
+* Output bits back to voltages for the decoder
+aout [ovrbit unrbit codebit5 codebit4 codebit3 codebit2 codebit1 codebit0] [ovr unr code5 code4 code3 code2 code1 code0] toanalog
+.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save ovr unr code5 code4 code3 code2 code1 code0 vdd#branch vrefp#branch vbiassupply#branch
+tran 20p 1315n
+set wr_singlescale
+set wr_vecnames
+let ivdd = -vdd#branch
+let ivrefp = -vrefp#branch
+let iibias = -vbiassupply#branch
+wrdata supply.txt ivdd ivrefp iibias
+linearize ovr unr code5 code4 code3 code2 code1 code0
+wrdata codes.txt ovr unr code5 code4 code3 code2 code1 code0
+echo "conversion: wrote codes.txt and supply.txt"
+.endc
+.end
