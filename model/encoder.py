@@ -12,7 +12,7 @@ def fine_transitions():
     """Return the ideal transitions, in LSB, of each fine signal S_s."""
     transitions = {s: [s + SEGMENT_LSB * k for k in range(4)] for s in range(FINE_COUNT)}
 
-    # Folder 0 carries a fifth pair at VREFP
+    # Add the fifth pair of folder 0 at VREFP
     transitions[0].append(4 * SEGMENT_LSB)
     return transitions
 

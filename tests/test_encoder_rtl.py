@@ -5,7 +5,6 @@ import shutil
 import subprocess
 
 import numpy as np
-import pytest
 
 from model import encoder
 
@@ -38,8 +37,8 @@ def vector_set():
     return pairs
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_rtl_matches_model(tmp_path):
+    assert shutil.which("iverilog"), "Icarus is not installed"
     pairs = vector_set()
     print(f"writing {len(pairs)} vectors")
 
