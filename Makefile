@@ -1,21 +1,59 @@
 # Ditvane build and checks
 
+NGSPICE ?= ngspice
 PYTHON ?= python3
 BUILD := build
+COSIM_DIR := $(BUILD)/cosim
+COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
+PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all bench test clean
+.PHONY: all deps cosim bench cosim-smoke test conversion clean
 
-all: bench
+all: cosim bench
 
-# Bench-side logic of the offset search
+# Install the Python packages the scripts and tests import
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps:
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet $(PACKAGES)
+	touch $@
+
+# Build the encoder library for d_cosim
+cosim: $(COSIM_DIR)/encoder_cosim.so
+
+# vlnggen names its library after a .v source. With .sv sources it writes a
+# bare ".so" into its working folder, so copy that under the encoder's name.
+$(COSIM_DIR)/encoder_cosim.so: $(COSIM_SOURCES)
+	rm -rf $(COSIM_DIR)/_obj_dir $(COSIM_DIR)/.so
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module encoder_cosim \
+		$(addprefix ../../,$(COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f $(COSIM_DIR)/.so || { tail -n 20 $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	cp $(COSIM_DIR)/.so $@
+
+# Build the bench-side logic of the offset search
 bench: $(BUILD)/bench/offset_sar.vvp
 
 $(BUILD)/bench/offset_sar.vvp: benches/offset_sar.v
 	mkdir -p $(BUILD)/bench
 	iverilog -g2012 -o $@ $<
 
-test: all
+# Run the d_cosim smoke deck in plain ngspice
+cosim-smoke: cosim
+	mkdir -p $(BUILD)/cosim_smoke
+	$(NGSPICE) -b tests/cases/encoder_cosim_smoke.sp -o $(BUILD)/cosim_smoke/smoke.log
+	@grep -E "^(code|flags|smoke_failures)" $(BUILD)/cosim_smoke/smoke.log
+	@grep -q "^smoke_failures = 0" $(BUILD)/cosim_smoke/smoke.log
+
+# Run the unit tests
+test: deps all
 	$(PYTHON) -m pytest -q tests
+
+# Run the whole converter at typical and plot its codes
+conversion: deps all
+	signoff sim signoff/ditvane.toml conversion --corner tt
+	$(PYTHON) benches/plot_conversion.py build/signoff/ditvane.sim.conversion/spec/conversion/tt doc/conversion_tt.png
 
 clean:
 	rm -rf $(BUILD)
