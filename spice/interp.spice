@@ -1,0 +1,76 @@
+* Interpolation ring
+.subckt interp F0P F0N F1P F1N F2P F2N F3P F3N S0P S0N S1P S1N S2P S2N S3P S3N S4P S4N S5P S5N S6P S6N S7P S7N S8P S8N S9P S9N S10P S10N S11P S11N S12P S12N S13P S13N S14P S14N S15P S15N VSS
+* S0, S4, S8 and S12 are the folder nodes: the top level joins S4jP to FjP and S4jN to FjN
+* by name, and the ring segments here end on the F ports.
+
+* Size the segments
+* rppd w = 2u l = 2.05u, about 300 ohm. The delay of S_4j+3 behind S_4j is about 1.5 R C,
+* 16 ps with 35 fF per node (30 fF comparator input and wire). With 1.0 kohm folder loads the
+* paper's DNL correction factor (Low Power Folding A/D Converters, section 4, eq. 9, with R_i
+* as the four segments between folder nodes) is about 0.32. A lower R also widens the folder
+* bandwidth, at the price of attenuation: the folder_ac deck at ss_hot read 640 MHz and
+* -14.2 dB with 300 ohm against 606 MHz and -13.6 dB with 370 ohm (schematic).
+
+* Run the P side, closing crossed onto F0N
+xringp0 F0P S1P VSS rppd w=2u l=2.05u
+xringp1 S1P S2P VSS rppd w=2u l=2.05u
+xringp2 S2P S3P VSS rppd w=2u l=2.05u
+xringp3 S3P F1P VSS rppd w=2u l=2.05u
+xringp4 F1P S5P VSS rppd w=2u l=2.05u
+xringp5 S5P S6P VSS rppd w=2u l=2.05u
+xringp6 S6P S7P VSS rppd w=2u l=2.05u
+xringp7 S7P F2P VSS rppd w=2u l=2.05u
+xringp8 F2P S9P VSS rppd w=2u l=2.05u
+xringp9 S9P S10P VSS rppd w=2u l=2.05u
+xringp10 S10P S11P VSS rppd w=2u l=2.05u
+xringp11 S11P F3P VSS rppd w=2u l=2.05u
+xringp12 F3P S13P VSS rppd w=2u l=2.05u
+xringp13 S13P S14P VSS rppd w=2u l=2.05u
+xringp14 S14P S15P VSS rppd w=2u l=2.05u
+xringp15 S15P F0N VSS rppd w=2u l=2.05u
+
+* Run the N side, closing crossed onto F0P
+xringn0 F0N S1N VSS rppd w=2u l=2.05u
+xringn1 S1N S2N VSS rppd w=2u l=2.05u
+xringn2 S2N S3N VSS rppd w=2u l=2.05u
+xringn3 S3N F1N VSS rppd w=2u l=2.05u
+xringn4 F1N S5N VSS rppd w=2u l=2.05u
+xringn5 S5N S6N VSS rppd w=2u l=2.05u
+xringn6 S6N S7N VSS rppd w=2u l=2.05u
+xringn7 S7N F2N VSS rppd w=2u l=2.05u
+xringn8 F2N S9N VSS rppd w=2u l=2.05u
+xringn9 S9N S10N VSS rppd w=2u l=2.05u
+xringn10 S10N S11N VSS rppd w=2u l=2.05u
+xringn11 S11N F3N VSS rppd w=2u l=2.05u
+xringn12 F3N S13N VSS rppd w=2u l=2.05u
+xringn13 S13N S14N VSS rppd w=2u l=2.05u
+xringn14 S14N S15N VSS rppd w=2u l=2.05u
+xringn15 S15N F0P VSS rppd w=2u l=2.05u
+
+* Place ring wires
+* Wire load estimate, 5 fF per ring node
+cwire1p S1P VSS 5f
+cwire1n S1N VSS 5f
+cwire2p S2P VSS 5f
+cwire2n S2N VSS 5f
+cwire3p S3P VSS 5f
+cwire3n S3N VSS 5f
+cwire5p S5P VSS 5f
+cwire5n S5N VSS 5f
+cwire6p S6P VSS 5f
+cwire6n S6N VSS 5f
+cwire7p S7P VSS 5f
+cwire7n S7N VSS 5f
+cwire9p S9P VSS 5f
+cwire9n S9N VSS 5f
+cwire10p S10P VSS 5f
+cwire10n S10N VSS 5f
+cwire11p S11P VSS 5f
+cwire11n S11N VSS 5f
+cwire13p S13P VSS 5f
+cwire13n S13N VSS 5f
+cwire14p S14P VSS 5f
+cwire14n S14N VSS 5f
+cwire15p S15P VSS 5f
+cwire15n S15N VSS 5f
+.ends interp
