@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second reading of
+the plan added three cases (R1 to R3). Each row gives the failing case, its
+severity, the fix, and the test or run that covers it with its result. Figures
+are from the schematic unless a row says otherwise. "Not built yet" means that
+the part that would carry the test does not exist, and the item is listed in
+``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR1
+     - Pairs 100 mV apart overlap, so a folder with a plain balance pair moves
+       its range-end crossings by 1.2 to 3.4 LSB.
+     - critical
+     - Pairs in weak inversion (gm/ID 24 at tt); an edge pair on T0 and one on
+       T64 in each folder with tails fitted by ``sizing/edge_fit.py``.
+     - ``folders_dc`` at every corner (project row ``ring_crossings``, limit
+       0.5 LSB) and ``conversion`` at every corner. See Results below; the row
+       is unmet and listed.
+   * - DR2
+     - The offset budget used one pair's slope, not the folded slope S_f.
+     - critical
+     - Every term is budgeted at the measured slope; averaging ring in the
+       baseline.
+     - ``offset`` at ss_hot and ss_cold, 30 samples each, in CI. The runs with
+       mismatch on one group at a time are not built yet.
+   * - DR3
+     - Comparators sized for offset put about 1 pF on each folder node.
+     - critical
+     - Comparator inputs of at most 30 fF per side, sized from the node budget.
+     - ``folder_ac`` at ss_hot with the ring and all 19 comparators attached in
+       tracking (row ``folder_bw``).
+   * - DR4
+     - A pair gated at 1.05 V falls into triode at ss_hot.
+     - major
+     - I_t R_L at most V_drop / 3 at ss_hot; cascoded tails biased inside the
+       folder cell.
+     - ``headroom`` at ss_hot, VIN at 1.025 V and 1.05 V (project row
+       ``headroom``, least VDS - VDSAT above 0).
+   * - DR5
+     - A balance pair gated from VDD runs in triode and moves crossings with the
+       supply.
+     - major
+     - Balance devices gated from T48, edge pairs from T0 and T64, never VDD.
+     - A ``folders_dc`` sweep at ff_hot with VDD at 1.32 V and at 1.20 V moved
+       the folder 1 to 3 crossings by 0.14 LSB against 0.10 LSB (block run
+       outside CI). The supply-shift figure has no bench of its own yet and is
+       listed.
+   * - DR6
+     - The encoder draws nothing in d_cosim, so the power row misses it.
+     - major
+     - A project row on ``conversion.power_mw`` with 8 mW less the encoder's
+       OpenROAD power.
+     - Not built yet: the encoder flow gives that term. The decoder's power
+       test fails when a current term is dropped (``tests/test_measure.py``).
+   * - DR7
+     - A 400 ohm ladder passes 0.6 to 0.8 LSB of feedthrough at 30 MHz.
+     - major
+     - Ladder resistance from the paper's feedthrough rule (Low Power Folding
+       A/D Converters, section 6.1, eq. 16) with the measured coupling.
+     - ``folder_ac`` reads the coupling from VIN into the ladder (0.17 to
+       0.18 pF) and 0.11 LSB of feedthrough at T32 at 30 MHz with the 394 ohm
+       ladder, at tt and ss_hot.
+   * - DR8
+     - With a narrow bracket every offset sample ends at the same edge and the
+       sigma reads near zero.
+     - major
+     - Bracket of +-8 LSB; no figure unless both ends decide oppositely.
+     - ``tests/test_offset_bench.py`` runs the offset deck on a stand-in core
+       (``tests/cases/offset_standin_core.spice``): shifts of 60 mV and -55 mV
+       print no figure; 0.7, -3.1 and 31 mV are found within 0.1 mV. Passes.
+   * - DR9
+     - Taking the first code at or above n quantises a transition to 0.5 LSB.
+     - major
+     - Locate each transition by interpolation of the sampled comparator input.
+     - Not built yet (agreement bench).
+   * - DR10
+     - Ring nodes lag their folder by 1.5 to 2 RC, 0.64 LSB rms at 30 MHz.
+     - major
+     - Ring of 300 ohm segments, about 16 ps from S_4j to S_4j+3 with 35 fF
+       nodes (estimate); the model carries the ring's capacitances.
+     - Not built yet (model, and the AC run from VIN to S12 and S14 at
+       ss_hot).
+   * - DR11
+     - The CI time was estimated at 150 to 350 core-minutes.
+     - moderate
+     - One continuous offset transient per sample with a bench-side search of
+       12 periods; model mismatch runs at the slow corners only.
+     - Measured times are in ``doc/ci_time.rst``.
+   * - DR12
+     - Bridge thresholds left at their defaults read a 1.08 V high as unknown.
+     - moderate
+     - Bridge thresholds at vdd/2 +- 10 mV and delays of 10 ps, from {vdd}.
+     - ``conversion`` at ss_hot and ss_cold in CI.
+   * - DR13
+     - Latency was stated as 1.5 cycles.
+     - moderate
+     - One cycle: inputs registered on the falling edge, the code on the next
+       rising edge.
+     - ``tests/test_encoder_rtl.py`` checks the RTL against the Python encoder
+       with one cycle of latency; the decoder uses it as a constant. Passes.
+   * - DR14
+     - rppd mismatch, the per-instance w and l mismatch and the tail area were
+       missing from the offset budget.
+     - moderate
+     - Terms in the folder cell's budget; matched devices are separate
+       instances.
+     - Not built yet (the per-group offset runs of DR2).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1
+     - With S_0's transition at 16.6 and S_1's at 16.4, an input at 16.5 reads
+       code 14: the swap next to S_0 is mirrored, not corrected, and code 16
+       is lost.
+     - major
+     - A three-input majority around the ring before the count, with S_15
+       inverted below S_0 and S_0 inverted above S_15.
+     - ``tests/test_encoder_model.py`` (the 16.6/16.4 case and swapped
+       neighbours at every boundary) and ``tests/test_encoder_rtl.py`` (RTL
+       against the model). Fixed, passes.
+   * - R2
+     - Tail-node capacitance delays alternate crossings differently at a
+       30 MHz full-scale input; a model with one pole per folder misses it,
+       and the transistor ramp is too slow to show it.
+     - major
+     - The model carries each pair's tail-node capacitance at the corner, and a
+       short transistor transient at 30 MHz, ss_hot, checks its crossings.
+     - Not built yet (model); listed.
+   * - R3
+     - The agreement row compares comparator inputs, so a latch memory of
+       4 mV at ss_cold (0.64 LSB on every code transition) passes.
+     - major
+     - rms_lsb is the larger of the code-based and the input-based RMS.
+     - Not built yet (agreement bench); the rule is in its pending entry.
