@@ -81,6 +81,9 @@ let half = supply/2
 
 * Measure the preamp in tracking, clock low
 save v(inp) v(inn) v(pop) v(pon) i(vmeterp)
+op
+let pop_v = v(pop)
+set pop_v = "$&pop_v"
 ac dec 40 1meg 20g
 let preamp = mag((v(pop)-v(pon))/(v(inp)-v(inn)))
 meas ac gain find preamp at=1meg
@@ -153,6 +156,7 @@ let power_uw = power*1e6
 echo "cin_ff = $cin_ff"
 echo "gain = $gain"
 echo "bw_mhz = $bw_mhz"
+echo "pop_v = $pop_v"
 echo "delay_ps = $&delay_ps"
 echo "power_uw = $&power_uw"
 echo "errors = $&errors"

@@ -1,8 +1,10 @@
 * Averaging ring
-.subckt avgring P0 N0 P1 N1 P2 N2 P3 N3 P4 N4 P5 N5 P6 N6 P7 N7 P8 N8 P9 N9 P10 N10 P11 N11 P12 N12 P13 N13 P14 N14 P15 N15 VSS
+.subckt avgring P0 N0 P1 N1 P2 N2 P3 N3 P4 N4 P5 N5 P6 N6 P7 N7
++ P8 N8 P9 N9 P10 N10 P11 N11 P12 N12 P13 N13 P14 N14 P15 N15 VSS
 
 * Join neighbouring preamp outputs
-* About 10 kohm per segment, half the preamp load; narrow poly keeps each segment near 1.5 fF
+* About 9.9 kohm per segment, 0.48 of the preamp load, for half the preamp offset at 6% signal loss
+* Narrow poly keeps each segment near 1.5 fF
 xringp0 P0 P1 VSS rppd w=0.5u l=19u
 xringn0 N0 N1 VSS rppd w=0.5u l=19u
 xringp1 P1 P2 VSS rppd w=0.5u l=19u

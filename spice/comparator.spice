@@ -23,27 +23,28 @@ cwirep POP VSS 1.5f
 cwiren PON VSS 1.5f
 
 * Latch clock switch
-* Sized so the latch tail does not limit the first integration phase
-xlatchtail LTAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+* A wider switch gives no faster regeneration at ss_cold
+xlatchtail LTAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * Latch input pair
-* w = 1.5u, l = 0.15u trades offset (4.5 mV per device) against the preamp's load
+* Small, because its gate overlap loads the preamp; 8.2 mV sigma per device, which the preamp gain divides
 xlatchp DA POP LTAIL VSS sg13_lv_nmos w=1.5u l=0.15u
 xlatchn DB PON LTAIL VSS sg13_lv_nmos w=1.5u l=0.15u
 
 * Cross-coupled inverters
-* Minimum length for the fastest regeneration (gm/C)
-xregnp OA OB DA VSS sg13_lv_nmos w=1u l=0.13u
-xregnn OB OA DB VSS sg13_lv_nmos w=1u l=0.13u
-xregpp OA OB VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xregpn OB OA VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+* Minimum length; widths set for gm/C above 1e10 /s at ss_cold, two fingers to halve the drain load
+xregnp OA OB DA VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xregnn OB OA DB VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xregpp OA OB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xregpn OB OA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 
 * Reset switches
 * Precharge both output and both inner nodes to VDD, so no charge of the last decision survives
-xresetoa OA CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xresetob OB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xresetda DA CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xresetdb DB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* Small, because the reset has half a period
+xresetoa OA CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+xresetob OB CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+xresetda DA CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+xresetdb DB CLK VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 
 * Latch output wiring
 * wire load estimate
@@ -52,12 +53,12 @@ cwireoa OA VSS 1f
 cwireob OB VSS 1f
 
 * Latch output buffers
-* Equal inverters give OA and OB the same load whatever the SR latch holds; a NAND latch
-* loaded them unequally and made the latch favour its last decision
-xbufnset SET OA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xbufpset SET OA VDD VDD sg13_lv_pmos w=1u l=0.13u
-xbufnreset RESET OB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xbufpreset RESET OB VDD VDD sg13_lv_pmos w=1u l=0.13u
+* Equal inverters give OA and OB the same load whatever the SR latch holds. A NAND latch on
+* OA and OB would load them unequally by its state and make the latch favour its last decision.
+xbufnset SET OA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xbufpset SET OA VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xbufnreset RESET OB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xbufpreset RESET OB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * SR latch, OUTP side
 * NOR pair: SET and RESET are low during the reset phase, so the outputs hold
