@@ -10,6 +10,12 @@ SIGNALS = 16
 WINDOW_LSB = 6.0
 DATA_FILE = "folders_dc.txt"
 
+# Second sweep of the folders with VDD at 1.20 V
+SUPPLY_FILE = "folders_dc_1v20.txt"
+SUPPLY_VOLTS = 1.20
+SUPPLY_TOLERANCE = 1e-3
+SUPPLY_FOLDERS = ("F1", "F2", "F3")
+
 
 class CrossingError(Exception):
     """A file, a column or a crossing is missing or unreadable"""
@@ -67,8 +73,8 @@ def ring_signal(columns, index):
     return column(columns, f"S{index}P") - column(columns, f"S{index}N")
 
 
-def measure(columns):
-    """Return folder and ring shift lists of (name, n, shift in LSB or None)"""
+def tap_position(columns):
+    """Return VIN in LSB above T0, scaled by the taps of the same point"""
     vin = column(columns, "VIN")
     bottom = column(columns, "T0")
     top = column(columns, "T64")
@@ -77,7 +83,11 @@ def measure(columns):
     position = (vin - bottom) / ((top - bottom) / 64.0)
     if np.any(np.diff(position) <= 0):
         raise CrossingError("sweep is not monotonic")
+    return position
 
+
+def folder_crossings(columns, position):
+    """Return the folder shift list of (name, n, shift in LSB or None)"""
     folder_rows = []
     for folder in range(FOLDERS):
         values = column(columns, f"F{folder}P") - column(columns, f"F{folder}N")
@@ -87,6 +97,13 @@ def measure(columns):
             found = find_crossing(position, values, target, rising=(pair % 2 == 0))
             shift = None if found is None else found - target
             folder_rows.append((f"F{folder}", target, shift))
+    return folder_rows
+
+
+def measure(columns):
+    """Return folder and ring shift lists of (name, n, shift in LSB or None)"""
+    position = tap_position(columns)
+    folder_rows = folder_crossings(columns, position)
 
     ring_rows = []
     signals = [ring_signal(columns, index) for index in range(SIGNALS)]
@@ -99,6 +116,31 @@ def measure(columns):
     return folder_rows, ring_rows
 
 
+def measure_supply(columns):
+    """Return the folder shift list of the sweep at 1.20 V, after checking its supply"""
+    supply = column(columns, "vdd")
+    if np.any(np.abs(supply - SUPPLY_VOLTS) > SUPPLY_TOLERANCE):
+        raise CrossingError(f"supply of the second sweep runs {supply.min():.4f} to "
+                            f"{supply.max():.4f} V, not {SUPPLY_VOLTS:.2f} V")
+    return folder_crossings(columns, tap_position(columns))
+
+
+def supply_shift(rows, supply_rows):
+    """Largest move of a folder 1 to 3 crossing between the two supplies, in LSB"""
+    moved = dict(((name, n), shift) for name, n, shift in supply_rows)
+    moves = []
+    for name, n, shift in rows:
+        if name not in SUPPLY_FOLDERS:
+            continue
+        other = moved.get((name, n))
+        if shift is None or other is None:
+            raise CrossingError(f"{name} at n {n} is missing at one supply")
+        moves.append(abs(other - shift))
+    if not moves:
+        raise CrossingError("no folder 1 to 3 crossings")
+    return max(moves)
+
+
 def worst(rows, low, high):
     """Largest absolute shift of the rows with n in [low, high]"""
     chosen = [abs(shift) for _, n, shift in rows if low <= n <= high]
@@ -108,25 +150,38 @@ def worst(rows, low, high):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, DATA_FILE)
-    print(f"reading {path}", file=sys.stderr)
+    supply_path = os.path.join(folder, SUPPLY_FILE)
     try:
+        print(f"reading {path}", file=sys.stderr)
         folder_rows, ring_rows = measure(read_sweep(path))
+        print(f"reading {supply_path}", file=sys.stderr)
+        supply_rows = measure_supply(read_sweep(supply_path))
     except CrossingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
+    # Report every crossing; the log is parsed for figures, so no line here holds " = "
     missing = []
     for name, n, shift in folder_rows + ring_rows:
         text = "missing" if shift is None else f"{shift:+.3f} LSB"
-        print(f"{name:4s} n = {n:2d}  {text}", file=sys.stderr)
+        print(f"{name:4s} n {n:2d}  {text}", file=sys.stderr)
         if shift is None:
-            missing.append(f"{name} at n = {n}")
+            missing.append(f"{name} at n {n}")
+    for name, n, shift in supply_rows:
+        text = "missing" if shift is None else f"{shift:+.3f} LSB"
+        print(f"{name:4s} n {n:2d}  {text} at {SUPPLY_VOLTS:.2f} V", file=sys.stderr)
     if missing:
         print("error: crossings missing: " + ", ".join(missing), file=sys.stderr)
+        return 1
+    try:
+        shift = supply_shift(folder_rows, supply_rows)
+    except CrossingError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     print(f"folder_shift_lsb = {worst(folder_rows, 4, 60):.4f}")
     print(f"ring_shift_lsb = {worst(ring_rows, 1, 63):.4f}")
+    print(f"supply_shift_lsb = {shift:.4f}")
     return 0
 
 

@@ -19,56 +19,27 @@ xcore VIN refp_source refn_source clkin ibias fine0 fine1 fine2 fine3 fine4 fine
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save VIN xcore.F3P xcore.F3N xcore.T32 refp_source refn_source vrefp#branch
 
 * Measure the ladder resistance
 op
 let ladder_ohm = (v(refp_source) - v(refn_source)) / -i(vrefp)
+echo "ladder_ohm = $&ladder_ohm"
+wrdata folder_ac_op.txt ladder_ohm
 
 * Sweep at the crossing n = 28
 ac dec 40 1e6 1e10
 let gain = mag(v(xcore.F3P) - v(xcore.F3N))
-let gain_low = gain[0]
-let corner_28 = gain_low / sqrt(2)
-meas ac bw_28 when gain=corner_28 fall=1
 let input = mag(v(VIN))
-let corner_in = input[0] / sqrt(2)
-meas ac input_bw when input=corner_in fall=1
 let tap = mag(v(xcore.T32) / v(VIN))
-meas ac feed_ratio find tap at=30e6
-let gain_db = 20 * log10(gain_low)
+wrdata folder_ac_28.txt gain input tap
 
 * Sweep at the crossing n = 60
 alter vin dc=1.025
 ac dec 40 1e6 1e10
 let gain = mag(v(xcore.F3P) - v(xcore.F3N))
-let corner_60 = gain[0] / sqrt(2)
-meas ac bw_60 when gain=corner_60 fall=1
-
-* Report the lower bandwidth
-* Each analysis opens a new plot, so the first sweep's figures are named by their plot.
-let bw_28_mhz = ac1.bw_28 / 1e6
-let bw_60_mhz = bw_60 / 1e6
-let bw_mhz = bw_28_mhz
-if bw_60_mhz < bw_28_mhz
-  let bw_mhz = bw_60_mhz
-end
-let gain_db = ac1.gain_db
-let input_bw_mhz = ac1.input_bw / 1e6
-
-* Take the feedthrough at the mid tap for a full-scale input, in LSB
-let feedthrough_lsb = ac1.feed_ratio * 64
-
-* Take the coupling capacitance from the paper's ladder model, Vmid/Vin = (pi/4) f R C
-let ladder_ohm = op1.ladder_ohm
-let coupling_pf = 4 * ac1.feed_ratio / (pi * 30e6 * ladder_ohm) * 1e12
-echo "bw_mhz = $&bw_mhz"
-echo "bw_28_mhz = $&bw_28_mhz"
-echo "bw_60_mhz = $&bw_60_mhz"
-echo "gain_db = $&gain_db"
-echo "input_bw_mhz = $&input_bw_mhz"
-echo "ladder_ohm = $&ladder_ohm"
-echo "feedthrough_lsb = $&feedthrough_lsb"
-echo "coupling_pf = $&coupling_pf"
+wrdata folder_ac_60.txt gain
 .endc
 .end

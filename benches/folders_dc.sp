@@ -38,7 +38,12 @@ echo "ladder_power_mw = $&ladder_mw"
 
 * Sweep VIN slowly over the range
 dc vin 0.62 1.08 0.5m
-wrdata folders_dc.txt VIN T0 T64 F0P F0N F1P F1N F2P F2N F3P F3N S1P S1N S2P S2N S3P S3N
+wrdata folders_dc.txt vdd VIN T0 T64 F0P F0N F1P F1N F2P F2N F3P F3N S1P S1N S2P S2N S3P S3N
 + S5P S5N S6P S6N S7P S7N S9P S9N S10P S10N S11P S11N S13P S13N S14P S14N S15P S15N
+
+* Repeat the sweep with the supply at 1.20 V
+alter vsupply dc=1.2
+dc vin 0.62 1.08 0.5m
+wrdata folders_dc_1v20.txt vdd VIN T0 T64 F0P F0N F1P F1N F2P F2N F3P F3N
 .endc
 .end

@@ -30,13 +30,36 @@ def folder_signal(position, folder, shifts):
     return np.interp(position, knots, values)
 
 
-def write_sweep(folder_path, shifts=None, swap=None, drop=None, scale=1.0):
-    """Write a sweep in the layout that the bench's wrdata gives"""
+def write_supply_sweep(folder_path, shifts=None, vdd=crossings.SUPPLY_VOLTS):
+    """Write the folder sweep at 1.20 V in the layout that the bench's wrdata gives"""
     shifts = shifts or {}
     position = np.linspace(-5.0, 69.0, 1481)
+    vin = VREFN + position * LSB
+    names = ["v-sweep", "vdd", "VIN", "T0", "T64"]
+    columns = [vin, np.full_like(vin, vdd), vin, np.full_like(vin, VREFN),
+               np.full_like(vin, VREFN + 64 * LSB)]
+    for j in range(4):
+        signal = folder_signal(position, j, shifts)
+        names += [f"F{j}P", f"F{j}N"]
+        columns += [0.9 + signal / 2, 0.9 - signal / 2]
+    path = os.path.join(folder_path, crossings.SUPPLY_FILE)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
+    return path
+
+
+def write_sweep(folder_path, shifts=None, swap=None, drop=None, scale=1.0, supply_shifts=None,
+                supply=True):
+    """Write both sweeps; the one at 1.20 V carries supply_shifts, or shifts when None"""
+    shifts = shifts or {}
+    if supply:
+        write_supply_sweep(folder_path, shifts if supply_shifts is None else supply_shifts)
+    position = np.linspace(-5.0, 69.0, 1481)
     vin = VREFN + position * LSB * scale
-    names = ["v-sweep", "VIN", "T0", "T64"]
-    columns = [vin, vin, np.full_like(vin, VREFN), np.full_like(vin, VREFN + 64 * LSB)]
+    names = ["v-sweep", "vdd", "VIN", "T0", "T64"]
+    columns = [vin, np.full_like(vin, 1.32), vin, np.full_like(vin, VREFN),
+               np.full_like(vin, VREFN + 64 * LSB)]
     signals = [folder_signal(position, j, shifts) for j in range(4)]
     for j in range(4):
         plus, minus = 0.9 + signals[j] / 2, 0.9 - signals[j] / 2
@@ -161,3 +184,78 @@ def test_missing_column_fails(tmp_path):
         np.savetxt(handle, table[:, keep])
     code, _ = run_script(tmp_path)
     assert code != 0
+
+
+def test_equal_supplies_give_no_supply_shift(tmp_path):
+    print("checking two sweeps with the same crossings")
+    write_sweep(tmp_path, shifts={(2, 24): 0.3})
+    code, figures = run_script(tmp_path)
+    assert code == 0
+    assert figures["supply_shift_lsb"] < 0.005
+
+
+def test_known_supply_shift_is_found(tmp_path):
+    print("checking a folder 2 crossing moved by 0.08 LSB at 1.20 V")
+    write_sweep(tmp_path, supply_shifts={(2, 24): 0.08})
+    code, figures = run_script(tmp_path)
+    assert code == 0
+    assert figures["supply_shift_lsb"] == pytest.approx(0.08, abs=0.005)
+    assert figures["folder_shift_lsb"] < 0.01
+
+
+def test_supply_shift_against_a_shifted_first_sweep(tmp_path):
+    print("checking a move measured from a crossing already off its tap")
+    write_sweep(tmp_path, shifts={(3, 44): 0.2}, supply_shifts={(3, 44): 0.05})
+    code, figures = run_script(tmp_path)
+    assert code == 0
+    assert figures["supply_shift_lsb"] == pytest.approx(0.15, abs=0.005)
+
+
+@pytest.mark.parametrize("order", [(0.04, -0.12), (-0.12, 0.04)])
+def test_worst_supply_shift_in_both_orders(tmp_path, order):
+    print(f"checking the worst supply shift with moves {order}")
+    write_sweep(tmp_path, supply_shifts={(1, 20): order[0], (3, 44): order[1]})
+    code, figures = run_script(tmp_path)
+    assert code == 0
+    assert figures["supply_shift_lsb"] == pytest.approx(0.12, abs=0.005)
+
+
+def test_supply_shift_helper_in_both_orders():
+    rows = [("F1", 20, 0.0), ("F3", 44, 0.1)]
+    moved = [("F1", 20, 0.04), ("F3", 44, -0.02)]
+    assert crossings.supply_shift(rows, moved) == pytest.approx(0.12)
+    assert crossings.supply_shift(rows[::-1], moved[::-1]) == pytest.approx(0.12)
+    assert crossings.supply_shift(moved, rows) == pytest.approx(0.12)
+
+
+def test_folder_zero_is_left_out_of_the_supply_shift(tmp_path):
+    print("checking that a folder 0 move does not count")
+    write_sweep(tmp_path, supply_shifts={(0, 32): 0.5})
+    code, figures = run_script(tmp_path)
+    assert code == 0
+    assert figures["supply_shift_lsb"] < 0.005
+
+
+def test_missing_supply_file_fails(tmp_path):
+    print("checking a missing sweep at 1.20 V")
+    write_sweep(tmp_path, supply=False)
+    code, figures = run_script(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_supply_sweep_at_the_wrong_supply_fails(tmp_path):
+    print("checking a second sweep left at 1.32 V")
+    write_sweep(tmp_path)
+    write_supply_sweep(tmp_path, vdd=1.32)
+    code, figures = run_script(tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_missing_supply_crossing_fails(tmp_path):
+    print("checking a folder 1 crossing that is lost at 1.20 V")
+    write_sweep(tmp_path, supply_shifts={(1, 36): 8.0})
+    code, figures = run_script(tmp_path)
+    assert code != 0
+    assert not figures
