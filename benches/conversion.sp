@@ -39,12 +39,13 @@ aencoder [resetbit clockbit coarsebit2 coarsebit1 coarsebit0 finebit15 finebit14
 aout [ovrbit unrbit codebit5 codebit4 codebit3 codebit2 codebit1 codebit0] [ovr unr code5 code4 code3 code2 code1 code0] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
-* Loosen reltol to 1e-3 for this long run: 1e-4 took 1.6 times the CPU time on 60 ns
+* Loosen reltol to 1e-3 and let steps grow to 0.5 ns between edges for this long run:
+* 1e-4 took 1.6 times the CPU time on 60 ns, and 20 ps steps 2.4 times
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
 save ovr unr code5 code4 code3 code2 code1 code0 vdd#branch vrefp#branch vbiassupply#branch
-tran 20p 1315n
+tran 500p 1315n
 set wr_singlescale
 set wr_vecnames
 let ivdd = -vdd#branch

@@ -41,11 +41,13 @@ rsource vset vin 75
 * Ideal place of the transition
 bideal videal 0 v = {vrefn} + 28*({vrefp} - {vrefn})/64
 
-.options method=gear reltol=1e-4
+* Use reltol 1e-3: at tt the nominal run found the same level as with 1e-4 (-1.5137 mV)
+* in 60% of the time
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save vset videal aok adone v(vin) v(fine12) v(clk)
-tran 10p 123n
+tran 200p 123n
 meas tran vfinal find v(vset) at=122n
 meas tran okfinal find v(aok) at=122n
 meas tran donefinal find v(adone) at=122n
