@@ -16,7 +16,7 @@ deps: $(BUILD)/.deps
 
 $(BUILD)/.deps:
 	mkdir -p $(BUILD)
-	$(PYTHON) -m pip install --quiet $(PACKAGES)
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore $(PACKAGES)
 	touch $@
 
 # Build the encoder library for d_cosim

@@ -98,7 +98,9 @@ Findings of the first review
      - moderate
      - One continuous offset transient per sample with a bench-side search of
        12 periods; model mismatch runs at the slow corners only.
-     - Measured times are in ``doc/ci_time.rst``.
+     - Measured in ``doc/ci_time.rst``: 13.4 CPU minutes for a conversion
+       run, over its 10-minute budget; 83 CPU seconds for an offset sample;
+       20.3 minutes of wall time for ``.ci/run`` on 8 cores.
    * - DR12
      - Bridge thresholds left at their defaults read a 1.08 V high as unknown.
      - moderate

@@ -21,7 +21,50 @@ CLK --[clkbuf]------------------------------------------------------ comparators
 IBIAS 20 uA --[bias]--VBN ------------------------------------------- folder tails, preamps
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic with estimated wire loads (nothing is
+drawn yet), made by `signoff run signoff/ditvane.toml` inside `.ci/run` on a
+clean clone of commit 39b8f7d. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C) and ff_hot (1.32 V, 85 C),
+with rppd at wcs on the slow corners and bcs on the fast ones.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Missing codes on the ramp | 0 | 0 | 0 | 2 | 2 | 0 | met at tt, missed at the cold corners |
+| Largest code error (LSB) | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| Supply power (mW), ladder included | 8 | 4.34 | | | | | met; the encoder's share is not counted yet |
+| Folder 3 bandwidth (MHz) | 600 | | 710 | | | | met |
+| Transition offset sigma (mV), 30 samples | 1.3 | | 18.9 | 7.0 | | | missed |
+| Ring crossing shift (LSB), project row | 0.5 | 0.68 | 0.69 | 1.09 | 0.94 | 0.89 | missed |
+| Folder crossing shift (LSB), project row | 0.5 | 0.63 | 0.55 | 1.01 | 0.88 | 0.67 | missed |
+| Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | 0.14 | missed |
+| Least VDS - VDSAT in the folders (mV), project row | 0 | | 32 | | | | met |
+| Yield, SNDR, model agreement, encoder bench and flow | | | | | | | not built yet |
+
+The two codes missing at ss_cold and ff_cold are 0 and 63: the transitions next
+to the range ends move by about 1 LSB at 0 C, the residual of the edge-pair fit.
+The offset is far from its limit because folder 3 reaches the comparators with
+only -13.9 dB of gain at ss_hot (0.20 V/V, from the same `folder_ac` run), so
+the comparator's own offset of about 4 mV dominates. Both rows, with every other
+figure still missed, are listed in `signoff/pending`.
+
+Other figures of the same run:
+
+| Figure | Value | Bench and corner |
+|---|---|---|
+| Folder 3 gain from VIN, n = 28 | -13.9 dB | folder_ac, ss_hot |
+| Input bandwidth from the 75 ohm source | 2.08 GHz | folder_ac, ss_hot |
+| Ladder feedthrough at T32, 30 MHz full scale | 0.11 LSB | folder_ac, ss_hot |
+| Coupling from VIN into the ladder | 0.17 pF | folder_ac, ss_hot |
+| Folder power, ladder power | 2.18 mW, 1.21 mW | folders_dc, tt |
+| Power at ss_hot, ss_cold, ff_cold, ff_hot | 3.74, 3.74, 5.00, 5.01 mW | conversion |
+| Mean transition offset at n = 28 | -0.70 mV (ss_hot), -0.79 mV (ss_cold) | offset, 30 samples each |
+
+![Codes against input at typical](doc/conversion_tt.png)
+
+The plot is the `conversion` bench at tt of that run, on the schematic, drawn by
+`benches/plot_conversion.py` (`make conversion`).
 
 ## Ports
 
