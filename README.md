@@ -46,8 +46,9 @@ The two codes missing at ss_cold and ff_cold are 0 and 63: the transitions next
 to the range ends move by about 1 LSB at 0 C, the residual of the edge-pair fit.
 The offset is far from its limit because folder 3 reaches the comparators with
 only -13.9 dB of gain at ss_hot (0.20 V/V, from the same `folder_ac` run), so
-the comparator's own offset of about 4 mV dominates. Both rows, with every other
-figure still missed, are listed in `signoff/pending`.
+the comparator's own offset, an estimated 4 mV from its block runs, dominates.
+Both rows, with every other figure still missed, are listed in
+`signoff/pending`.
 
 Other figures of the same run:
 
