@@ -18,6 +18,10 @@ the schematic.
    * - One ``conversion`` run at tt in CI
      - 12.3 minutes of wall time
      - file times of its run folder, eight jobs on eight cores
+   * - One ``offset`` run at tt, no mismatch
+     - 99 s of wall time
+     - ``signoff sim ... offset --corner tt --samples 0``, one other job
+       running beside it
    * - One ``offset`` sample, ss_hot
      - about 83 CPU seconds
      - 30 samples under ``signoff sim``: 41.3 CPU minutes, 6.5 minutes of
