@@ -7,6 +7,8 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import replace_line
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -140,11 +142,7 @@ def test_garbled_file_fails(tmp_path, garbage):
     print(f"checking a garbled row {garbage.strip()!r}")
     write_bench(tmp_path)
     path = os.path.join(tmp_path, bandwidth.LOW_FILE)
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[60] = garbage
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    replace_line(path, 60, garbage)
     code, figures = run_script(tmp_path)
     assert code != 0
     assert not figures

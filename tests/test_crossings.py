@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import replace_line
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -162,11 +164,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     print("checking a garbled sweep file")
     path = write_sweep(tmp_path)
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[40] = "0.7 0.7 nonsense\n"
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    replace_line(path, 40, "0.7 0.7 nonsense\n")
     code, figures = run_script(tmp_path)
     assert code != 0
     assert not figures
