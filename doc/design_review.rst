@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, and a second reading of
 the plan added three cases (R1 to R3). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it with its result. Figures
-are from the schematic unless a row says otherwise. "Not built yet" means that
+are from the schematic, from ``signoff run`` inside ``.ci/run`` on a clean
+clone of commit 39b8f7d, unless a row says otherwise. "Not built yet" means that
 the part that would carry the test does not exist, and the item is listed in
 ``signoff/pending``.
 
@@ -27,37 +28,39 @@ Findings of the first review
      - Pairs in weak inversion (gm/ID 24 at tt); an edge pair on T0 and one on
        T64 in each folder with tails fitted by ``sizing/edge_fit.py``.
      - ``folders_dc`` at every corner (project row ``ring_crossings``, limit
-       0.5 LSB) and ``conversion`` at every corner. See Results below; the row
-       is unmet and listed.
+       0.5 LSB): worst 0.68 LSB at tt, 1.09 LSB at ss_cold. ``conversion``
+       at every corner: codes 0 and 63 missing at ss_cold and ff_cold. Both
+       unmet and listed.
    * - DR2
      - The offset budget used one pair's slope, not the folded slope S_f.
      - critical
      - Every term is budgeted at the measured slope; averaging ring in the
        baseline.
-     - ``offset`` at ss_hot and ss_cold, 30 samples each, in CI. The runs with
-       mismatch on one group at a time are not built yet.
+     - ``offset`` at ss_hot and ss_cold, 30 samples each: sigma 18.9 mV and
+       7.0 mV against 1.3 mV, unmet and listed. The runs with mismatch on one
+       group at a time are not built yet.
    * - DR3
      - Comparators sized for offset put about 1 pF on each folder node.
      - critical
      - Comparator inputs of at most 30 fF per side, sized from the node budget.
      - ``folder_ac`` at ss_hot with the ring and all 19 comparators attached in
-       tracking (row ``folder_bw``).
+       tracking (row ``folder_bw``): 710 MHz, met.
    * - DR4
      - A pair gated at 1.05 V falls into triode at ss_hot.
      - major
      - I_t R_L at most V_drop / 3 at ss_hot; cascoded tails biased inside the
        folder cell.
      - ``headroom`` at ss_hot, VIN at 1.025 V and 1.05 V (project row
-       ``headroom``, least VDS - VDSAT above 0).
+       ``headroom``, least VDS - VDSAT above 0): +32 mV, met. VDSAT is the
+       model's own saturation voltage at the operating point.
    * - DR5
      - A balance pair gated from VDD runs in triode and moves crossings with the
        supply.
      - major
      - Balance devices gated from T48, edge pairs from T0 and T64, never VDD.
-     - A ``folders_dc`` sweep at ff_hot with VDD at 1.32 V and at 1.20 V moved
-       the folder 1 to 3 crossings by 0.14 LSB against 0.10 LSB (block run
-       outside CI). The supply-shift figure has no bench of its own yet and is
-       listed.
+     - ``folders_dc`` at ff_hot sweeps with VDD at 1.32 V and at 1.20 V
+       (project row ``supply_crossings``): folder 1 to 3 crossings move by
+       0.14 LSB against 0.10 LSB, unmet and listed.
    * - DR6
      - The encoder draws nothing in d_cosim, so the power row misses it.
      - major
@@ -70,9 +73,9 @@ Findings of the first review
      - major
      - Ladder resistance from the paper's feedthrough rule (Low Power Folding
        A/D Converters, section 6.1, eq. 16) with the measured coupling.
-     - ``folder_ac`` reads the coupling from VIN into the ladder (0.17 to
-       0.18 pF) and 0.11 LSB of feedthrough at T32 at 30 MHz with the 394 ohm
-       ladder, at tt and ss_hot.
+     - ``folder_ac`` at ss_hot reads 0.17 pF of coupling from VIN into the
+       ladder and 0.11 LSB of feedthrough at T32 at 30 MHz with the 394 ohm
+       ladder (0.18 pF and 0.11 LSB at tt, from ``signoff sim``).
    * - DR8
      - With a narrow bracket every offset sample ends at the same edge and the
        sigma reads near zero.
@@ -105,7 +108,9 @@ Findings of the first review
      - Bridge thresholds left at their defaults read a 1.08 V high as unknown.
      - moderate
      - Bridge thresholds at vdd/2 +- 10 mV and delays of 10 ps, from {vdd}.
-     - ``conversion`` at ss_hot and ss_cold in CI.
+     - ``conversion`` at ss_hot and ss_cold: largest error 1 LSB at both; the
+       two codes missing at ss_cold are the range-end crossings of DR1, not
+       bridge reads.
    * - DR13
      - Latency was stated as 1.5 cycles.
      - moderate
