@@ -2,7 +2,8 @@ Range-end crossings still move by up to 1.1 LSB
 ===============================================
 
 **Seen.** ``folders_dc`` reads a worst ring crossing shift of 0.68 LSB at tt and
-1.09 LSB at ss_cold (schematic), against the project's 0.5 LSB row.
+1.09 LSB at ss_cold (schematic, signoff run of commit 39b8f7d), against the
+project's 0.5 LSB row.
 
 **Cause.** The edge pairs on T0 and T64 stand in for the missing neighbours
 beyond the range with a fixed tail ratio, but the width of a pair's transition

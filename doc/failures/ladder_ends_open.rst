@@ -12,4 +12,5 @@ separately, so the string floated.
 
 **Fix.** ``spice/core.spice`` passes VREFN and VREFP in the places of T0 and T64
 for both the ladder and the folders. ``folder_ac`` then read 393 ohm of ladder
-and 0.11 LSB of feedthrough at T32 (schematic, tt).
+and 0.11 LSB of feedthrough at T32 (schematic, ``signoff sim`` of folder_ac at
+tt).
