@@ -40,7 +40,8 @@ aout [ovrbit unrbit codebit5 codebit4 codebit3 codebit2 codebit1 codebit0] [ovr 
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * Loosen reltol to 1e-3 and let steps grow to 0.5 ns between edges for this long run:
-* 1e-4 took 1.6 times the CPU time on 60 ns, and 20 ps steps 2.4 times
+* 1e-4 took 1.6 times the CPU time on 60 ns of an early core with behavioural stand-in
+* folders, and 20 ps steps 2.4 times on 60 ns of this core
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
