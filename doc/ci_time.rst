@@ -37,13 +37,12 @@ the schematic.
 
 The conversion run misses its 10-minute budget by a third. The core has about
 750 PSP transistors, each Newton iteration costs about 8 ms, and the latches
-need about 13 timepoints per ns. Two settings of the conversion deck bring it
-to this figure: reltol of 1e-3 (1e-4 took 1.6 times as long on 60 ns of an early core whose
-folders were behavioural stand-ins, not rerun on this core) and a largest step
-of 0.5 ns between edges (20 ps steps took 2.4 times as long on 60 ns of this
-core). The
-offset deck uses the same reltol; at tt its nominal run found the same level
-with 1e-3 as with 1e-4 (-1.5137 mV) in 60% of the time.
+need about 13 timepoints per ns. Two settings of the conversion deck bring it to
+this figure: reltol of 1e-3 (1e-4 took 1.6 times as long on 60 ns of an early
+core whose folders were behavioural stand-ins, not rerun on this core) and a
+largest step of 0.5 ns between edges (20 ps steps took 2.4 times as long on 60
+ns of this core). The offset deck uses the same reltol; at tt its nominal run
+found the same level with 1e-3 as with 1e-4 (-1.5137 mV) in 60% of the time.
 
 On a machine of 2 cores the same CI would take about 75 minutes, inside the
 120 minutes that a CI run may take but well over the 30-minute aim.
