@@ -15,8 +15,10 @@ rin vin_source VIN 75
 
 * Core
 xbias ibias VBN vdd 0 bias
-xladder T64 T0 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 0 ladder
+xladder T64 T0 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
++ B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 0 ladder
 xfolders VIN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
++ B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44
 + F0P F0N F1P F1N F2P F2N F3P F3N VBN vdd 0 folders
 xinterp F0P F0N F1P F1N F2P F2N F3P F3N
 + F0P F0N S1P S1N S2P S2N S3P S3N F1P F1N S5P S5N S6P S6N S7P S7N

@@ -4,10 +4,24 @@
 .subckt core VIN VREFP VREFN CLKIN IBIAS FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 COARSE0 COARSE1 COARSE2 CLK VDD VSS
 
 * Reference ladder; its T0 and T64 are the VREFN and VREFP nets
-xladder VREFP VREFN VREFN T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 VREFP VSS ladder
+xladder VREFP VREFN VREFN T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 VREFP
++ B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 VSS ladder
 
 * Folding amplifiers
-xfolders VIN VREFN T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 VREFP F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS folders
+xfolders VIN VREFN T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 VREFP
++ B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS folders
+
+* Route loads of the folder outputs and the VIN trunk
+* Wire load estimates until the top level is drawn
+cwirevin VIN VSS 50f
+cwire0p F0P VSS 20f
+cwire0n F0N VSS 20f
+cwire1p F1P VSS 20f
+cwire1n F1N VSS 20f
+cwire2p F2P VSS 20f
+cwire2n F2N VSS 20f
+cwire3p F3P VSS 20f
+cwire3n F3N VSS 20f
 
 * Interpolation ring; S_4j is the folder node F_j itself
 xinterp F0P F0N F1P F1N F2P F2N F3P F3N F0P F0N S1P S1N S2P S2N S3P S3N F1P F1N S5P S5N S6P S6N S7P S7N F2P F2N S9P S9N S10P S10N S11P S11N F3P F3N S13P S13N S14P S14N S15P S15N VSS interp

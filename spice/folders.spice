@@ -1,5 +1,6 @@
 * Folding amplifiers
-.subckt folders VIN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS
+.subckt folders VIN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
++ B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS
 
 * Bias the tail cascodes
 * VBC is one long diode above ground, so every tail bottom sits near VDS = 0.22 V (tt) to
@@ -12,21 +13,59 @@ xcasdiode VBC VBC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 xcasfilter VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 
 * Sizes shared by all folders
+* Every folder has nine equal pairs: four (folder 0: five) on the ladder taps, two or three
+* on the taps below VREFN, and two above VREFP on the attenuated VIN. The pairs beyond the
+* range stand in for the missing neighbours with the same transition width at every corner,
+* so the fold near the range ends follows temperature by construction. An odd count balances
+* the fold with no balance current. The tap positions above the range were fitted on
+* folders_dc at the five corners; they sit within 0.4 LSB of the ideal taps.
 * Pairs: w = 48u l = 0.2u ng = 4, about 0.9 uA/um per device at a crossing for gm/ID
-* 24 at tt (21 at ss_hot). Four 12 um fingers leave less drain capacitance than eight: the
-* folder_ac deck at ss_hot read 606 MHz against 558 MHz with ng = 8 (schematic, 370 ohm ring).
-* Pair offset from VT alone is 1.8 mV (3.9 mV um / sqrt(9.6 um2) per device, two devices),
-* 4.4 mV at the input after the 1/S_f of the fold at 85 C, before ring averaging.
+* 24 at tt (21 at ss_hot). Four 12 um fingers leave less drain capacitance than eight.
+* Pair offset from VT alone is 1.8 mV (3.9 mV um / sqrt(9.6 um2) per device, two devices).
 * Tails: eight 10 uA units (bottom w = 32u l = 2u on VBN) under a w = 64u l = 2u cascode,
-* about 87 uA. The tail moves about 0.6% from VDS 0.4 V to 0.9 V and 1.1 to 2.6% from 0.3 V
-* (sizing/tail_sweep.py), short of 0.2%: the l = 2u bottom has little output resistance.
-* Loads: rppd w = 8u l = 30.5u, 1.0 kohm, 0.1% sigma each; three tails drop 0.3 V at ss_hot.
-* Edge pairs and balance devices keep the pair's current density: widths and tails scale by
-* the ratio in their comment, fitted by sizing/edge_fit.py and checked by folders_dc.
+* about 87 uA. All tails are equal, so a common change of tail current scales the fold and
+* moves no crossing.
+* Loads: rppd w = 8u l = 18.3u, 0.6 kohm. At a crossing each load carries 4.5 tails, so
+* I_t R_L is held to 0.052 V for the headroom of the pairs gated at 1.05 V at ss_hot.
+
+* Attenuate VIN for the pairs above the range
+* A pair that compares alpha VIN with T64 crosses at VIN = T64 / alpha, so tap Am of this
+* string stands in for the missing tap m LSB above VREFP: alpha = VREFP / (VREFP + m LSB),
+* set by resistor ratios alone. Its transition is 1/alpha wider, 2 to 19% for m = 4 to 32.
+* 200 kohm in all draws 5 uA from VIN, which moves every transition by only 0.06 LSB in the
+* 75 ohm source. Segments are w = 0.5u rppd: R = 507.8 ohm/um l + 140 ohm.
+* Fitted tap positions m of A4 ... A32 (sizing/top_taps.py): 3.608 8.100 12.262 16.203
+* 20.067 23.952 28.062 31.952
+xdivide4 VIN A4 VSS rppd w=0.5u l=8.00u
+xdivide8 A4 A8 VSS rppd w=0.5u l=9.56u
+xdivide12 A8 A12 VSS rppd w=0.5u l=8.40u
+xdivide16 A12 A16 VSS rppd w=0.5u l=7.58u
+xdivide20 A16 A20 VSS rppd w=0.5u l=7.10u
+xdivide24 A20 A24 VSS rppd w=0.5u l=6.85u
+xdivide28 A24 A28 VSS rppd w=0.5u l=6.95u
+xdivide32 A28 A32 VSS rppd w=0.5u l=6.29u
+xdivide_bottom0 A32 divide0 VSS rppd w=0.5u l=41.09u
+xdivide_bottom1 divide0 divide1 VSS rppd w=0.5u l=41.09u
+xdivide_bottom2 divide1 divide2 VSS rppd w=0.5u l=41.09u
+xdivide_bottom3 divide2 divide3 VSS rppd w=0.5u l=41.09u
+xdivide_bottom4 divide3 divide4 VSS rppd w=0.5u l=41.09u
+xdivide_bottom5 divide4 divide5 VSS rppd w=0.5u l=41.09u
+xdivide_bottom6 divide5 divide6 VSS rppd w=0.5u l=41.09u
+xdivide_bottom7 divide6 VSS VSS rppd w=0.5u l=41.09u
 
 * Folder 0
-xload0p VDD F0P VSS rppd w=8u l=30.5u
-xload0n VDD F0N VSS rppd w=8u l=30.5u
+xload0p VDD F0P VSS rppd w=8u l=18.3u
+xload0n VDD F0N VSS rppd w=8u l=18.3u
+* Pair on B32 below the range, VIN side on F0N
+xf0b2in F0N VIN f0b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf0b2ref F0P B32 f0b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf0b2tc f0b2s VBC f0b2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0b2tb f0b2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair on B16 below the range, VIN side on F0P
+xf0b1in F0P VIN f0b1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf0b1ref F0N B16 f0b1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf0b1tc f0b1s VBC f0b1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0b1tb f0b1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T0, VIN side on F0N
 xf0k0in F0N VIN f0k0s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf0k0ref F0P T0 f0k0s VSS sg13_lv_nmos w=48u l=0.2u ng=4
@@ -52,24 +91,35 @@ xf0k4in F0N VIN f0k4s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf0k4ref F0P T64 f0k4s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf0k4tc f0k4s VBC f0k4tx VSS sg13_lv_nmos w=64u l=2u ng=8
 xf0k4tb f0k4tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
-* Edge pair on T0 for the missing pair below the range, 0.156 of a pair
-xf0loin F0P VIN f0los VSS sg13_lv_nmos w=7.49u l=0.2u ng=1
-xf0loref F0N T0 f0los VSS sg13_lv_nmos w=7.49u l=0.2u ng=1
-xf0lotc f0los VBC f0lotx VSS sg13_lv_nmos w=9.98u l=2u ng=1
-xf0lotb f0lotx VBN VSS VSS sg13_lv_nmos w=4.99u l=2u ng=1
-* Edge pair on T64 for the missing pair above the range, 0.158 of a pair
-xf0hiin F0P VIN f0his VSS sg13_lv_nmos w=7.58u l=0.2u ng=1
-xf0hiref F0N T64 f0his VSS sg13_lv_nmos w=7.58u l=0.2u ng=1
-xf0hitc f0his VBC f0hitx VSS sg13_lv_nmos w=10.11u l=2u ng=1
-xf0hitb f0hitx VBN VSS VSS sg13_lv_nmos w=5.06u l=2u ng=1
-* Wire load estimate
-cwire0p F0P VSS 20f
-* Wire load estimate
-cwire0n F0N VSS 20f
+* Pair for n = 80 above the range, VIN side on F0P
+xf0a1in F0P A16 f0a1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf0a1ref F0N T64 f0a1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf0a1tc f0a1s VBC f0a1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0a1tb f0a1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair for n = 96 above the range, VIN side on F0N
+xf0a2in F0N A32 f0a2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf0a2ref F0P T64 f0a2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf0a2tc f0a2s VBC f0a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0a2tb f0a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 1
-xload1p VDD F1P VSS rppd w=8u l=30.5u
-xload1n VDD F1N VSS rppd w=8u l=30.5u
+xload1p VDD F1P VSS rppd w=8u l=18.3u
+xload1n VDD F1N VSS rppd w=8u l=18.3u
+* Pair on B44 below the range, VIN side on F1P
+xf1b3in F1P VIN f1b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1b3ref F1N B44 f1b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1b3tc f1b3s VBC f1b3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1b3tb f1b3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair on B28 below the range, VIN side on F1N
+xf1b2in F1N VIN f1b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1b2ref F1P B28 f1b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1b2tc f1b2s VBC f1b2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1b2tb f1b2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair on B12 below the range, VIN side on F1P
+xf1b1in F1P VIN f1b1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1b1ref F1N B12 f1b1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1b1tc f1b1s VBC f1b1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1b1tb f1b1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T4, VIN side on F1N
 xf1k0in F1N VIN f1k0s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf1k0ref F1P T4 f1k0s VSS sg13_lv_nmos w=48u l=0.2u ng=4
@@ -90,29 +140,35 @@ xf1k3in F1P VIN f1k3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf1k3ref F1N T52 f1k3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf1k3tc f1k3s VBC f1k3tx VSS sg13_lv_nmos w=64u l=2u ng=8
 xf1k3tb f1k3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
-* Edge pair on T0 for the missing pair below the range, 0.225 of a pair
-xf1loin F1P VIN f1los VSS sg13_lv_nmos w=10.8u l=0.2u ng=2
-xf1loref F1N T0 f1los VSS sg13_lv_nmos w=10.8u l=0.2u ng=2
-xf1lotc f1los VBC f1lotx VSS sg13_lv_nmos w=14.4u l=2u ng=2
-xf1lotb f1lotx VBN VSS VSS sg13_lv_nmos w=7.2u l=2u ng=1
-* Edge pair on T64 for the missing pair above the range, 0.551 of a pair
-xf1hiin F1N VIN f1his VSS sg13_lv_nmos w=26.45u l=0.2u ng=4
-xf1hiref F1P T64 f1his VSS sg13_lv_nmos w=26.45u l=0.2u ng=4
-xf1hitc f1his VBC f1hitx VSS sg13_lv_nmos w=35.26u l=2u ng=4
-xf1hitb f1hitx VBN VSS VSS sg13_lv_nmos w=17.63u l=2u ng=2
-* Balance current on F1P, 0.225 of a tail; the VSS-gated twin matches F1N's drain
-xf1balance F1P T48 f1bals VSS sg13_lv_nmos w=10.8u l=0.2u ng=2
-xf1dummy F1N VSS f1bals VSS sg13_lv_nmos w=10.8u l=0.2u ng=2
-xf1baltc f1bals VBC f1baltx VSS sg13_lv_nmos w=14.4u l=2u ng=2
-xf1baltb f1baltx VBN VSS VSS sg13_lv_nmos w=7.2u l=2u ng=1
-* Wire load estimate
-cwire1p F1P VSS 20f
-* Wire load estimate
-cwire1n F1N VSS 20f
+* Pair for n = 68 above the range, VIN side on F1N
+xf1a1in F1N A4 f1a1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1a1ref F1P T64 f1a1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1a1tc f1a1s VBC f1a1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1a1tb f1a1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair for n = 84 above the range, VIN side on F1P
+xf1a2in F1P A20 f1a2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1a2ref F1N T64 f1a2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf1a2tc f1a2s VBC f1a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1a2tb f1a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 2
-xload2p VDD F2P VSS rppd w=8u l=30.5u
-xload2n VDD F2N VSS rppd w=8u l=30.5u
+xload2p VDD F2P VSS rppd w=8u l=18.3u
+xload2n VDD F2N VSS rppd w=8u l=18.3u
+* Pair on B40 below the range, VIN side on F2P
+xf2b3in F2P VIN f2b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2b3ref F2N B40 f2b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2b3tc f2b3s VBC f2b3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2b3tb f2b3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair on B24 below the range, VIN side on F2N
+xf2b2in F2N VIN f2b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2b2ref F2P B24 f2b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2b2tc f2b2s VBC f2b2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2b2tb f2b2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair on B8 below the range, VIN side on F2P
+xf2b1in F2P VIN f2b1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2b1ref F2N B8 f2b1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2b1tc f2b1s VBC f2b1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2b1tb f2b1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T8, VIN side on F2N
 xf2k0in F2N VIN f2k0s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf2k0ref F2P T8 f2k0s VSS sg13_lv_nmos w=48u l=0.2u ng=4
@@ -133,29 +189,35 @@ xf2k3in F2P VIN f2k3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf2k3ref F2N T56 f2k3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf2k3tc f2k3s VBC f2k3tx VSS sg13_lv_nmos w=64u l=2u ng=8
 xf2k3tb f2k3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
-* Edge pair on T0 for the missing pair below the range, 0.339 of a pair
-xf2loin F2P VIN f2los VSS sg13_lv_nmos w=16.27u l=0.2u ng=3
-xf2loref F2N T0 f2los VSS sg13_lv_nmos w=16.27u l=0.2u ng=3
-xf2lotc f2los VBC f2lotx VSS sg13_lv_nmos w=21.7u l=2u ng=3
-xf2lotb f2lotx VBN VSS VSS sg13_lv_nmos w=10.85u l=2u ng=1
-* Edge pair on T64 for the missing pair above the range, 0.376 of a pair
-xf2hiin F2N VIN f2his VSS sg13_lv_nmos w=18.05u l=0.2u ng=3
-xf2hiref F2P T64 f2his VSS sg13_lv_nmos w=18.05u l=0.2u ng=3
-xf2hitc f2his VBC f2hitx VSS sg13_lv_nmos w=24.06u l=2u ng=3
-xf2hitb f2hitx VBN VSS VSS sg13_lv_nmos w=12.03u l=2u ng=2
-* Balance current on F2P, 0.282 of a tail; the VSS-gated twin matches F2N's drain
-xf2balance F2P T48 f2bals VSS sg13_lv_nmos w=13.54u l=0.2u ng=2
-xf2dummy F2N VSS f2bals VSS sg13_lv_nmos w=13.54u l=0.2u ng=2
-xf2baltc f2bals VBC f2baltx VSS sg13_lv_nmos w=18.05u l=2u ng=2
-xf2baltb f2baltx VBN VSS VSS sg13_lv_nmos w=9.02u l=2u ng=1
-* Wire load estimate
-cwire2p F2P VSS 20f
-* Wire load estimate
-cwire2n F2N VSS 20f
+* Pair for n = 72 above the range, VIN side on F2N
+xf2a1in F2N A8 f2a1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2a1ref F2P T64 f2a1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2a1tc f2a1s VBC f2a1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2a1tb f2a1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair for n = 88 above the range, VIN side on F2P
+xf2a2in F2P A24 f2a2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2a2ref F2N T64 f2a2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf2a2tc f2a2s VBC f2a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2a2tb f2a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 3
-xload3p VDD F3P VSS rppd w=8u l=30.5u
-xload3n VDD F3N VSS rppd w=8u l=30.5u
+xload3p VDD F3P VSS rppd w=8u l=18.3u
+xload3n VDD F3N VSS rppd w=8u l=18.3u
+* Pair on B36 below the range, VIN side on F3P
+xf3b3in F3P VIN f3b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3b3ref F3N B36 f3b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3b3tc f3b3s VBC f3b3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3b3tb f3b3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair on B20 below the range, VIN side on F3N
+xf3b2in F3N VIN f3b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3b2ref F3P B20 f3b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3b2tc f3b2s VBC f3b2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3b2tb f3b2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair on B4 below the range, VIN side on F3P
+xf3b1in F3P VIN f3b1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3b1ref F3N B4 f3b1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3b1tc f3b1s VBC f3b1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3b1tb f3b1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T12, VIN side on F3N
 xf3k0in F3N VIN f3k0s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf3k0ref F3P T12 f3k0s VSS sg13_lv_nmos w=48u l=0.2u ng=4
@@ -176,26 +238,15 @@ xf3k3in F3P VIN f3k3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf3k3ref F3N T60 f3k3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf3k3tc f3k3s VBC f3k3tx VSS sg13_lv_nmos w=64u l=2u ng=8
 xf3k3tb f3k3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
-* Edge pair on T0 for the missing pair below the range, 0.531 of a pair
-xf3loin F3P VIN f3los VSS sg13_lv_nmos w=25.49u l=0.2u ng=4
-xf3loref F3N T0 f3los VSS sg13_lv_nmos w=25.49u l=0.2u ng=4
-xf3lotc f3los VBC f3lotx VSS sg13_lv_nmos w=33.98u l=2u ng=4
-xf3lotb f3lotx VBN VSS VSS sg13_lv_nmos w=16.99u l=2u ng=2
-* Edge pair on T64 for the missing pair above the range, 0.241 of a pair
-xf3hiin F3N VIN f3his VSS sg13_lv_nmos w=11.57u l=0.2u ng=2
-xf3hiref F3P T64 f3his VSS sg13_lv_nmos w=11.57u l=0.2u ng=2
-xf3hitc f3his VBC f3hitx VSS sg13_lv_nmos w=15.42u l=2u ng=2
-xf3hitb f3hitx VBN VSS VSS sg13_lv_nmos w=7.71u l=2u ng=1
-* Balance current on F3P, 0.241 of a tail; the VSS-gated twin matches F3N's drain
-xf3balance F3P T48 f3bals VSS sg13_lv_nmos w=11.57u l=0.2u ng=2
-xf3dummy F3N VSS f3bals VSS sg13_lv_nmos w=11.57u l=0.2u ng=2
-xf3baltc f3bals VBC f3baltx VSS sg13_lv_nmos w=15.42u l=2u ng=2
-xf3baltb f3baltx VBN VSS VSS sg13_lv_nmos w=7.71u l=2u ng=1
-* Wire load estimate
-cwire3p F3P VSS 20f
-* Wire load estimate
-cwire3n F3N VSS 20f
+* Pair for n = 76 above the range, VIN side on F3N
+xf3a1in F3N A12 f3a1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3a1ref F3P T64 f3a1s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3a1tc f3a1s VBC f3a1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3a1tb f3a1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+* Pair for n = 92 above the range, VIN side on F3P
+xf3a2in F3P A28 f3a2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3a2ref F3N T64 f3a2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
+xf3a2tc f3a2s VBC f3a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3a2tb f3a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
-* Wire load estimate
-cwirevin VIN VSS 50f
 .ends folders

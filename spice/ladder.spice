@@ -1,5 +1,6 @@
 * Reference ladder
-.subckt ladder VREFP VREFN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64 VSS
+.subckt ladder VREFP VREFN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
++ B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 VSS
 * VREFN and T0 are one net, as are VREFP and T64: the top level joins each pair by name,
 * and the string here runs from T0 to T64.
 
@@ -24,4 +25,36 @@ xseg12 T52 T48 VSS rppd w=24u l=2u
 xseg13 T56 T52 VSS rppd w=24u l=2u
 xseg14 T60 T56 VSS rppd w=24u l=2u
 xseg15 T64 T60 VSS rppd w=24u l=2u
+
+* Extend the taps below VREFN
+* The folders' pairs below the range need taps Bm at m LSB under VREFN. A string of 26 equal
+* segments runs from T0 to VSS, so Bm = VREFN (104 - m) / 104, which is VREFN - m LSB
+* exactly while VREFN is 104 LSB (0.65 V against a 0.40 V span). Its 50 uA comes out of
+* the ladder current, so VREFP's power already holds it. w = 2u l = 3.6u is about 500 ohm.
+xbelow0 T0 B4 VSS rppd w=2u l=3.6u
+xbelow1 B4 B8 VSS rppd w=2u l=3.6u
+xbelow2 B8 B12 VSS rppd w=2u l=3.6u
+xbelow3 B12 B16 VSS rppd w=2u l=3.6u
+xbelow4 B16 B20 VSS rppd w=2u l=3.6u
+xbelow5 B20 B24 VSS rppd w=2u l=3.6u
+xbelow6 B24 B28 VSS rppd w=2u l=3.6u
+xbelow7 B28 B32 VSS rppd w=2u l=3.6u
+xbelow8 B32 B36 VSS rppd w=2u l=3.6u
+xbelow9 B36 B40 VSS rppd w=2u l=3.6u
+xbelow10 B40 B44 VSS rppd w=2u l=3.6u
+xbelow11 B44 below48 VSS rppd w=2u l=3.6u
+xbelow12 below48 below52 VSS rppd w=2u l=3.6u
+xbelow13 below52 below56 VSS rppd w=2u l=3.6u
+xbelow14 below56 below60 VSS rppd w=2u l=3.6u
+xbelow15 below60 below64 VSS rppd w=2u l=3.6u
+xbelow16 below64 below68 VSS rppd w=2u l=3.6u
+xbelow17 below68 below72 VSS rppd w=2u l=3.6u
+xbelow18 below72 below76 VSS rppd w=2u l=3.6u
+xbelow19 below76 below80 VSS rppd w=2u l=3.6u
+xbelow20 below80 below84 VSS rppd w=2u l=3.6u
+xbelow21 below84 below88 VSS rppd w=2u l=3.6u
+xbelow22 below88 below92 VSS rppd w=2u l=3.6u
+xbelow23 below92 below96 VSS rppd w=2u l=3.6u
+xbelow24 below96 below100 VSS rppd w=2u l=3.6u
+xbelow25 below100 VSS VSS rppd w=2u l=3.6u
 .ends ladder
