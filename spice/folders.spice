@@ -62,10 +62,6 @@ xf0hiin F0P VIN f0his VSS sg13_lv_nmos w=7.58u l=0.2u ng=1
 xf0hiref F0N T64 f0his VSS sg13_lv_nmos w=7.58u l=0.2u ng=1
 xf0hitc f0his VBC f0hitx VSS sg13_lv_nmos w=10.11u l=2u ng=1
 xf0hitb f0hitx VBN VSS VSS sg13_lv_nmos w=5.06u l=2u ng=1
-* Wire load estimate
-cwire0p F0P VSS 20f
-* Wire load estimate
-cwire0n F0N VSS 20f
 
 * Folder 1
 xload1p VDD F1P VSS rppd w=8u l=30.5u
@@ -105,10 +101,6 @@ xf1balance F1P T48 f1bals VSS sg13_lv_nmos w=10.8u l=0.2u ng=2
 xf1dummy F1N VSS f1bals VSS sg13_lv_nmos w=10.8u l=0.2u ng=2
 xf1baltc f1bals VBC f1baltx VSS sg13_lv_nmos w=14.4u l=2u ng=2
 xf1baltb f1baltx VBN VSS VSS sg13_lv_nmos w=7.2u l=2u ng=1
-* Wire load estimate
-cwire1p F1P VSS 20f
-* Wire load estimate
-cwire1n F1N VSS 20f
 
 * Folder 2
 xload2p VDD F2P VSS rppd w=8u l=30.5u
@@ -148,10 +140,6 @@ xf2balance F2P T48 f2bals VSS sg13_lv_nmos w=13.54u l=0.2u ng=2
 xf2dummy F2N VSS f2bals VSS sg13_lv_nmos w=13.54u l=0.2u ng=2
 xf2baltc f2bals VBC f2baltx VSS sg13_lv_nmos w=18.05u l=2u ng=2
 xf2baltb f2baltx VBN VSS VSS sg13_lv_nmos w=9.02u l=2u ng=1
-* Wire load estimate
-cwire2p F2P VSS 20f
-* Wire load estimate
-cwire2n F2N VSS 20f
 
 * Folder 3
 xload3p VDD F3P VSS rppd w=8u l=30.5u
@@ -191,11 +179,5 @@ xf3balance F3P T48 f3bals VSS sg13_lv_nmos w=11.57u l=0.2u ng=2
 xf3dummy F3N VSS f3bals VSS sg13_lv_nmos w=11.57u l=0.2u ng=2
 xf3baltc f3bals VBC f3baltx VSS sg13_lv_nmos w=15.42u l=2u ng=2
 xf3baltb f3baltx VBN VSS VSS sg13_lv_nmos w=7.71u l=2u ng=1
-* Wire load estimate
-cwire3p F3P VSS 20f
-* Wire load estimate
-cwire3n F3N VSS 20f
 
-* Wire load estimate
-cwirevin VIN VSS 50f
 .ends folders
