@@ -5,9 +5,9 @@ PYTHON ?= python3
 BUILD := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
-PACKAGES := numpy scipy matplotlib pytest
+PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: all deps cosim bench cosim-smoke test conversion clean
+.PHONY: all deps cosim bench cosim-smoke test conversion layout layout-picture clean
 
 all: cosim bench
 
@@ -54,6 +54,25 @@ test: deps all
 conversion: deps all
 	signoff sim signoff/ditvane.toml conversion --corner tt
 	$(PYTHON) benches/plot_conversion.py build/signoff/ditvane.sim.conversion/spec/conversion/tt doc/conversion_tt.png
+
+# Draw the folding amplifiers: device cells from the IHP PCells, then the core
+KLAYOUT ?= klayout
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_DIR := $(BUILD)/layout
+
+layout: $(LAYOUT_DIR)/folders.gds
+
+$(LAYOUT_DIR)/folders.gds: layout/folders.py layout/devices.py $(BUILD)/.deps
+	mkdir -p $(LAYOUT_DIR)
+	$(PYTHON) layout/folders.py --devices $(LAYOUT_DIR)/devices.json
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -b -r layout/devices.py \
+		-rd cells=$(LAYOUT_DIR)/devices.json -rd out=$(LAYOUT_DIR)/devices
+	$(PYTHON) layout/folders.py --cells $(LAYOUT_DIR)/devices --out $@
+
+# Redraw the layout picture in doc/
+layout-picture: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_folders.py \
+		-rd gds=$(LAYOUT_DIR)/folders.gds -rd png=doc/folders_layout.png
 
 clean:
 	rm -rf $(BUILD)

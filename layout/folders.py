@@ -1,0 +1,993 @@
+# Folding amplifiers layout
+#
+# Places and wires the device cells that layout/devices.py writes from the IHP PCells.
+#   python3 layout/folders.py --devices build/layout/devices.json   list the device cells
+#   python3 layout/folders.py --out build/layout/folders.gds         draw the core
+#
+# The device table below is the whole input: it matches spice/folders.spice line for
+# line. Placement and wiring follow from its nets alone (see "Roles"), so a reworked
+# folder topology needs only a new table and, for new taps, a new port list.
+
+# Ports in the schematic's order
+PORTS = """
+VIN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
+F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS
+"""
+
+# Devices: kind nmos or pmos (sg13_lv_*) or rppd. For rppd, drain and source are its two
+# terminals and gate is "-". Bulks are VSS for nmos and rppd, VDD for pmos.
+DEVICES = """
+# name       kind        w      l ng  drain   gate  source
+xcasref      nmos       4u     2u  1  pref    VBN   VSS
+xcasmirror   pmos       4u     1u  1  pref    pref  VDD
+xcassource   pmos       4u     1u  1  VBC     pref  VDD
+xcasdiode    nmos       1u     2u  1  VBC     VBC   VSS
+xcasfilter   nmos      10u    10u  1  VSS     VBC   VSS
+xload0p      rppd       8u  30.5u  -  VDD     -     F0P
+xload0n      rppd       8u  30.5u  -  VDD     -     F0N
+xf0k0in      nmos      48u   0.2u  4  F0N     VIN   f0k0s
+xf0k0ref     nmos      48u   0.2u  4  F0P     T0    f0k0s
+xf0k0tc      nmos      64u     2u  8  f0k0s   VBC   f0k0tx
+xf0k0tb      nmos      32u     2u  4  f0k0tx  VBN   VSS
+xf0k1in      nmos      48u   0.2u  4  F0P     VIN   f0k1s
+xf0k1ref     nmos      48u   0.2u  4  F0N     T16   f0k1s
+xf0k1tc      nmos      64u     2u  8  f0k1s   VBC   f0k1tx
+xf0k1tb      nmos      32u     2u  4  f0k1tx  VBN   VSS
+xf0k2in      nmos      48u   0.2u  4  F0N     VIN   f0k2s
+xf0k2ref     nmos      48u   0.2u  4  F0P     T32   f0k2s
+xf0k2tc      nmos      64u     2u  8  f0k2s   VBC   f0k2tx
+xf0k2tb      nmos      32u     2u  4  f0k2tx  VBN   VSS
+xf0k3in      nmos      48u   0.2u  4  F0P     VIN   f0k3s
+xf0k3ref     nmos      48u   0.2u  4  F0N     T48   f0k3s
+xf0k3tc      nmos      64u     2u  8  f0k3s   VBC   f0k3tx
+xf0k3tb      nmos      32u     2u  4  f0k3tx  VBN   VSS
+xf0k4in      nmos      48u   0.2u  4  F0N     VIN   f0k4s
+xf0k4ref     nmos      48u   0.2u  4  F0P     T64   f0k4s
+xf0k4tc      nmos      64u     2u  8  f0k4s   VBC   f0k4tx
+xf0k4tb      nmos      32u     2u  4  f0k4tx  VBN   VSS
+xf0loin      nmos    7.49u   0.2u  1  F0P     VIN   f0los
+xf0loref     nmos    7.49u   0.2u  1  F0N     T0    f0los
+xf0lotc      nmos    9.98u     2u  1  f0los   VBC   f0lotx
+xf0lotb      nmos    4.99u     2u  1  f0lotx  VBN   VSS
+xf0hiin      nmos    7.58u   0.2u  1  F0P     VIN   f0his
+xf0hiref     nmos    7.58u   0.2u  1  F0N     T64   f0his
+xf0hitc      nmos   10.11u     2u  1  f0his   VBC   f0hitx
+xf0hitb      nmos    5.06u     2u  1  f0hitx  VBN   VSS
+xload1p      rppd       8u  30.5u  -  VDD     -     F1P
+xload1n      rppd       8u  30.5u  -  VDD     -     F1N
+xf1k0in      nmos      48u   0.2u  4  F1N     VIN   f1k0s
+xf1k0ref     nmos      48u   0.2u  4  F1P     T4    f1k0s
+xf1k0tc      nmos      64u     2u  8  f1k0s   VBC   f1k0tx
+xf1k0tb      nmos      32u     2u  4  f1k0tx  VBN   VSS
+xf1k1in      nmos      48u   0.2u  4  F1P     VIN   f1k1s
+xf1k1ref     nmos      48u   0.2u  4  F1N     T20   f1k1s
+xf1k1tc      nmos      64u     2u  8  f1k1s   VBC   f1k1tx
+xf1k1tb      nmos      32u     2u  4  f1k1tx  VBN   VSS
+xf1k2in      nmos      48u   0.2u  4  F1N     VIN   f1k2s
+xf1k2ref     nmos      48u   0.2u  4  F1P     T36   f1k2s
+xf1k2tc      nmos      64u     2u  8  f1k2s   VBC   f1k2tx
+xf1k2tb      nmos      32u     2u  4  f1k2tx  VBN   VSS
+xf1k3in      nmos      48u   0.2u  4  F1P     VIN   f1k3s
+xf1k3ref     nmos      48u   0.2u  4  F1N     T52   f1k3s
+xf1k3tc      nmos      64u     2u  8  f1k3s   VBC   f1k3tx
+xf1k3tb      nmos      32u     2u  4  f1k3tx  VBN   VSS
+xf1loin      nmos    10.8u   0.2u  2  F1P     VIN   f1los
+xf1loref     nmos    10.8u   0.2u  2  F1N     T0    f1los
+xf1lotc      nmos    14.4u     2u  2  f1los   VBC   f1lotx
+xf1lotb      nmos     7.2u     2u  1  f1lotx  VBN   VSS
+xf1hiin      nmos   26.45u   0.2u  4  F1N     VIN   f1his
+xf1hiref     nmos   26.45u   0.2u  4  F1P     T64   f1his
+xf1hitc      nmos   35.26u     2u  4  f1his   VBC   f1hitx
+xf1hitb      nmos   17.63u     2u  2  f1hitx  VBN   VSS
+xf1balance   nmos    10.8u   0.2u  2  F1P     T48   f1bals
+xf1dummy     nmos    10.8u   0.2u  2  F1N     VSS   f1bals
+xf1baltc     nmos    14.4u     2u  2  f1bals  VBC   f1baltx
+xf1baltb     nmos     7.2u     2u  1  f1baltx VBN   VSS
+xload2p      rppd       8u  30.5u  -  VDD     -     F2P
+xload2n      rppd       8u  30.5u  -  VDD     -     F2N
+xf2k0in      nmos      48u   0.2u  4  F2N     VIN   f2k0s
+xf2k0ref     nmos      48u   0.2u  4  F2P     T8    f2k0s
+xf2k0tc      nmos      64u     2u  8  f2k0s   VBC   f2k0tx
+xf2k0tb      nmos      32u     2u  4  f2k0tx  VBN   VSS
+xf2k1in      nmos      48u   0.2u  4  F2P     VIN   f2k1s
+xf2k1ref     nmos      48u   0.2u  4  F2N     T24   f2k1s
+xf2k1tc      nmos      64u     2u  8  f2k1s   VBC   f2k1tx
+xf2k1tb      nmos      32u     2u  4  f2k1tx  VBN   VSS
+xf2k2in      nmos      48u   0.2u  4  F2N     VIN   f2k2s
+xf2k2ref     nmos      48u   0.2u  4  F2P     T40   f2k2s
+xf2k2tc      nmos      64u     2u  8  f2k2s   VBC   f2k2tx
+xf2k2tb      nmos      32u     2u  4  f2k2tx  VBN   VSS
+xf2k3in      nmos      48u   0.2u  4  F2P     VIN   f2k3s
+xf2k3ref     nmos      48u   0.2u  4  F2N     T56   f2k3s
+xf2k3tc      nmos      64u     2u  8  f2k3s   VBC   f2k3tx
+xf2k3tb      nmos      32u     2u  4  f2k3tx  VBN   VSS
+xf2loin      nmos   16.27u   0.2u  3  F2P     VIN   f2los
+xf2loref     nmos   16.27u   0.2u  3  F2N     T0    f2los
+xf2lotc      nmos    21.7u     2u  3  f2los   VBC   f2lotx
+xf2lotb      nmos   10.85u     2u  1  f2lotx  VBN   VSS
+xf2hiin      nmos   18.05u   0.2u  3  F2N     VIN   f2his
+xf2hiref     nmos   18.05u   0.2u  3  F2P     T64   f2his
+xf2hitc      nmos   24.06u     2u  3  f2his   VBC   f2hitx
+xf2hitb      nmos   12.03u     2u  2  f2hitx  VBN   VSS
+xf2balance   nmos   13.54u   0.2u  2  F2P     T48   f2bals
+xf2dummy     nmos   13.54u   0.2u  2  F2N     VSS   f2bals
+xf2baltc     nmos   18.05u     2u  2  f2bals  VBC   f2baltx
+xf2baltb     nmos    9.02u     2u  1  f2baltx VBN   VSS
+xload3p      rppd       8u  30.5u  -  VDD     -     F3P
+xload3n      rppd       8u  30.5u  -  VDD     -     F3N
+xf3k0in      nmos      48u   0.2u  4  F3N     VIN   f3k0s
+xf3k0ref     nmos      48u   0.2u  4  F3P     T12   f3k0s
+xf3k0tc      nmos      64u     2u  8  f3k0s   VBC   f3k0tx
+xf3k0tb      nmos      32u     2u  4  f3k0tx  VBN   VSS
+xf3k1in      nmos      48u   0.2u  4  F3P     VIN   f3k1s
+xf3k1ref     nmos      48u   0.2u  4  F3N     T28   f3k1s
+xf3k1tc      nmos      64u     2u  8  f3k1s   VBC   f3k1tx
+xf3k1tb      nmos      32u     2u  4  f3k1tx  VBN   VSS
+xf3k2in      nmos      48u   0.2u  4  F3N     VIN   f3k2s
+xf3k2ref     nmos      48u   0.2u  4  F3P     T44   f3k2s
+xf3k2tc      nmos      64u     2u  8  f3k2s   VBC   f3k2tx
+xf3k2tb      nmos      32u     2u  4  f3k2tx  VBN   VSS
+xf3k3in      nmos      48u   0.2u  4  F3P     VIN   f3k3s
+xf3k3ref     nmos      48u   0.2u  4  F3N     T60   f3k3s
+xf3k3tc      nmos      64u     2u  8  f3k3s   VBC   f3k3tx
+xf3k3tb      nmos      32u     2u  4  f3k3tx  VBN   VSS
+xf3loin      nmos   25.49u   0.2u  4  F3P     VIN   f3los
+xf3loref     nmos   25.49u   0.2u  4  F3N     T0    f3los
+xf3lotc      nmos   33.98u     2u  4  f3los   VBC   f3lotx
+xf3lotb      nmos   16.99u     2u  2  f3lotx  VBN   VSS
+xf3hiin      nmos   11.57u   0.2u  2  F3N     VIN   f3his
+xf3hiref     nmos   11.57u   0.2u  2  F3P     T64   f3his
+xf3hitc      nmos   15.42u     2u  2  f3his   VBC   f3hitx
+xf3hitb      nmos    7.71u     2u  1  f3hitx  VBN   VSS
+xf3balance   nmos   11.57u   0.2u  2  F3P     T48   f3bals
+xf3dummy     nmos   11.57u   0.2u  2  F3N     VSS   f3bals
+xf3baltc     nmos   15.42u     2u  2  f3bals  VBC   f3baltx
+xf3baltb     nmos    7.71u     2u  1  f3baltx VBN   VSS
+"""
+
+import argparse
+import json
+import os
+
+import gdstk
+
+# Nets with a role of their own
+SUPPLY = "VDD"
+GROUND = "VSS"
+TREE_NET = "VIN"
+POWER_NETS = (SUPPLY, GROUND)
+
+# Layers as (layer, datatype)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+PIN_TYPE = 2
+TEXT_TYPE = 25
+
+# Dimensions in nm
+GRID = 5
+UNIT_GAP = 500        # between the cells of a row
+BLOCK_GAP = 1000      # between folder blocks
+WIRE = 300            # Metal2 tracks, Metal3 trunks, tree wires
+POWER_WIRE = 1200     # VDD and VSS tracks and trunks
+SPACE = 300           # between wires on Metal2 to Metal5
+OUTPUT_SPACE = 1500   # around the tracks of folder outputs
+VIA_SIZE = 190
+VIA_PITCH = 410
+RISER = 160           # Metal1 from a terminal into its channel
+LOAD_RISER = 300      # Metal1 from an rppd head
+CHANNEL_GAP = 600     # between a row's cells and its first track, and between channels
+TREE_STEP = 1000      # between the levels of the tree
+
+
+def snap(value, step=GRID):
+    return int(round(value / step)) * step
+
+
+def to_nm(text):
+    if not text.endswith("u"):
+        raise SystemExit(f"folders: size {text} is not in um")
+    return snap(float(text[:-1]) * 1000)
+
+
+# Table
+
+class Device:
+    def __init__(self, fields):
+        self.name, self.kind = fields[0], fields[1]
+        self.w, self.l = to_nm(fields[2]), to_nm(fields[3])
+        self.ng = 1 if fields[4] == "-" else int(fields[4])
+        self.drain, self.gate, self.source = fields[5], fields[6], fields[7]
+        if self.kind not in ("nmos", "pmos", "rppd"):
+            raise SystemExit(f"folders: {self.name} has unknown kind {self.kind}")
+
+
+def read_table():
+    devices = []
+    for line in DEVICES.splitlines():
+        fields = line.split()
+        if fields and not fields[0].startswith("#"):
+            devices.append(Device(fields))
+    return devices, PORTS.split()
+
+
+# Roles
+#
+# A load is an rppd; its net other than a supply is a folder output. A MOS whose drain
+# is an output is a pair device, and pair devices that share a source form one group
+# (its common-source node). Below each group, the tail is the chain of devices whose
+# drain is the node above, down to ground. Outputs joined by groups make one folder.
+# Every other device is bias.
+
+def roles(devices):
+    loads = [d for d in devices if d.kind == "rppd"]
+    mos = [d for d in devices if d.kind != "rppd"]
+    output = {}
+    for load in loads:
+        nets = [n for n in (load.drain, load.source) if n not in POWER_NETS]
+        if len(nets) != 1:
+            raise SystemExit(f"folders: load {load.name} needs one output net")
+        output[load.name] = nets[0]
+    outputs = set(output.values())
+
+    # Group pair devices by their common source
+    groups = {}
+    for device in mos:
+        if device.drain in outputs:
+            groups.setdefault(device.source, []).append(device)
+    used = {d.name for members in groups.values() for d in members}
+
+    # Follow each common source down to ground
+    by_drain = {}
+    for device in mos:
+        if device.name not in used:
+            by_drain.setdefault(device.drain, []).append(device)
+    tails = {}
+    for node in groups:
+        chain, net = [], node
+        while net != GROUND:
+            below = [d for d in by_drain.get(net, []) if d.name not in used]
+            if len(below) != 1:
+                raise SystemExit(f"folders: node {net} needs one tail device below it, has {len(below)}")
+            chain.append(below[0])
+            used.add(below[0].name)
+            net = below[0].source
+        tails[node] = chain
+    bias = [d for d in mos if d.name not in used]
+
+    # Join outputs into folders
+    parent = {net: net for net in outputs}
+
+    def find(net):
+        while parent[net] != net:
+            net = parent[net]
+        return net
+
+    for members in groups.values():
+        for device in members[1:]:
+            parent[find(device.drain)] = find(members[0].drain)
+    folders = []
+    for load in loads:
+        root = find(output[load.name])
+        folder = next((f for f in folders if f["root"] == root), None)
+        if folder is None:
+            folder = {"root": root, "loads": [], "groups": []}
+            folders.append(folder)
+        folder["loads"].append(load)
+    for node, members in groups.items():
+        folder = next(f for f in folders if f["root"] == find(members[0].drain))
+        # Put the device on the tree net first: it takes the outer places of ABBA
+        members.sort(key=lambda d: d.gate != TREE_NET)
+        folder["groups"].append((node, members))
+    return folders, tails, bias
+
+
+# Instances
+
+class Instance:
+    """One drawn device: a PCell with its parameters and nets"""
+
+    def __init__(self, pcell, w, l=0, ng=1, nets=None, dummy=False, flip=False, key=None):
+        self.pcell, self.w, self.l, self.ng = pcell, w, l, ng
+        self.nets = nets or {}
+        self.dummy, self.flip, self.key = dummy, flip, key
+
+    @property
+    def finger(self):
+        return self.w // self.ng
+
+    @property
+    def cell(self):
+        if self.pcell in ("ptap1", "ntap1"):
+            return f"{self.pcell}_w{self.w}_l{self.l}"
+        if self.pcell == "rppd":
+            return f"rppd_w{self.w}_l{self.l}"
+        return f"{self.pcell}_w{self.w}_l{self.l}_ng{self.ng}"
+
+    def entry(self):
+        params = {"w": f"{self.w / 1000:g}u", "l": f"{self.l / 1000:g}u"}
+        if self.pcell in ("nmos", "pmos"):
+            params["ng"] = self.ng
+        return {"cell": self.cell, "pcell": self.pcell, "params": params}
+
+
+def mos_nets(device):
+    return {"d": device.drain, "g": device.gate, "s": device.source}
+
+
+def halves(device, key=None):
+    """Two equal instances whose widths add up to the device's"""
+    if device.kind == "rppd":
+        up = SUPPLY if SUPPLY in (device.drain, device.source) else device.drain
+        down = device.source if up == device.drain else device.drain
+        nets = {"up": up, "down": down}
+        return [Instance("rppd", snap(device.w / 2), device.l, nets=nets) for _ in range(2)]
+    ng = max(1, (device.ng + 1) // 2)
+    finger = device.w / (2 * ng)
+    # Fingers under 0.3 um must sit on the 10 nm grid, or the PCell draws no contacts
+    finger = snap(finger, 10 if finger < 300 else GRID)
+    return [Instance(device.kind, finger * ng, device.l, ng, mos_nets(device), key=key) for _ in range(2)]
+
+
+def whole(device):
+    return Instance(device.kind, device.w, device.l, device.ng, mos_nets(device))
+
+
+def dummy_like(instance):
+    """A one-finger dummy with every terminal on the bulk"""
+    if instance.pcell == "rppd":
+        return Instance("rppd", instance.w, instance.l, nets={"up": SUPPLY}, dummy=True)
+    bulk = SUPPLY if instance.pcell == "pmos" else GROUND
+    nets = {"d": bulk, "g": bulk, "s": bulk}
+    return Instance(instance.pcell, instance.finger, instance.l, 1, nets, dummy=True)
+
+
+def tap(pcell, height):
+    if pcell == "ptap1":
+        return Instance("ptap1", 300, height, nets={"tap": GROUND})
+    return Instance("ntap1", 1000, height, nets={"tap": SUPPLY})
+
+
+def instances(devices):
+    """Every instance of the core, arranged in blocks and rows (no positions yet)"""
+    folders, tails, bias = roles(devices)
+    stages = max(len(chain) for chain in tails.values())
+    tail_rows = [f"tail{k + 1}a" for k in range(stages)] + [f"tail{k + 1}b" for k in range(stages)]
+    slots = 1
+    while slots < max(len(f["groups"]) for f in folders):
+        slots *= 2
+    blocks = []
+    for index, folder in enumerate(folders):
+        block = {"name": f"folder{index}", "kind": "folder", "slots": [], "tails": {}}
+
+        # Loads interdigitated, dummies at the ends
+        strips = [halves(load) for load in folder["loads"]]
+        order = [pair[0] for pair in strips] + [pair[1] for pair in reversed(strips)]
+        block["loads"] = [dummy_like(order[0])] + order + [dummy_like(order[-1])]
+
+        # Pairs ABBA, one group to a slot, right half mirrored
+        for node, members in folder["groups"]:
+            split = [halves(d, key=(index, node)) for d in members]
+            left = [pair[0] for pair in split]
+            right = [pair[1] for pair in reversed(split)]
+            for instance in right:
+                instance.flip = True
+            block["slots"].append(left + right)
+
+        # Tails in two mirrored arrays: column i holds group i above and group n-1-i below
+        count = len(folder["groups"])
+        for stage in range(stages):
+            for half, row in ((0, tail_rows[stage]), (1, tail_rows[stages + stage])):
+                columns = []
+                for column in range(count):
+                    node = folder["groups"][column if half == 0 else count - 1 - column][0]
+                    chain = tails[node]
+                    columns.append(halves(chain[stage])[half] if stage < len(chain) else None)
+                block["tails"][row] = columns
+        blocks.append(block)
+
+    # Bias: PMOS beside the loads, NMOS at the end of the last tail row
+    pmos = [whole(d) for d in bias if d.kind == "pmos"]
+    nmos = [whole(d) for d in bias if d.kind == "nmos"]
+    block = {"name": "bias", "kind": "bias", "rows": {}}
+    if pmos:
+        height = max(i.finger for i in pmos)
+        block["rows"]["loads"] = [tap("ntap1", height), dummy_like(pmos[0])] + pmos + [dummy_like(pmos[-1])]
+    if nmos:
+        height = max(i.finger for i in nmos)
+        row = [tap("ptap1", height), dummy_like(nmos[0])]
+        for position, instance in enumerate(nmos):
+            if position:
+                row.append(tap("ptap1", height))
+            row.append(instance)
+        row += [dummy_like(nmos[-1]), tap("ptap1", height)]
+        block["rows"][tail_rows[-1]] = row
+    blocks.append(block)
+
+    # Taps and dummies of the folder rows
+    for block in blocks:
+        if block["kind"] != "folder":
+            continue
+        pairs = [i for group in block["slots"] for i in group]
+        block["pair_tap"] = tap("ptap1", max(i.finger for i in pairs))
+        block["pair_dummies"] = (dummy_like(block["slots"][0][0]), dummy_like(block["slots"][-1][-1]))
+        block["tail_taps"], block["tail_dummies"] = {}, {}
+        for row, columns in block["tails"].items():
+            present = [i for i in columns if i is not None]
+            block["tail_taps"][row] = tap("ptap1", max(i.finger for i in present))
+            block["tail_dummies"][row] = (dummy_like(present[0]), dummy_like(present[-1]))
+    rows = ["loads", "pairs"] + tail_rows
+    return blocks, rows, slots
+
+
+def all_instances(blocks):
+    for block in blocks:
+        if block["kind"] == "folder":
+            yield from block["loads"]
+            for group in block["slots"]:
+                yield from group
+            yield block["pair_tap"]
+            yield from block["pair_dummies"]
+            for row, columns in block["tails"].items():
+                yield from (i for i in columns if i is not None)
+                yield block["tail_taps"][row]
+                yield from block["tail_dummies"][row]
+        else:
+            for row in block["rows"].values():
+                yield from row
+
+
+def write_device_list(blocks, path):
+    entries = {}
+    for instance in all_instances(blocks):
+        entries.setdefault(instance.cell, instance.entry())
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
+        json.dump(list(entries.values()), handle, indent=1)
+    print(f"folders: {len(entries)} device cells listed in {path}")
+
+
+# Units: a device cell with its terminal risers, gate strap and place in a row
+
+def rect_of(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return snap(x0 * 1000, 1), snap(y0 * 1000, 1), snap(x1 * 1000, 1), snap(y1 * 1000, 1)
+
+
+def on(polygon, layer):
+    return (polygon.layer, polygon.datatype) == layer
+
+
+class Unit:
+    """A placed instance: local shapes and pins, mirrored about x = 0 when flipped"""
+
+    def __init__(self, instance, cell):
+        self.instance, self.cell = instance, cell
+        self.shapes, self.pins = [], []
+        polygons = cell.polygons
+        box = [rect_of(p) for p in polygons]
+        metal1 = [rect_of(p) for p in polygons if on(p, METAL[1])]
+        nets = instance.nets
+        if instance.pcell in ("nmos", "pmos"):
+            height = instance.finger
+            stripes = sorted({(x0 + x1) // 2 for x0, y0, x1, y1 in metal1 if y0 <= 0 and y1 >= height})
+            fingers = sorted(rect_of(p) for p in polygons if on(p, GATPOLY))
+            if len(stripes) != instance.ng + 1 or len(fingers) < instance.ng:
+                raise SystemExit(f"folders: {instance.cell} has {len(stripes)} stripes, expected {instance.ng + 1}")
+            # Join the gate fingers below the channel and contact the strap at its left end
+            self.shapes.append((GATPOLY, (-650, -480, fingers[-1][2], -150)))
+            self.shapes.append((CONT, (-580, -410, -420, -250)))
+            self.shapes.append((METAL[1], (-580, -460, -420, -200)))
+            self.pins.append((nets["g"], -500, -300, "down", RISER))
+            for index, x in enumerate(stripes):
+                if instance.dummy or index % 2 == 0:
+                    self.pins.append((nets["s"], x, 200, "down", RISER))
+                else:
+                    self.pins.append((nets["d"], x, height - 200, "up", RISER))
+            box.append((-650, -480, 0, 0))
+        elif instance.pcell == "rppd":
+            heads = sorted(metal1, key=lambda r: r[1])
+            bottom, top = heads[0], heads[-1]
+            middle = (bottom[0] + bottom[2]) // 2
+            self.pins.append((nets["up"], middle, top[3] - 100, "up", LOAD_RISER))
+            if instance.dummy:
+                # Tie the lower head to the upper one beside the body
+                right = max(r[2] for r in box) + 300
+                self.shapes.append((METAL[1], (right, bottom[1], right + 300, top[3])))
+                self.shapes.append((METAL[1], (bottom[2] - 100, bottom[1], right + 300, bottom[3])))
+                self.shapes.append((METAL[1], (top[2] - 100, top[1], right + 300, top[3])))
+                box.append((right, bottom[1], right + 300, top[3]))
+            else:
+                self.pins.append((nets["down"], middle, bottom[1] + 100, "down", LOAD_RISER))
+        else:
+            strip = max(metal1, key=lambda r: r[3] - r[1])
+            self.pins.append((nets["tap"], (strip[0] + strip[2]) // 2, strip[1] + 100, "down", RISER))
+        self.box = (min(r[0] for r in box), min(r[1] for r in box), max(r[2] for r in box), max(r[3] for r in box))
+        self.origin = 0
+
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+    def left(self):
+        return self.origin - self.box[2] if self.instance.flip else self.origin + self.box[0]
+
+    def place_left(self, x):
+        """Put the left edge of the unit at x"""
+        self.origin = x + self.box[2] if self.instance.flip else x - self.box[0]
+        return self
+
+    def place_right(self, x):
+        return self.place_left(x - self.width)
+
+    def x(self, local):
+        return self.origin - local if self.instance.flip else self.origin + local
+
+    def span(self, local_box):
+        x0, y0, x1, y1 = local_box
+        a, b = self.x(x0), self.x(x1)
+        return min(a, b), y0, max(a, b), y1
+
+
+def pack(units, x):
+    """Place units left to right from x; return the right edge"""
+    for unit in units:
+        unit.place_left(x)
+        x += unit.width + UNIT_GAP
+    return x - UNIT_GAP
+
+
+# Block placement
+
+def place_folder(block, make, least_width=0):
+    """Place a folder's rows from the block's left edge; returns rows, width, margin, slot pitch"""
+    rows = {}
+    pair_tap = make(block["pair_tap"])
+    groups = [[make(i) for i in group] for group in block["slots"]]
+    dummies = [make(i) for i in block["pair_dummies"]]
+    half_widths = [sum(u.width for u in g[:len(g) // 2]) + UNIT_GAP * (len(g) // 2 - 1) for g in groups]
+    group_width = 2 * max(half_widths) + UNIT_GAP
+    dummy_width = max(u.width for u in dummies)
+    pitch = snap(group_width + pair_tap.width + 2 * UNIT_GAP, 10)
+    margin = snap(BLOCK_GAP / 2 + dummy_width + pair_tap.width / 2 + UNIT_GAP, 10)
+
+    # Tail columns: tap, dummy, column 0, tap, column 1 ... column n-1, dummy, tap
+    tail_rows = list(block["tails"])
+    count = len(block["tails"][tail_rows[0]])
+    sequence = ["tap", "dummy_left"] + [x for c in range(count) for x in ((["tap"] if c else []) + [c])] + ["dummy_right", "tap"]
+    tail_units = {}
+    for row in tail_rows:
+        left, right = block["tail_dummies"][row]
+        units = []
+        for item in sequence:
+            if item == "tap":
+                units.append(make(block["tail_taps"][row]))
+            elif item == "dummy_left":
+                units.append(make(left))
+            elif item == "dummy_right":
+                units.append(make(right))
+            else:
+                instance = block["tails"][row][item]
+                units.append(make(instance) if instance is not None else None)
+        tail_units[row] = units
+    widths = [max(tail_units[r][k].width for r in tail_rows if tail_units[r][k] is not None)
+              for k in range(len(sequence))]
+    tail_width = sum(widths) + UNIT_GAP * (len(widths) - 1)
+
+    loads = [make(i) for i in block["loads"]]
+    load_width = pack(loads, 0)
+
+    # Folder pitch: a whole number of slots, wide enough for the tails and loads
+    slots = block["slot_count"]
+    width = max(2 * margin + slots * pitch, tail_width + BLOCK_GAP, load_width + BLOCK_GAP, least_width)
+    pitch = -(-(width - 2 * margin) // (10 * slots)) * 10
+    width = 2 * margin + slots * pitch
+
+    # Pairs: each group centred in its slot, taps on the slot edges, dummies beyond the end taps
+    placed = []
+    for slot, group in enumerate(groups):
+        centre = margin + slot * pitch + pitch // 2
+        half = len(group) // 2
+        x = centre - UNIT_GAP // 2
+        for unit in reversed(group[:half]):
+            unit.place_right(x)
+            x = unit.left() - UNIT_GAP
+        x = centre + UNIT_GAP // 2
+        for unit in group[half:]:
+            unit.place_left(x)
+            x += unit.width + UNIT_GAP
+        placed += group
+    taps = []
+    for edge in range(len(groups) + 1):
+        unit = make(block["pair_tap"])
+        unit.place_left(margin + edge * pitch - unit.width // 2)
+        taps.append(unit)
+    dummies[0].place_right(taps[0].left() - UNIT_GAP)
+    dummies[1].place_left(taps[-1].left() + taps[-1].width + UNIT_GAP)
+    rows["pairs"] = placed + dummies + taps
+
+    # Tails centred, aligned by column
+    x = snap((width - tail_width) / 2)
+    for k, item in enumerate(sequence):
+        for row in tail_rows:
+            unit = tail_units[row][k]
+            if unit is None:
+                continue
+            if item == "dummy_left":
+                unit.place_right(x + widths[k])
+            else:
+                unit.place_left(x)
+        x += widths[k] + UNIT_GAP
+    for row in tail_rows:
+        rows[row] = [u for u in tail_units[row] if u is not None]
+
+    # Loads centred
+    shift = snap((width - load_width) / 2)
+    for unit in loads:
+        unit.origin += shift
+    rows["loads"] = loads
+    return rows, width, margin, pitch
+
+
+def place_bias(block, make):
+    rows, width = {}, 0
+    for row, items in block["rows"].items():
+        units = [make(i) for i in items]
+        width = max(width, pack(units, BLOCK_GAP // 2))
+        rows[row] = units
+    return rows, width + BLOCK_GAP // 2
+
+
+# Channels and tracks
+
+class Track:
+    def __init__(self, width, space=SPACE):
+        self.width, self.space, self.spans, self.y = width, space, [], 0
+
+
+def left_edge(intervals, width, space):
+    """Pack intervals onto as few tracks as the left-edge rule gives"""
+    tracks = []
+    for key, x0, x1 in sorted(intervals, key=lambda item: item[1]):
+        for track in tracks:
+            if track.spans[-1][2] + SPACE <= x0:
+                track.spans.append((key, x0, x1))
+                break
+        else:
+            track = Track(width, space)
+            track.spans.append((key, x0, x1))
+            tracks.append(track)
+    return tracks
+
+
+def pack_tracks(intervals, outputs):
+    """Tracks of a channel, nearest the row first: tree net, signals, outputs, supplies"""
+    classes = {"tree": [], "signal": [], "output": [], "power": []}
+    for key, (x0, x1) in intervals.items():
+        net = key[0]
+        kind = ("tree" if net == TREE_NET else "power" if net in POWER_NETS
+                else "output" if net in outputs else "signal")
+        classes[kind].append((key, x0, x1))
+    tracks = left_edge(classes["tree"], WIRE, SPACE)
+    tracks += left_edge(classes["signal"], WIRE, SPACE)
+    # Keep folder outputs apart: their coupling counts twice for a differential signal
+    tracks += left_edge(classes["output"], WIRE, OUTPUT_SPACE)
+    for key, x0, x1 in classes["power"]:
+        track = Track(POWER_WIRE)
+        track.spans.append((key, x0, x1))
+        tracks.append(track)
+    return tracks
+
+
+def stack(tracks, y):
+    """Set the centres of tracks upward from y; return the top of the last"""
+    previous = None
+    for track in tracks:
+        if previous is not None:
+            y += max(previous.space, track.space)
+        track.y = y + track.width // 2
+        y += track.width
+        previous = track
+    return y
+
+
+def via_array(cell, level, x0, y0, x1, y1):
+    """Fill a rectangle with vias, 50 nm of it left to the metals around them"""
+    room_x, room_y = x1 - x0 - 100, y1 - y0 - 100
+    nx = max(1, (room_x - VIA_SIZE) // VIA_PITCH + 1)
+    ny = max(1, (room_y - VIA_SIZE) // VIA_PITCH + 1)
+    start_x = (x0 + x1) / 2 - ((nx - 1) * VIA_PITCH + VIA_SIZE) / 2
+    start_y = (y0 + y1) / 2 - ((ny - 1) * VIA_PITCH + VIA_SIZE) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = snap(start_x + i * VIA_PITCH), snap(start_y + j * VIA_PITCH)
+            cell.add(gdstk.rectangle((x / 1000, y / 1000), ((x + VIA_SIZE) / 1000, (y + VIA_SIZE) / 1000),
+                                     layer=VIA[level][0], datatype=VIA[level][1]))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1) / 1000, min(y0, y1) / 1000), (max(x0, x1) / 1000, max(y0, y1) / 1000),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
+    # Read the device cells
+    cells = {}
+    for instance in all_instances(blocks):
+        if instance.cell not in cells:
+            library = gdstk.read_gds(os.path.join(cell_dir, instance.cell + ".gds"))
+            cells[instance.cell] = library.top_level()[0]
+
+    def make(instance):
+        return Unit(instance, cells[instance.cell])
+
+    # Place the folders at one pitch, so that the tree's leaves sit on one grid, then the bias
+    folders = [b for b in blocks if b["kind"] == "folder"]
+    for block in folders:
+        block["slot_count"] = slots
+    width = max(place_folder(b, make)[1] for b in folders)
+    placed = {row: [] for row in rows}
+    x = 0
+    for block in folders:
+        rows_of, block_width, margin, pitch = place_folder(block, make, width)
+        for row, units in rows_of.items():
+            for unit in units:
+                unit.origin += x
+            placed[row] += units
+        block["x"] = x
+        x += block_width
+    for block in blocks:
+        if block["kind"] == "bias":
+            rows_of, block_width = place_bias(block, make)
+            for row, units in rows_of.items():
+                for unit in units:
+                    unit.origin += x
+                placed[row] += units
+            block["x"] = x
+            x += block_width
+    core_width = x
+    block_edges = [b["x"] for b in blocks] + [core_width]
+    print(f"folders: folder pitch {width / 1000:.2f} um, slot pitch {pitch / 1000:.2f} um, "
+          f"core width {core_width / 1000:.2f} um")
+
+    # Collect pins by channel: channel 2r is above row r, 2r+1 below it
+    pins = []
+    for r, row in enumerate(rows):
+        for unit in placed[row]:
+            for net, local_x, attach, side, riser in unit.pins:
+                key = unit.instance.key if net == TREE_NET else None
+                pins.append({"net": net, "key": key, "x": unit.x(local_x), "attach": attach, "row": r,
+                             "channel": 2 * r + (0 if side == "up" else 1), "riser": riser, "unit": unit})
+    intervals = {}
+    for pin in pins:
+        key = (pin["net"], pin["key"])
+        span = intervals.setdefault(pin["channel"], {}).setdefault(key, [pin["x"], pin["x"]])
+        span[0], span[1] = min(span[0], pin["x"]), max(span[1], pin["x"])
+
+    # Reserve the tree's leaf stacks against trunks
+    pair_channel = 2 * rows.index("pairs") + 1
+    trunks = []
+    for (net, key), (x0, x1) in intervals.get(pair_channel, {}).items():
+        if net == TREE_NET:
+            trunks.append((None, (x0 + x1) // 2, WIRE, pair_channel, pair_channel))
+
+    def free(x, wire, low, high):
+        for _, x2, wire2, low2, high2 in trunks:
+            if low2 <= high and low <= high2 and abs(x - x2) < (wire + wire2) / 2 + SPACE:
+                return False
+        return True
+
+    def add_trunk(net, preferred, low, high):
+        wire = POWER_WIRE if net in POWER_NETS else WIRE
+        preferred = snap(preferred)
+        for step in range(100000):
+            for x in (preferred + 100 * step, preferred - 100 * step):
+                if free(x, wire, low, high):
+                    trunks.append((net, x, wire, low, high))
+                    return
+        raise SystemExit(f"folders: no lane for {net}")
+
+    # One trunk joins every channel of a net, at the x that needs the least track
+    channels_of = {}
+    for channel, spans in intervals.items():
+        for (net, key) in spans:
+            if key is None:
+                channels_of.setdefault(net, set()).add(channel)
+    for net, channels in sorted(channels_of.items()):
+        if len(channels) < 2:
+            continue
+        spans = [intervals[c][(net, None)] for c in channels]
+        xs = sorted(p["x"] for p in pins if p["net"] == net)
+        median = xs[len(xs) // 2]
+        candidates = sorted({v for s in spans for v in s})
+        cost = lambda x: (sum(max(0, s[0] - x, x - s[1]) for s in spans), abs(x - median))
+        add_trunk(net, min(candidates, key=cost), min(channels), max(channels))
+
+    # Supplies get one more trunk in each block where they reach two channels
+    for net in POWER_NETS:
+        for left, right in zip(block_edges, block_edges[1:]):
+            local = sorted({p["channel"] for p in pins if p["net"] == net and left <= p["x"] < right})
+            xs = sorted(p["x"] for p in pins if p["net"] == net and left <= p["x"] < right)
+            if len(local) >= 2:
+                add_trunk(net, xs[len(xs) // 2], local[0], local[-1])
+
+    # Stretch each track to its trunks, at least 0.6 um long
+    for net, x, wire, low, high in trunks:
+        for channel in range(low, high + 1):
+            span = intervals.get(channel, {}).get((net, None))
+            if span is not None:
+                reach = (wire - WIRE) // 2
+                span[0], span[1] = min(span[0], x - reach), max(span[1], x + reach)
+    edges = {}
+    for channel, spans in intervals.items():
+        edges[channel] = {}
+        for key, (x0, x1) in spans.items():
+            x0, x1 = x0 - WIRE // 2, x1 + WIRE // 2
+            if x1 - x0 < 600:
+                x0, x1 = (x0 + x1) // 2 - 300, (x0 + x1) // 2 + 300
+            edges[channel][key] = (x0, x1)
+    outputs = {d.drain if d.source == SUPPLY else d.source for d in devices if d.kind == "rppd"}
+    tracks = {c: pack_tracks(edges.get(c, {}), outputs) for c in range(2 * len(rows))}
+
+    # Stack rows and channels from the bottom up
+    baseline, y = {}, 0
+    for r in reversed(range(len(rows))):
+        units = placed[rows[r]]
+        low = min(u.box[1] for u in units)
+        high = max(u.box[3] for u in units)
+        y = stack(reversed(tracks[2 * r + 1]), y)
+        baseline[r] = y + CHANNEL_GAP - low
+        y = stack(tracks[2 * r], baseline[r] + high + CHANNEL_GAP)
+        y += CHANNEL_GAP
+    core_height = y
+    track_of = {}
+    for channel, channel_tracks in tracks.items():
+        for track in channel_tracks:
+            for key, x0, x1 in track.spans:
+                track_of[(channel,) + key] = (track, x0, x1)
+
+    top = gdstk.Cell("folders")
+    library = gdstk.Library("folders", unit=1e-6, precision=1e-9)
+
+    # Devices and their own straps
+    for r, row in enumerate(rows):
+        for unit in placed[row]:
+            flip = unit.instance.flip
+            top.add(gdstk.Reference(unit.cell, (unit.origin / 1000, baseline[r] / 1000),
+                                    rotation=3.141592653589793 if flip else 0, x_reflection=flip))
+            for layer, local in unit.shapes:
+                x0, y0, x1, y1 = unit.span(local)
+                box(top, layer, x0, baseline[r] + y0, x1, baseline[r] + y1)
+
+    # Risers from every terminal to its track
+    for pin in pins:
+        track, _, _ = track_of[(pin["channel"], pin["net"], pin["key"])]
+        x, half = pin["x"], pin["riser"] // 2
+        start = baseline[pin["row"]] + pin["attach"]
+        box(top, METAL[1], x - half, start, x + half, track.y)
+        pad = (x - 145, track.y - track.width // 2, x + 145, track.y + track.width // 2)
+        box(top, METAL[1], *pad)
+        via_array(top, 1, *pad)
+
+    # Tracks
+    for channel, channel_tracks in tracks.items():
+        for track in channel_tracks:
+            for key, x0, x1 in track.spans:
+                box(top, METAL[2], x0, track.y - track.width // 2, x1, track.y + track.width // 2)
+
+    # Trunks
+    for net, x, wire, low, high in trunks:
+        if net is None:
+            continue
+        ys = [track_of[(c, net, None)][0].y for c in range(low, high + 1) if (c, net, None) in track_of]
+        reach = [track_of[(c, net, None)][0] for c in range(low, high + 1) if (c, net, None) in track_of]
+        box(top, METAL[3], x - wire // 2, min(ys) - wire // 2, x + wire // 2, max(ys) + wire // 2)
+        for track in reach:
+            via_array(top, 2, x - wire // 2, track.y - track.width // 2, x + wire // 2, track.y + track.width // 2)
+
+    # Balanced tree to the pairs' tree-net gates. Leaves sit on the slot centres of every
+    # folder, real or not, all on one track; each node lies midway between its children, so
+    # every leaf is the same length of wire from the root.
+    leaves = {key: (x0 + x1) // 2 for (net, key), (x0, x1) in intervals.get(pair_channel, {}).items()
+              if net == TREE_NET}
+    folder_count = 1
+    while folder_count < len(folders):
+        folder_count *= 2
+    nodes = []
+    for f in range(folder_count):
+        for s in range(slots):
+            x = f * width + margin + s * pitch + pitch // 2
+            groups = folders[f]["slots"] if f < len(folders) else []
+            key = groups[s][0].key if s < len(groups) else None
+            if key in leaves and leaves[key] != x:
+                raise SystemExit(f"folders: tree leaf {key} at {leaves[key]} nm is off its slot centre {x} nm")
+            nodes.append((x, key in leaves))
+    y_child = None
+    for key, x in leaves.items():
+        y_child = track_of[(pair_channel, TREE_NET, key)][0].y
+        for level in (2, 3, 4):
+            via_array(top, level, x - 150, y_child - 150, x + 150, y_child + 150)
+        box(top, METAL[3], x - 150, y_child - 300, x + 150, y_child + 300)
+        box(top, METAL[4], x - 150, y_child - 300, x + 150, y_child + 300)
+    level = 0
+    while len(nodes) > 1:
+        level += 1
+        y_parent = baseline[rows.index("pairs")] + 500 + level * TREE_STEP
+        parents = []
+        for left, right in zip(nodes[0::2], nodes[1::2]):
+            x_parent = (left[0] + right[0]) // 2
+            reached = [x for x, used in (left, right) if used]
+            for x in reached:
+                box(top, METAL[5], x - WIRE // 2, y_child - WIRE // 2, x + WIRE // 2, y_parent + WIRE // 2)
+                via_array(top, 4, x - 150, y_parent - 150, x + 150, y_parent + 150)
+            if reached:
+                ends = reached + [x_parent]
+                box(top, METAL[4], min(ends) - WIRE // 2, y_parent - WIRE // 2, max(ends) + WIRE // 2, y_parent + WIRE // 2)
+                via_array(top, 4, x_parent - 150, y_parent - 150, x_parent + 150, y_parent + 150)
+                box(top, METAL[5], x_parent - WIRE // 2, y_parent - WIRE // 2, x_parent + WIRE // 2, y_parent + WIRE // 2)
+            parents.append((x_parent, bool(reached)))
+        nodes, y_child = parents, y_parent
+    root_x, root_y = nodes[0][0], y_child
+
+    # Well over the PMOS of the bias
+    for row in rows:
+        pmos = [u for u in placed[row] if u.instance.pcell in ("pmos", "ntap1")]
+        if pmos:
+            r = rows.index(row)
+            spans = [u.span(u.box) for u in pmos]
+            box(top, NWELL, min(s[0] for s in spans) - 200, baseline[r] + min(s[1] for s in spans) - 200,
+                max(s[2] for s in spans) + 200, baseline[r] + max(s[3] for s in spans) + 200)
+
+    # Labels: ports as pins, every other net of the table as text
+    names = sorted({p["net"] for p in pins})
+    missing = [p for p in ports if p not in names]
+    if missing:
+        raise SystemExit(f"folders: ports {missing} reach no device")
+    for net in names:
+        if net == TREE_NET:
+            x, y, layer, height = root_x, root_y, METAL[5], WIRE
+        else:
+            channel = min(c for c in range(2 * len(rows)) if (c, net, None) in track_of)
+            track, x0, x1 = track_of[(channel, net, None)]
+            x, y, layer, height = (x0 + x1) // 2, track.y, METAL[2], track.width
+        if net == TREE_NET:
+            box(top, METAL[5], x - 300, y - 300, x + 300, y + 300)
+            height = 600
+        if net in ports:
+            box(top, (layer[0], PIN_TYPE), x - 300, y - height // 2, x + 300, y + height // 2)
+            top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=layer[0], texttype=PIN_TYPE))
+        else:
+            top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=layer[0], texttype=TEXT_TYPE))
+
+    # Write the core with its device cells
+    library.add(top)
+    for cell in cells.values():
+        library.add(cell)
+    os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
+    library.write_gds(out_path)
+    units = sum(len(u) for u in placed.values())
+    print(f"folders: {units} cells, {len(pins)} risers, {sum(1 for t in trunks if t[0])} trunks, "
+          f"{len(leaves)} tree leaves")
+    print(f"folders: core {core_width / 1000:.2f} x {core_height / 1000:.2f} um, wrote {out_path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the folding amplifiers")
+    parser.add_argument("--devices", help="write the list of device cells to this JSON file and stop")
+    parser.add_argument("--cells", default="build/layout/devices", help="folder of the device cells")
+    parser.add_argument("--out", default="build/layout/folders.gds")
+    args = parser.parse_args()
+    devices, ports = read_table()
+    blocks, rows, slots = instances(devices)
+    print(f"folders: {len(devices)} devices, {sum(b['kind'] == 'folder' for b in blocks)} folders, "
+          f"{slots} slots a folder, rows {' '.join(rows)}")
+    if args.devices:
+        write_device_list(blocks, args.devices)
+        return
+    draw(devices, blocks, rows, slots, ports, args.cells, args.out)
+
+
+if __name__ == "__main__":
+    main()
