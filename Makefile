@@ -57,6 +57,7 @@ conversion: deps all
 
 # Draw the folding amplifiers: device cells from the IHP PCells, then the core
 KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_DIR := $(BUILD)/layout
 

@@ -355,9 +355,7 @@ def instances(devices):
     folders, tails, bias = roles(devices)
     stages = max(len(chain) for chain in tails.values())
     tail_rows = [f"tail{k + 1}a" for k in range(stages)] + [f"tail{k + 1}b" for k in range(stages)]
-    slots = 1
-    while slots < max(len(f["groups"]) for f in folders):
-        slots *= 2
+    slots = max(len(f["groups"]) for f in folders)
     blocks = []
     for index, folder in enumerate(folders):
         block = {"name": f"folder{index}", "kind": "folder", "slots": [], "tails": {}}
@@ -712,6 +710,55 @@ def box(cell, layer, x0, y0, x1, y1):
                              layer=layer[0], datatype=layer[1]))
 
 
+# Tree
+#
+# A zero-skew tree: each node sits on its two children's span where the wire from it to
+# every leaf below is equally long, the vertical steps included. Leaves need no grid.
+
+class Node:
+    def __init__(self, x, y, length=0, children=()):
+        self.x, self.y, self.length, self.children = x, y, length, children
+
+    def leaf_lengths(self, above=0):
+        if not self.children:
+            return [above]
+        return [length for child in self.children
+                for length in child.leaf_lengths(above + abs(self.x - child.x) + self.y - child.y)]
+
+
+def merge(left, right):
+    y = max(left.y, right.y) + TREE_STEP
+    via_left = left.length + y - left.y
+    via_right = right.length + y - right.y
+    span = right.x - left.x
+    reach = (span + via_right - via_left) / 2
+    if not 0 <= reach <= span:
+        raise SystemExit(f"folders: the tree cannot balance subtrees at {left.x} and {right.x} nm without a detour")
+    return Node(snap(left.x + reach), y, via_left + reach, (left, right))
+
+
+def balanced(nodes):
+    if len(nodes) == 1:
+        return nodes[0]
+    half = len(nodes) // 2
+    return merge(balanced(nodes[:half]), balanced(nodes[half:]))
+
+
+def draw_tree(cell, node):
+    """Metal5 up from each child, Metal4 across to the node"""
+    if not node.children:
+        return
+    ends = [node.x]
+    for child in node.children:
+        draw_tree(cell, child)
+        box(cell, METAL[5], child.x - WIRE // 2, child.y - WIRE // 2, child.x + WIRE // 2, node.y + WIRE // 2)
+        via_array(cell, 4, child.x - 150, node.y - 150, child.x + 150, node.y + 150)
+        ends.append(child.x)
+    box(cell, METAL[4], min(ends) - WIRE // 2, node.y - WIRE // 2, max(ends) + WIRE // 2, node.y + WIRE // 2)
+    via_array(cell, 4, node.x - 150, node.y - 150, node.x + 150, node.y + 150)
+    box(cell, METAL[5], node.x - WIRE // 2, node.y - WIRE // 2, node.x + WIRE // 2, node.y + WIRE // 2)
+
+
 def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     # Read the device cells
     cells = {}
@@ -723,7 +770,7 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     def make(instance):
         return Unit(instance, cells[instance.cell])
 
-    # Place the folders at one pitch, so that the tree's leaves sit on one grid, then the bias
+    # Place the folders at one pitch, then the bias
     folders = [b for b in blocks if b["kind"] == "folder"]
     for block in folders:
         block["slot_count"] = slots
@@ -887,49 +934,26 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
         for track in reach:
             via_array(top, 2, x - wire // 2, track.y - track.width // 2, x + wire // 2, track.y + track.width // 2)
 
-    # Balanced tree to the pairs' tree-net gates. Leaves sit on the slot centres of every
-    # folder, real or not, all on one track; each node lies midway between its children, so
-    # every leaf is the same length of wire from the root.
-    leaves = {key: (x0 + x1) // 2 for (net, key), (x0, x1) in intervals.get(pair_channel, {}).items()
-              if net == TREE_NET}
-    folder_count = 1
-    while folder_count < len(folders):
-        folder_count *= 2
-    nodes = []
-    for f in range(folder_count):
-        for s in range(slots):
-            x = f * width + margin + s * pitch + pitch // 2
-            groups = folders[f]["slots"] if f < len(folders) else []
-            key = groups[s][0].key if s < len(groups) else None
-            if key in leaves and leaves[key] != x:
-                raise SystemExit(f"folders: tree leaf {key} at {leaves[key]} nm is off its slot centre {x} nm")
-            nodes.append((x, key in leaves))
-    y_child = None
-    for key, x in leaves.items():
-        y_child = track_of[(pair_channel, TREE_NET, key)][0].y
-        for level in (2, 3, 4):
-            via_array(top, level, x - 150, y_child - 150, x + 150, y_child + 150)
-        box(top, METAL[3], x - 150, y_child - 300, x + 150, y_child + 300)
-        box(top, METAL[4], x - 150, y_child - 300, x + 150, y_child + 300)
-    level = 0
-    while len(nodes) > 1:
-        level += 1
-        y_parent = baseline[rows.index("pairs")] + 500 + level * TREE_STEP
-        parents = []
-        for left, right in zip(nodes[0::2], nodes[1::2]):
-            x_parent = (left[0] + right[0]) // 2
-            reached = [x for x, used in (left, right) if used]
-            for x in reached:
-                box(top, METAL[5], x - WIRE // 2, y_child - WIRE // 2, x + WIRE // 2, y_parent + WIRE // 2)
-                via_array(top, 4, x - 150, y_parent - 150, x + 150, y_parent + 150)
-            if reached:
-                ends = reached + [x_parent]
-                box(top, METAL[4], min(ends) - WIRE // 2, y_parent - WIRE // 2, max(ends) + WIRE // 2, y_parent + WIRE // 2)
-                via_array(top, 4, x_parent - 150, y_parent - 150, x_parent + 150, y_parent + 150)
-                box(top, METAL[5], x_parent - WIRE // 2, y_parent - WIRE // 2, x_parent + WIRE // 2, y_parent + WIRE // 2)
-            parents.append((x_parent, bool(reached)))
-        nodes, y_child = parents, y_parent
-    root_x, root_y = nodes[0][0], y_child
+    # Balanced tree to the pairs' tree-net gates, one subtree a folder
+    outside = [p for p in pins if p["net"] == TREE_NET and p["channel"] != pair_channel]
+    if outside:
+        raise SystemExit(f"folders: {TREE_NET} reaches a gate outside the pair row, which the tree does not serve")
+    leaves = {}
+    for (net, key), (x0, x1) in intervals.get(pair_channel, {}).items():
+        if net == TREE_NET:
+            y = track_of[(pair_channel, TREE_NET, key)][0].y
+            leaves.setdefault(key[0], []).append(Node((x0 + x1) // 2, y))
+            for level in (2, 3, 4):
+                via_array(top, level, (x0 + x1) // 2 - 150, y - 150, (x0 + x1) // 2 + 150, y + 150)
+            box(top, METAL[3], (x0 + x1) // 2 - 150, y - 300, (x0 + x1) // 2 + 150, y + 300)
+            box(top, METAL[4], (x0 + x1) // 2 - 150, y - 300, (x0 + x1) // 2 + 150, y + 300)
+    subtrees = [balanced(sorted(leaves[f], key=lambda n: n.x)) for f in sorted(leaves)]
+    root = balanced(subtrees)
+    draw_tree(top, root)
+    lengths = root.leaf_lengths()
+    print(f"folders: tree of {len(lengths)} leaves, {min(lengths) / 1000:.3f} to {max(lengths) / 1000:.3f} um "
+          f"from the root")
+    root_x, root_y = root.x, root.y
 
     # Well over the PMOS of the bias
     for row in rows:
@@ -969,7 +993,7 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     library.write_gds(out_path)
     units = sum(len(u) for u in placed.values())
     print(f"folders: {units} cells, {len(pins)} risers, {sum(1 for t in trunks if t[0])} trunks, "
-          f"{len(leaves)} tree leaves")
+          f"{len(lengths)} tree leaves")
     print(f"folders: core {core_width / 1000:.2f} x {core_height / 1000:.2f} um, wrote {out_path}")
 
 
