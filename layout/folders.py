@@ -147,6 +147,7 @@ xf3baltb     nmos    7.71u     2u  1  f3baltx VBN   VSS
 
 import argparse
 import json
+import math
 import os
 
 import gdstk
@@ -759,242 +760,228 @@ def draw_tree(cell, node):
     box(cell, METAL[5], node.x - WIRE // 2, node.y - WIRE // 2, node.x + WIRE // 2, node.y + WIRE // 2)
 
 
-def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
-    # Read the device cells
-    cells = {}
-    for instance in all_instances(blocks):
-        if instance.cell not in cells:
-            library = gdstk.read_gds(os.path.join(cell_dir, instance.cell + ".gds"))
-            cells[instance.cell] = library.top_level()[0]
+# Core
 
-    def make(instance):
-        return Unit(instance, cells[instance.cell])
-
-    # Place the folders at one pitch, then the bias
+def place_core(blocks, rows, slots, make):
+    """Place the folders at one pitch, then the bias; returns units by row and block edges"""
     folders = [b for b in blocks if b["kind"] == "folder"]
     for block in folders:
         block["slot_count"] = slots
     width = max(place_folder(b, make)[1] for b in folders)
     placed = {row: [] for row in rows}
-    x = 0
-    for block in folders:
-        rows_of, block_width, margin, pitch = place_folder(block, make, width)
+    x, edges = 0, []
+    for block in blocks:
+        if block["kind"] == "folder":
+            rows_of, block_width, _, pitch = place_folder(block, make, width)
+        else:
+            rows_of, block_width = place_bias(block, make)
         for row, units in rows_of.items():
             for unit in units:
                 unit.origin += x
             placed[row] += units
-        block["x"] = x
+        edges.append(x)
         x += block_width
-    for block in blocks:
-        if block["kind"] == "bias":
-            rows_of, block_width = place_bias(block, make)
-            for row, units in rows_of.items():
-                for unit in units:
-                    unit.origin += x
-                placed[row] += units
-            block["x"] = x
-            x += block_width
-    core_width = x
-    block_edges = [b["x"] for b in blocks] + [core_width]
-    print(f"folders: folder pitch {width / 1000:.2f} um, slot pitch {pitch / 1000:.2f} um, "
-          f"core width {core_width / 1000:.2f} um")
+    print(f"folders: folder pitch {width / 1000:.2f} um, slot pitch {pitch / 1000:.2f} um")
+    return placed, edges + [x]
 
-    # Collect pins by channel: channel 2r is above row r, 2r+1 below it
-    pins = []
+
+def collect_pins(placed, rows):
+    """Terminals by channel (2r above row r, 2r+1 below it) and each net's span in a channel"""
+    pins, intervals = [], {}
     for r, row in enumerate(rows):
         for unit in placed[row]:
             for net, local_x, attach, side, riser in unit.pins:
+                # Each pair's tree-net gates keep a track piece of their own: a leaf
                 key = unit.instance.key if net == TREE_NET else None
                 pins.append({"net": net, "key": key, "x": unit.x(local_x), "attach": attach, "row": r,
-                             "channel": 2 * r + (0 if side == "up" else 1), "riser": riser, "unit": unit})
-    intervals = {}
+                             "channel": 2 * r + (0 if side == "up" else 1), "riser": riser})
     for pin in pins:
-        key = (pin["net"], pin["key"])
-        span = intervals.setdefault(pin["channel"], {}).setdefault(key, [pin["x"], pin["x"]])
+        span = intervals.setdefault(pin["channel"], {}).setdefault((pin["net"], pin["key"]), [pin["x"], pin["x"]])
         span[0], span[1] = min(span[0], pin["x"]), max(span[1], pin["x"])
+    return pins, intervals
 
-    # Reserve the tree's leaf stacks against trunks
-    pair_channel = 2 * rows.index("pairs") + 1
+
+def choose_trunks(pins, intervals, leaf_channel, edges):
+    """Metal3 lanes that join each net's tracks across channels"""
     trunks = []
-    for (net, key), (x0, x1) in intervals.get(pair_channel, {}).items():
+    # Reserve the tree's leaf stacks
+    for (net, key), (x0, x1) in intervals.get(leaf_channel, {}).items():
         if net == TREE_NET:
-            trunks.append((None, (x0 + x1) // 2, WIRE, pair_channel, pair_channel))
+            trunks.append((None, (x0 + x1) // 2, WIRE, leaf_channel, leaf_channel))
 
     def free(x, wire, low, high):
-        for _, x2, wire2, low2, high2 in trunks:
-            if low2 <= high and low <= high2 and abs(x - x2) < (wire + wire2) / 2 + SPACE:
-                return False
-        return True
+        return all(not (low2 <= high and low <= high2 and abs(x - x2) < (wire + wire2) / 2 + SPACE)
+                   for _, x2, wire2, low2, high2 in trunks)
 
-    def add_trunk(net, preferred, low, high):
+    def add(net, preferred, low, high):
         wire = POWER_WIRE if net in POWER_NETS else WIRE
-        preferred = snap(preferred)
         for step in range(100000):
-            for x in (preferred + 100 * step, preferred - 100 * step):
+            for x in (snap(preferred) + 100 * step, snap(preferred) - 100 * step):
                 if free(x, wire, low, high):
                     trunks.append((net, x, wire, low, high))
                     return
         raise SystemExit(f"folders: no lane for {net}")
 
-    # One trunk joins every channel of a net, at the x that needs the least track
+    # Join every channel of a net where its tracks need the least stretching
     channels_of = {}
     for channel, spans in intervals.items():
-        for (net, key) in spans:
+        for net, key in spans:
             if key is None:
                 channels_of.setdefault(net, set()).add(channel)
     for net, channels in sorted(channels_of.items()):
-        if len(channels) < 2:
-            continue
-        spans = [intervals[c][(net, None)] for c in channels]
-        xs = sorted(p["x"] for p in pins if p["net"] == net)
-        median = xs[len(xs) // 2]
-        candidates = sorted({v for s in spans for v in s})
-        cost = lambda x: (sum(max(0, s[0] - x, x - s[1]) for s in spans), abs(x - median))
-        add_trunk(net, min(candidates, key=cost), min(channels), max(channels))
+        if len(channels) > 1:
+            spans = [intervals[c][(net, None)] for c in channels]
+            xs = sorted(p["x"] for p in pins if p["net"] == net)
+            stretch = lambda x: (sum(max(0, s[0] - x, x - s[1]) for s in spans), abs(x - xs[len(xs) // 2]))
+            add(net, min({v for s in spans for v in s}, key=stretch), min(channels), max(channels))
 
-    # Supplies get one more trunk in each block where they reach two channels
+    # Give the supplies one more trunk in each block where they reach two channels
     for net in POWER_NETS:
-        for left, right in zip(block_edges, block_edges[1:]):
-            local = sorted({p["channel"] for p in pins if p["net"] == net and left <= p["x"] < right})
-            xs = sorted(p["x"] for p in pins if p["net"] == net and left <= p["x"] < right)
-            if len(local) >= 2:
-                add_trunk(net, xs[len(xs) // 2], local[0], local[-1])
+        for left, right in zip(edges, edges[1:]):
+            local = [p for p in pins if p["net"] == net and left <= p["x"] < right]
+            channels = sorted({p["channel"] for p in local})
+            if len(channels) > 1:
+                add(net, sorted(p["x"] for p in local)[len(local) // 2], channels[0], channels[-1])
+    return trunks
 
-    # Stretch each track to its trunks, at least 0.6 um long
+
+def lay_tracks(intervals, trunks, outputs, channel_count):
+    """Stretch each net's span to its trunks and pack the spans onto tracks"""
     for net, x, wire, low, high in trunks:
         for channel in range(low, high + 1):
             span = intervals.get(channel, {}).get((net, None))
             if span is not None:
                 reach = (wire - WIRE) // 2
                 span[0], span[1] = min(span[0], x - reach), max(span[1], x + reach)
-    edges = {}
-    for channel, spans in intervals.items():
-        edges[channel] = {}
-        for key, (x0, x1) in spans.items():
+    tracks, track_of = {}, {}
+    for channel in range(channel_count):
+        edges = {}
+        for key, (x0, x1) in intervals.get(channel, {}).items():
             x0, x1 = x0 - WIRE // 2, x1 + WIRE // 2
+            # Keep Metal2 above its least area
             if x1 - x0 < 600:
                 x0, x1 = (x0 + x1) // 2 - 300, (x0 + x1) // 2 + 300
-            edges[channel][key] = (x0, x1)
-    outputs = {d.drain if d.source == SUPPLY else d.source for d in devices if d.kind == "rppd"}
-    tracks = {c: pack_tracks(edges.get(c, {}), outputs) for c in range(2 * len(rows))}
+            edges[key] = (x0, x1)
+        tracks[channel] = pack_tracks(edges, outputs)
+        for track in tracks[channel]:
+            for key, x0, x1 in track.spans:
+                track_of[(channel,) + key] = (track, x0, x1)
+    return tracks, track_of
 
-    # Stack rows and channels from the bottom up
+
+def stack_rows(placed, rows, tracks):
+    """Set each row's baseline and each track's centre from the bottom up"""
     baseline, y = {}, 0
     for r in reversed(range(len(rows))):
         units = placed[rows[r]]
-        low = min(u.box[1] for u in units)
-        high = max(u.box[3] for u in units)
         y = stack(reversed(tracks[2 * r + 1]), y)
-        baseline[r] = y + CHANNEL_GAP - low
-        y = stack(tracks[2 * r], baseline[r] + high + CHANNEL_GAP)
+        baseline[r] = y + CHANNEL_GAP - min(u.box[1] for u in units)
+        y = stack(tracks[2 * r], baseline[r] + max(u.box[3] for u in units) + CHANNEL_GAP)
         y += CHANNEL_GAP
-    core_height = y
-    track_of = {}
-    for channel, channel_tracks in tracks.items():
-        for track in channel_tracks:
-            for key, x0, x1 in track.spans:
-                track_of[(channel,) + key] = (track, x0, x1)
+    return baseline, y
 
+
+def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
+    # Read the device cells
+    cells = {}
+    for instance in all_instances(blocks):
+        if instance.cell not in cells:
+            cells[instance.cell] = gdstk.read_gds(os.path.join(cell_dir, instance.cell + ".gds")).top_level()[0]
+
+    # Place, then plan the wiring
+    placed, edges = place_core(blocks, rows, slots, lambda instance: Unit(instance, cells[instance.cell]))
+    pins, intervals = collect_pins(placed, rows)
+    leaf_channel = 2 * rows.index("pairs") + 1
+    if any(p["net"] == TREE_NET and p["channel"] != leaf_channel for p in pins):
+        raise SystemExit(f"folders: {TREE_NET} reaches a gate outside the pair row, which the tree does not serve")
+    trunks = choose_trunks(pins, intervals, leaf_channel, edges)
+    outputs = {d.drain if d.source == SUPPLY else d.source for d in devices if d.kind == "rppd"}
+    tracks, track_of = lay_tracks(intervals, trunks, outputs, 2 * len(rows))
+    baseline, height = stack_rows(placed, rows, tracks)
     top = gdstk.Cell("folders")
-    library = gdstk.Library("folders", unit=1e-6, precision=1e-9)
 
-    # Devices and their own straps
+    # Devices and their gate straps
     for r, row in enumerate(rows):
         for unit in placed[row]:
             flip = unit.instance.flip
             top.add(gdstk.Reference(unit.cell, (unit.origin / 1000, baseline[r] / 1000),
-                                    rotation=3.141592653589793 if flip else 0, x_reflection=flip))
+                                    rotation=math.pi if flip else 0, x_reflection=flip))
             for layer, local in unit.shapes:
                 x0, y0, x1, y1 = unit.span(local)
                 box(top, layer, x0, baseline[r] + y0, x1, baseline[r] + y1)
 
     # Risers from every terminal to its track
     for pin in pins:
-        track, _, _ = track_of[(pin["channel"], pin["net"], pin["key"])]
+        track = track_of[(pin["channel"], pin["net"], pin["key"])][0]
         x, half = pin["x"], pin["riser"] // 2
-        start = baseline[pin["row"]] + pin["attach"]
-        box(top, METAL[1], x - half, start, x + half, track.y)
+        box(top, METAL[1], x - half, baseline[pin["row"]] + pin["attach"], x + half, track.y)
         pad = (x - 145, track.y - track.width // 2, x + 145, track.y + track.width // 2)
         box(top, METAL[1], *pad)
         via_array(top, 1, *pad)
 
-    # Tracks
-    for channel, channel_tracks in tracks.items():
+    # Tracks and trunks
+    for channel_tracks in tracks.values():
         for track in channel_tracks:
             for key, x0, x1 in track.spans:
                 box(top, METAL[2], x0, track.y - track.width // 2, x1, track.y + track.width // 2)
-
-    # Trunks
     for net, x, wire, low, high in trunks:
+        reach = [track_of[(c, net, None)][0] for c in range(low, high + 1) if (c, net, None) in track_of]
         if net is None:
             continue
-        ys = [track_of[(c, net, None)][0].y for c in range(low, high + 1) if (c, net, None) in track_of]
-        reach = [track_of[(c, net, None)][0] for c in range(low, high + 1) if (c, net, None) in track_of]
-        box(top, METAL[3], x - wire // 2, min(ys) - wire // 2, x + wire // 2, max(ys) + wire // 2)
+        box(top, METAL[3], x - wire // 2, min(t.y for t in reach) - wire // 2,
+            x + wire // 2, max(t.y for t in reach) + wire // 2)
         for track in reach:
             via_array(top, 2, x - wire // 2, track.y - track.width // 2, x + wire // 2, track.y + track.width // 2)
 
     # Balanced tree to the pairs' tree-net gates, one subtree a folder
-    outside = [p for p in pins if p["net"] == TREE_NET and p["channel"] != pair_channel]
-    if outside:
-        raise SystemExit(f"folders: {TREE_NET} reaches a gate outside the pair row, which the tree does not serve")
     leaves = {}
-    for (net, key), (x0, x1) in intervals.get(pair_channel, {}).items():
+    for (net, key), (x0, x1) in intervals.get(leaf_channel, {}).items():
         if net == TREE_NET:
-            y = track_of[(pair_channel, TREE_NET, key)][0].y
-            leaves.setdefault(key[0], []).append(Node((x0 + x1) // 2, y))
+            x, y = (x0 + x1) // 2, track_of[(leaf_channel, TREE_NET, key)][0].y
+            leaves.setdefault(key[0], []).append(Node(x, y))
             for level in (2, 3, 4):
-                via_array(top, level, (x0 + x1) // 2 - 150, y - 150, (x0 + x1) // 2 + 150, y + 150)
-            box(top, METAL[3], (x0 + x1) // 2 - 150, y - 300, (x0 + x1) // 2 + 150, y + 300)
-            box(top, METAL[4], (x0 + x1) // 2 - 150, y - 300, (x0 + x1) // 2 + 150, y + 300)
-    subtrees = [balanced(sorted(leaves[f], key=lambda n: n.x)) for f in sorted(leaves)]
-    root = balanced(subtrees)
+                via_array(top, level, x - 150, y - 150, x + 150, y + 150)
+            box(top, METAL[3], x - 150, y - 300, x + 150, y + 300)
+            box(top, METAL[4], x - 150, y - 300, x + 150, y + 300)
+    root = balanced([balanced(sorted(leaves[f], key=lambda n: n.x)) for f in sorted(leaves)])
     draw_tree(top, root)
     lengths = root.leaf_lengths()
     print(f"folders: tree of {len(lengths)} leaves, {min(lengths) / 1000:.3f} to {max(lengths) / 1000:.3f} um "
           f"from the root")
-    root_x, root_y = root.x, root.y
 
     # Well over the PMOS of the bias
-    for row in rows:
-        pmos = [u for u in placed[row] if u.instance.pcell in ("pmos", "ntap1")]
-        if pmos:
-            r = rows.index(row)
-            spans = [u.span(u.box) for u in pmos]
+    for r, row in enumerate(rows):
+        spans = [u.span(u.box) for u in placed[row] if u.instance.pcell in ("pmos", "ntap1")]
+        if spans:
             box(top, NWELL, min(s[0] for s in spans) - 200, baseline[r] + min(s[1] for s in spans) - 200,
                 max(s[2] for s in spans) + 200, baseline[r] + max(s[3] for s in spans) + 200)
 
-    # Labels: ports as pins, every other net of the table as text
+    # Label ports as pins and every other net of the table as text, so extraction keeps the names
     names = sorted({p["net"] for p in pins})
     missing = [p for p in ports if p not in names]
     if missing:
         raise SystemExit(f"folders: ports {missing} reach no device")
     for net in names:
         if net == TREE_NET:
-            x, y, layer, height = root_x, root_y, METAL[5], WIRE
+            x, y, layer, half = root.x, root.y, METAL[5], 300
+            box(top, layer, x - half, y - half, x + half, y + half)
         else:
             channel = min(c for c in range(2 * len(rows)) if (c, net, None) in track_of)
             track, x0, x1 = track_of[(channel, net, None)]
-            x, y, layer, height = (x0 + x1) // 2, track.y, METAL[2], track.width
-        if net == TREE_NET:
-            box(top, METAL[5], x - 300, y - 300, x + 300, y + 300)
-            height = 600
+            x, y, layer, half = (x0 + x1) // 2, track.y, METAL[2], track.width // 2
         if net in ports:
-            box(top, (layer[0], PIN_TYPE), x - 300, y - height // 2, x + 300, y + height // 2)
-            top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=layer[0], texttype=PIN_TYPE))
-        else:
-            top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=layer[0], texttype=TEXT_TYPE))
+            box(top, (layer[0], PIN_TYPE), x - 300, y - half, x + 300, y + half)
+        texttype = PIN_TYPE if net in ports else TEXT_TYPE
+        top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=layer[0], texttype=texttype))
 
     # Write the core with its device cells
-    library.add(top)
-    for cell in cells.values():
-        library.add(cell)
+    library = gdstk.Library("folders", unit=1e-6, precision=1e-9)
+    library.add(top, *cells.values())
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     library.write_gds(out_path)
-    units = sum(len(u) for u in placed.values())
-    print(f"folders: {units} cells, {len(pins)} risers, {sum(1 for t in trunks if t[0])} trunks, "
-          f"{len(lengths)} tree leaves")
-    print(f"folders: core {core_width / 1000:.2f} x {core_height / 1000:.2f} um, wrote {out_path}")
+    print(f"folders: {sum(len(u) for u in placed.values())} cells, {len(pins)} risers, "
+          f"{sum(1 for t in trunks if t[0])} trunks")
+    print(f"folders: core {edges[-1] / 1000:.2f} x {height / 1000:.2f} um, wrote {out_path}")
 
 
 def main():
