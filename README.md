@@ -89,7 +89,7 @@ code of the sample taken at rising edge k is valid after edge k + 1.
 | Cell | File | Function |
 |---|---|---|
 | ladder | `spice/ladder.spice` | 16 rppd segments of 4 LSB, 394 ohm in all |
-| folders | `spice/folders.spice` | four folding amplifiers of four (folder 0: five) weak-inversion pairs, edge pairs on VREFN and VREFP, balance tails, cascoded tails, rppd loads |
+| folders | `spice/folders.spice`, `layout/folders.py` | four folding amplifiers of four (folder 0: five) weak-inversion pairs, edge pairs on VREFN and VREFP, balance tails, cascoded tails, rppd loads; drawn, as the guide Folding amplifiers layout describes |
 | interp | `spice/interp.spice` | ring of 32 rppd segments, fourfold interpolation |
 | comparator | `spice/comparator.spice` | NMOS preamp with rppd loads, StrongARM latch, SR output latch |
 | avgring | `spice/avgring.spice` | rppd averaging ring on the 16 fine preamp outputs |
@@ -127,6 +127,7 @@ on a fresh machine:
 |---|---|
 | `make conversion` | installs the Python packages, builds the encoder for d_cosim, runs the conversion bench at typical and writes `doc/conversion_tt.png` (codes against input) |
 | `make test` | installs the Python packages, builds everything and runs the unit tests; `.ci/run` calls it before `signoff run` |
+| `make layout` | draws the folders into `build/layout/folders.gds` from the IHP PCells (KLayout) and `layout/folders.py` (gdstk); `.ci/run` calls it before `signoff run`, and `signoff/folders.toml` judges it (DRC, LVS, extraction) |
 
 `signoff run signoff/ditvane.toml` judges the whole design at every corner. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
