@@ -361,12 +361,12 @@ def instances(devices):
     for index, folder in enumerate(folders):
         block = {"name": f"folder{index}", "kind": "folder", "slots": [], "tails": {}}
 
-        # Loads interdigitated, dummies at the ends
+        # Interdigitate the loads, dummies at the ends
         strips = [halves(load) for load in folder["loads"]]
         order = [pair[0] for pair in strips] + [pair[1] for pair in reversed(strips)]
         block["loads"] = [dummy_like(order[0])] + order + [dummy_like(order[-1])]
 
-        # Pairs ABBA, one group to a slot, right half mirrored
+        # Split pairs ABBA, one to a slot, right half mirrored
         for node, members in folder["groups"]:
             split = [halves(d, key=(index, node)) for d in members]
             left = [pair[0] for pair in split]
@@ -375,7 +375,7 @@ def instances(devices):
                 instance.flip = True
             block["slots"].append(left + right)
 
-        # Tails in two mirrored arrays: column i holds group i above and group n-1-i below
+        # Cross the tails: column i holds pair i above and pair n-1-i below
         count = len(folder["groups"])
         for stage in range(stages):
             for half, row in ((0, tail_rows[stage]), (1, tail_rows[stages + stage])):
@@ -387,7 +387,7 @@ def instances(devices):
                 block["tails"][row] = columns
         blocks.append(block)
 
-    # Bias: PMOS beside the loads, NMOS at the end of the last tail row
+    # Put the bias PMOS beside the loads, its NMOS after the last tail row
     pmos = [whole(d) for d in bias if d.kind == "pmos"]
     nmos = [whole(d) for d in bias if d.kind == "nmos"]
     block = {"name": "bias", "kind": "bias", "rows": {}}
@@ -405,7 +405,7 @@ def instances(devices):
         block["rows"][tail_rows[-1]] = row
     blocks.append(block)
 
-    # Taps and dummies of the folder rows
+    # Add taps and end dummies to the folder rows
     for block in blocks:
         if block["kind"] != "folder":
             continue
@@ -552,7 +552,7 @@ def place_folder(block, make, least_width=0):
     pitch = snap(group_width + pair_tap.width + 2 * UNIT_GAP, 10)
     margin = snap(BLOCK_GAP / 2 + dummy_width + pair_tap.width / 2 + UNIT_GAP, 10)
 
-    # Tail columns: tap, dummy, column 0, tap, column 1 ... column n-1, dummy, tap
+    # Size tail columns: tap, dummy, column 0, tap, column 1 ... dummy, tap
     tail_rows = list(block["tails"])
     count = len(block["tails"][tail_rows[0]])
     sequence = ["tap", "dummy_left"] + [x for c in range(count) for x in ((["tap"] if c else []) + [c])] + ["dummy_right", "tap"]
@@ -578,13 +578,13 @@ def place_folder(block, make, least_width=0):
     loads = [make(i) for i in block["loads"]]
     load_width = pack(loads, 0)
 
-    # Folder pitch: a whole number of slots, wide enough for the tails and loads
+    # Fit a whole number of slots around the tails and loads
     slots = block["slot_count"]
     width = max(2 * margin + slots * pitch, tail_width + BLOCK_GAP, load_width + BLOCK_GAP, least_width)
     pitch = -(-(width - 2 * margin) // (10 * slots)) * 10
     width = 2 * margin + slots * pitch
 
-    # Pairs: each group centred in its slot, taps on the slot edges, dummies beyond the end taps
+    # Centre each pair in its slot, taps on slot edges, dummies beyond the end taps
     placed = []
     for slot, group in enumerate(groups):
         centre = margin + slot * pitch + pitch // 2
@@ -607,7 +607,7 @@ def place_folder(block, make, least_width=0):
     dummies[1].place_left(taps[-1].left() + taps[-1].width + UNIT_GAP)
     rows["pairs"] = placed + dummies + taps
 
-    # Tails centred, aligned by column
+    # Centre the tails, aligned by column
     x = snap((width - tail_width) / 2)
     for k, item in enumerate(sequence):
         for row in tail_rows:
@@ -622,7 +622,7 @@ def place_folder(block, make, least_width=0):
     for row in tail_rows:
         rows[row] = [u for u in tail_units[row] if u is not None]
 
-    # Loads centred
+    # Centre the loads
     shift = snap((width - load_width) / 2)
     for unit in loads:
         unit.origin += shift
@@ -900,7 +900,7 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     baseline, height = stack_rows(placed, rows, tracks)
     top = gdstk.Cell("folders")
 
-    # Devices and their gate straps
+    # Draw devices and gate straps
     for r, row in enumerate(rows):
         for unit in placed[row]:
             flip = unit.instance.flip
@@ -910,7 +910,7 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
                 x0, y0, x1, y1 = unit.span(local)
                 box(top, layer, x0, baseline[r] + y0, x1, baseline[r] + y1)
 
-    # Risers from every terminal to its track
+    # Run a riser from every terminal to its track
     for pin in pins:
         track = track_of[(pin["channel"], pin["net"], pin["key"])][0]
         x, half = pin["x"], pin["riser"] // 2
@@ -919,7 +919,7 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
         box(top, METAL[1], *pad)
         via_array(top, 1, *pad)
 
-    # Tracks and trunks
+    # Draw tracks and trunks
     for channel_tracks in tracks.values():
         for track in channel_tracks:
             for key, x0, x1 in track.spans:
@@ -933,7 +933,7 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
         for track in reach:
             via_array(top, 2, x - wire // 2, track.y - track.width // 2, x + wire // 2, track.y + track.width // 2)
 
-    # Balanced tree to the pairs' tree-net gates, one subtree a folder
+    # Feed the pairs' VIN gates by a balanced tree, one subtree a folder
     leaves = {}
     for (net, key), (x0, x1) in intervals.get(leaf_channel, {}).items():
         if net == TREE_NET:
@@ -949,7 +949,7 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     print(f"folders: tree of {len(lengths)} leaves, {min(lengths) / 1000:.3f} to {max(lengths) / 1000:.3f} um "
           f"from the root")
 
-    # Well over the PMOS of the bias
+    # Cover the bias PMOS with one well
     for r, row in enumerate(rows):
         spans = [u.span(u.box) for u in placed[row] if u.instance.pcell in ("pmos", "ntap1")]
         if spans:
