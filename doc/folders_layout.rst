@@ -189,5 +189,9 @@ Built core of this commit, ``spice/folders.spice`` as it stands:
 
 About 20 fF of each output's capacitance couples the drain fingers to their
 own common-source nodes inside the pair devices; the schematic's wire-load
-estimate was 20 fF an output. The bandwidth row on the extracted core waits
-for its bench (``signoff/pending``).
+estimate was 20 fF an output. A trial ``signoff sim`` of folder_ac at ss_hot,
+with this layout given to the folders in a copy of the converter's
+configuration (every other block on its schematic, no route loads), read
+556 MHz against the 600 MHz row, where the schematic without wire loads reads
+759 MHz. The bandwidth row of this configuration waits for its bench and is
+listed in ``signoff/pending``.
