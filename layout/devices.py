@@ -4,8 +4,8 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #     klayout -b -r layout/devices.py -rd cells=build/layout/devices.json -rd out=build/layout/devices
 # The list is written by layout/folders.py --devices; each entry names one GDS cell and
-# the PCell with its parameters. Every PCell is made in a fresh layout, one at a time,
-# because the IHP library shares state between PCells in one layout.
+# the PCell with its parameters. IHP's PCells are run one at a time, each alone in a
+# fresh layout.
 
 import json
 import os
