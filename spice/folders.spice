@@ -25,8 +25,10 @@ xcasfilter VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 * Tails: eight 10 uA units (bottom w = 32u l = 2u on VBN) under a w = 64u l = 2u cascode,
 * about 87 uA. All tails are equal, so a common change of tail current scales the fold and
 * moves no crossing.
-* Loads: rppd w = 8u l = 18.3u, 0.6 kohm. At a crossing each load carries 4.5 tails, so
-* I_t R_L is held to 0.052 V for the headroom of the pairs gated at 1.05 V at ss_hot.
+* Loads: rppd w = 8u l = 15.7u, 0.52 kohm. At a crossing each load carries 4.5 tails, so
+* I_t R_L is held to 0.045 V for the headroom of the pairs gated at 1.05 V. The tightest
+* case is fast transistors at 1.08 V and 85 C, where VGS is least: 12 mV of margin there
+* against 46 mV at ss_hot (headroom bench, schematic).
 
 * Attenuate VIN for the pairs above the range
 * A pair that compares alpha VIN with T64 crosses at VIN = T64 / alpha, so tap Am of this
@@ -54,8 +56,8 @@ xdivide_bottom6 divide5 divide6 VSS rppd w=0.5u l=41.09u
 xdivide_bottom7 divide6 VSS VSS rppd w=0.5u l=41.09u
 
 * Folder 0
-xload0p VDD F0P VSS rppd w=8u l=18.3u
-xload0n VDD F0N VSS rppd w=8u l=18.3u
+xload0p VDD F0P VSS rppd w=8u l=15.7u
+xload0n VDD F0N VSS rppd w=8u l=15.7u
 * Pair on B32 below the range, VIN side on F0N
 xf0b2in F0N VIN f0b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf0b2ref F0P B32 f0b2s VSS sg13_lv_nmos w=48u l=0.2u ng=4
@@ -103,8 +105,8 @@ xf0a2tc f0a2s VBC f0a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
 xf0a2tb f0a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 1
-xload1p VDD F1P VSS rppd w=8u l=18.3u
-xload1n VDD F1N VSS rppd w=8u l=18.3u
+xload1p VDD F1P VSS rppd w=8u l=15.7u
+xload1n VDD F1N VSS rppd w=8u l=15.7u
 * Pair on B44 below the range, VIN side on F1P
 xf1b3in F1P VIN f1b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf1b3ref F1N B44 f1b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
@@ -152,8 +154,8 @@ xf1a2tc f1a2s VBC f1a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
 xf1a2tb f1a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 2
-xload2p VDD F2P VSS rppd w=8u l=18.3u
-xload2n VDD F2N VSS rppd w=8u l=18.3u
+xload2p VDD F2P VSS rppd w=8u l=15.7u
+xload2n VDD F2N VSS rppd w=8u l=15.7u
 * Pair on B40 below the range, VIN side on F2P
 xf2b3in F2P VIN f2b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf2b3ref F2N B40 f2b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
@@ -201,8 +203,8 @@ xf2a2tc f2a2s VBC f2a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
 xf2a2tb f2a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 3
-xload3p VDD F3P VSS rppd w=8u l=18.3u
-xload3n VDD F3N VSS rppd w=8u l=18.3u
+xload3p VDD F3P VSS rppd w=8u l=15.7u
+xload3n VDD F3N VSS rppd w=8u l=15.7u
 * Pair on B36 below the range, VIN side on F3P
 xf3b3in F3P VIN f3b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
 xf3b3ref F3N B36 f3b3s VSS sg13_lv_nmos w=48u l=0.2u ng=4
