@@ -7,7 +7,7 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
 PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: all deps cosim bench cosim-smoke test conversion layout layout-picture clean
+.PHONY: all deps cosim bench cosim-smoke test conversion layout layout-picture crossed clean
 
 all: cosim bench
 
@@ -74,6 +74,18 @@ $(LAYOUT_DIR)/folders.gds: layout/folders.py layout/devices.py $(BUILD)/.deps
 layout-picture: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_folders.py \
 		-rd gds=$(LAYOUT_DIR)/folders.gds -rd png=doc/folders_layout.png
+
+# Run each block's shortest bench once at the crossed corners, outside CI
+CROSSED := ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold,ff_low_hot,ss_high_cold
+CROSSED_BENCHES := folders_dc headroom folder_ac comparator avgring clkbuf
+JOBS ?= 3
+
+crossed: deps all layout
+	for bench in $(CROSSED_BENCHES); do \
+		signoff sim sizing/crossed_corners.toml $$bench --corner $(CROSSED) -j $(JOBS) \
+			--out $(BUILD)/crossed/$$bench > $(BUILD)/crossed_$$bench.log 2>&1 || true; \
+		grep -E "^$$bench |^row " $(BUILD)/crossed_$$bench.log || { echo "crossed: $$bench printed nothing"; exit 1; }; \
+	done
 
 clean:
 	rm -rf $(BUILD)
