@@ -11,138 +11,186 @@
 # Ports in the schematic's order
 PORTS = """
 VIN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
-F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS
+B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS
 """
 
 # Devices: kind nmos or pmos (sg13_lv_*) or rppd. For rppd, drain and source are its two
 # terminals and gate is "-". Bulks are VSS for nmos and rppd, VDD for pmos.
 DEVICES = """
-# name       kind        w      l ng  drain   gate  source
-xcasref      nmos       4u     2u  1  pref    VBN   VSS
-xcasmirror   pmos       4u     1u  1  pref    pref  VDD
-xcassource   pmos       4u     1u  1  VBC     pref  VDD
-xcasdiode    nmos       1u     2u  1  VBC     VBC   VSS
-xcasfilter   nmos      10u    10u  1  VSS     VBC   VSS
-xload0p      rppd       8u  30.5u  -  VDD     -     F0P
-xload0n      rppd       8u  30.5u  -  VDD     -     F0N
-xf0k0in      nmos      48u   0.2u  4  F0N     VIN   f0k0s
-xf0k0ref     nmos      48u   0.2u  4  F0P     T0    f0k0s
-xf0k0tc      nmos      64u     2u  8  f0k0s   VBC   f0k0tx
-xf0k0tb      nmos      32u     2u  4  f0k0tx  VBN   VSS
-xf0k1in      nmos      48u   0.2u  4  F0P     VIN   f0k1s
-xf0k1ref     nmos      48u   0.2u  4  F0N     T16   f0k1s
-xf0k1tc      nmos      64u     2u  8  f0k1s   VBC   f0k1tx
-xf0k1tb      nmos      32u     2u  4  f0k1tx  VBN   VSS
-xf0k2in      nmos      48u   0.2u  4  F0N     VIN   f0k2s
-xf0k2ref     nmos      48u   0.2u  4  F0P     T32   f0k2s
-xf0k2tc      nmos      64u     2u  8  f0k2s   VBC   f0k2tx
-xf0k2tb      nmos      32u     2u  4  f0k2tx  VBN   VSS
-xf0k3in      nmos      48u   0.2u  4  F0P     VIN   f0k3s
-xf0k3ref     nmos      48u   0.2u  4  F0N     T48   f0k3s
-xf0k3tc      nmos      64u     2u  8  f0k3s   VBC   f0k3tx
-xf0k3tb      nmos      32u     2u  4  f0k3tx  VBN   VSS
-xf0k4in      nmos      48u   0.2u  4  F0N     VIN   f0k4s
-xf0k4ref     nmos      48u   0.2u  4  F0P     T64   f0k4s
-xf0k4tc      nmos      64u     2u  8  f0k4s   VBC   f0k4tx
-xf0k4tb      nmos      32u     2u  4  f0k4tx  VBN   VSS
-xf0loin      nmos    7.49u   0.2u  1  F0P     VIN   f0los
-xf0loref     nmos    7.49u   0.2u  1  F0N     T0    f0los
-xf0lotc      nmos    9.98u     2u  1  f0los   VBC   f0lotx
-xf0lotb      nmos    4.99u     2u  1  f0lotx  VBN   VSS
-xf0hiin      nmos    7.58u   0.2u  1  F0P     VIN   f0his
-xf0hiref     nmos    7.58u   0.2u  1  F0N     T64   f0his
-xf0hitc      nmos   10.11u     2u  1  f0his   VBC   f0hitx
-xf0hitb      nmos    5.06u     2u  1  f0hitx  VBN   VSS
-xload1p      rppd       8u  30.5u  -  VDD     -     F1P
-xload1n      rppd       8u  30.5u  -  VDD     -     F1N
-xf1k0in      nmos      48u   0.2u  4  F1N     VIN   f1k0s
-xf1k0ref     nmos      48u   0.2u  4  F1P     T4    f1k0s
-xf1k0tc      nmos      64u     2u  8  f1k0s   VBC   f1k0tx
-xf1k0tb      nmos      32u     2u  4  f1k0tx  VBN   VSS
-xf1k1in      nmos      48u   0.2u  4  F1P     VIN   f1k1s
-xf1k1ref     nmos      48u   0.2u  4  F1N     T20   f1k1s
-xf1k1tc      nmos      64u     2u  8  f1k1s   VBC   f1k1tx
-xf1k1tb      nmos      32u     2u  4  f1k1tx  VBN   VSS
-xf1k2in      nmos      48u   0.2u  4  F1N     VIN   f1k2s
-xf1k2ref     nmos      48u   0.2u  4  F1P     T36   f1k2s
-xf1k2tc      nmos      64u     2u  8  f1k2s   VBC   f1k2tx
-xf1k2tb      nmos      32u     2u  4  f1k2tx  VBN   VSS
-xf1k3in      nmos      48u   0.2u  4  F1P     VIN   f1k3s
-xf1k3ref     nmos      48u   0.2u  4  F1N     T52   f1k3s
-xf1k3tc      nmos      64u     2u  8  f1k3s   VBC   f1k3tx
-xf1k3tb      nmos      32u     2u  4  f1k3tx  VBN   VSS
-xf1loin      nmos    10.8u   0.2u  2  F1P     VIN   f1los
-xf1loref     nmos    10.8u   0.2u  2  F1N     T0    f1los
-xf1lotc      nmos    14.4u     2u  2  f1los   VBC   f1lotx
-xf1lotb      nmos     7.2u     2u  1  f1lotx  VBN   VSS
-xf1hiin      nmos   26.45u   0.2u  4  F1N     VIN   f1his
-xf1hiref     nmos   26.45u   0.2u  4  F1P     T64   f1his
-xf1hitc      nmos   35.26u     2u  4  f1his   VBC   f1hitx
-xf1hitb      nmos   17.63u     2u  2  f1hitx  VBN   VSS
-xf1balance   nmos    10.8u   0.2u  2  F1P     T48   f1bals
-xf1dummy     nmos    10.8u   0.2u  2  F1N     VSS   f1bals
-xf1baltc     nmos    14.4u     2u  2  f1bals  VBC   f1baltx
-xf1baltb     nmos     7.2u     2u  1  f1baltx VBN   VSS
-xload2p      rppd       8u  30.5u  -  VDD     -     F2P
-xload2n      rppd       8u  30.5u  -  VDD     -     F2N
-xf2k0in      nmos      48u   0.2u  4  F2N     VIN   f2k0s
-xf2k0ref     nmos      48u   0.2u  4  F2P     T8    f2k0s
-xf2k0tc      nmos      64u     2u  8  f2k0s   VBC   f2k0tx
-xf2k0tb      nmos      32u     2u  4  f2k0tx  VBN   VSS
-xf2k1in      nmos      48u   0.2u  4  F2P     VIN   f2k1s
-xf2k1ref     nmos      48u   0.2u  4  F2N     T24   f2k1s
-xf2k1tc      nmos      64u     2u  8  f2k1s   VBC   f2k1tx
-xf2k1tb      nmos      32u     2u  4  f2k1tx  VBN   VSS
-xf2k2in      nmos      48u   0.2u  4  F2N     VIN   f2k2s
-xf2k2ref     nmos      48u   0.2u  4  F2P     T40   f2k2s
-xf2k2tc      nmos      64u     2u  8  f2k2s   VBC   f2k2tx
-xf2k2tb      nmos      32u     2u  4  f2k2tx  VBN   VSS
-xf2k3in      nmos      48u   0.2u  4  F2P     VIN   f2k3s
-xf2k3ref     nmos      48u   0.2u  4  F2N     T56   f2k3s
-xf2k3tc      nmos      64u     2u  8  f2k3s   VBC   f2k3tx
-xf2k3tb      nmos      32u     2u  4  f2k3tx  VBN   VSS
-xf2loin      nmos   16.27u   0.2u  3  F2P     VIN   f2los
-xf2loref     nmos   16.27u   0.2u  3  F2N     T0    f2los
-xf2lotc      nmos    21.7u     2u  3  f2los   VBC   f2lotx
-xf2lotb      nmos   10.85u     2u  1  f2lotx  VBN   VSS
-xf2hiin      nmos   18.05u   0.2u  3  F2N     VIN   f2his
-xf2hiref     nmos   18.05u   0.2u  3  F2P     T64   f2his
-xf2hitc      nmos   24.06u     2u  3  f2his   VBC   f2hitx
-xf2hitb      nmos   12.03u     2u  2  f2hitx  VBN   VSS
-xf2balance   nmos   13.54u   0.2u  2  F2P     T48   f2bals
-xf2dummy     nmos   13.54u   0.2u  2  F2N     VSS   f2bals
-xf2baltc     nmos   18.05u     2u  2  f2bals  VBC   f2baltx
-xf2baltb     nmos    9.02u     2u  1  f2baltx VBN   VSS
-xload3p      rppd       8u  30.5u  -  VDD     -     F3P
-xload3n      rppd       8u  30.5u  -  VDD     -     F3N
-xf3k0in      nmos      48u   0.2u  4  F3N     VIN   f3k0s
-xf3k0ref     nmos      48u   0.2u  4  F3P     T12   f3k0s
-xf3k0tc      nmos      64u     2u  8  f3k0s   VBC   f3k0tx
-xf3k0tb      nmos      32u     2u  4  f3k0tx  VBN   VSS
-xf3k1in      nmos      48u   0.2u  4  F3P     VIN   f3k1s
-xf3k1ref     nmos      48u   0.2u  4  F3N     T28   f3k1s
-xf3k1tc      nmos      64u     2u  8  f3k1s   VBC   f3k1tx
-xf3k1tb      nmos      32u     2u  4  f3k1tx  VBN   VSS
-xf3k2in      nmos      48u   0.2u  4  F3N     VIN   f3k2s
-xf3k2ref     nmos      48u   0.2u  4  F3P     T44   f3k2s
-xf3k2tc      nmos      64u     2u  8  f3k2s   VBC   f3k2tx
-xf3k2tb      nmos      32u     2u  4  f3k2tx  VBN   VSS
-xf3k3in      nmos      48u   0.2u  4  F3P     VIN   f3k3s
-xf3k3ref     nmos      48u   0.2u  4  F3N     T60   f3k3s
-xf3k3tc      nmos      64u     2u  8  f3k3s   VBC   f3k3tx
-xf3k3tb      nmos      32u     2u  4  f3k3tx  VBN   VSS
-xf3loin      nmos   25.49u   0.2u  4  F3P     VIN   f3los
-xf3loref     nmos   25.49u   0.2u  4  F3N     T0    f3los
-xf3lotc      nmos   33.98u     2u  4  f3los   VBC   f3lotx
-xf3lotb      nmos   16.99u     2u  2  f3lotx  VBN   VSS
-xf3hiin      nmos   11.57u   0.2u  2  F3N     VIN   f3his
-xf3hiref     nmos   11.57u   0.2u  2  F3P     T64   f3his
-xf3hitc      nmos   15.42u     2u  2  f3his   VBC   f3hitx
-xf3hitb      nmos    7.71u     2u  1  f3hitx  VBN   VSS
-xf3balance   nmos   11.57u   0.2u  2  F3P     T48   f3bals
-xf3dummy     nmos   11.57u   0.2u  2  F3N     VSS   f3bals
-xf3baltc     nmos   15.42u     2u  2  f3bals  VBC   f3baltx
-xf3baltb     nmos    7.71u     2u  1  f3baltx VBN   VSS
+# name           kind      w       l ng  drain    gate  source
+xcasref          nmos      4u      2u  1  pref     VBN   VSS
+xcasmirror       pmos      4u      1u  1  pref     pref  VDD
+xcassource       pmos      4u      1u  1  VBC      pref  VDD
+xcasdiode        nmos      1u      2u  1  VBC      VBC   VSS
+xcasfilter       nmos     10u     10u  1  VSS      VBC   VSS
+xdivide4         rppd    0.5u   8.00u  -  VIN      -     A4
+xdivide8         rppd    0.5u   9.56u  -  A4       -     A8
+xdivide12        rppd    0.5u   8.40u  -  A8       -     A12
+xdivide16        rppd    0.5u   7.58u  -  A12      -     A16
+xdivide20        rppd    0.5u   7.10u  -  A16      -     A20
+xdivide24        rppd    0.5u   6.85u  -  A20      -     A24
+xdivide28        rppd    0.5u   6.95u  -  A24      -     A28
+xdivide32        rppd    0.5u   6.29u  -  A28      -     A32
+xdivide_bottom0  rppd    0.5u  41.09u  -  A32      -     divide0
+xdivide_bottom1  rppd    0.5u  41.09u  -  divide0  -     divide1
+xdivide_bottom2  rppd    0.5u  41.09u  -  divide1  -     divide2
+xdivide_bottom3  rppd    0.5u  41.09u  -  divide2  -     divide3
+xdivide_bottom4  rppd    0.5u  41.09u  -  divide3  -     divide4
+xdivide_bottom5  rppd    0.5u  41.09u  -  divide4  -     divide5
+xdivide_bottom6  rppd    0.5u  41.09u  -  divide5  -     divide6
+xdivide_bottom7  rppd    0.5u  41.09u  -  divide6  -     VSS
+xload0p          rppd      8u   18.3u  -  VDD      -     F0P
+xload0n          rppd      8u   18.3u  -  VDD      -     F0N
+xf0b2in          nmos     48u    0.2u  4  F0N      VIN   f0b2s
+xf0b2ref         nmos     48u    0.2u  4  F0P      B32   f0b2s
+xf0b2tc          nmos     64u      2u  8  f0b2s    VBC   f0b2tx
+xf0b2tb          nmos     32u      2u  4  f0b2tx   VBN   VSS
+xf0b1in          nmos     48u    0.2u  4  F0P      VIN   f0b1s
+xf0b1ref         nmos     48u    0.2u  4  F0N      B16   f0b1s
+xf0b1tc          nmos     64u      2u  8  f0b1s    VBC   f0b1tx
+xf0b1tb          nmos     32u      2u  4  f0b1tx   VBN   VSS
+xf0k0in          nmos     48u    0.2u  4  F0N      VIN   f0k0s
+xf0k0ref         nmos     48u    0.2u  4  F0P      T0    f0k0s
+xf0k0tc          nmos     64u      2u  8  f0k0s    VBC   f0k0tx
+xf0k0tb          nmos     32u      2u  4  f0k0tx   VBN   VSS
+xf0k1in          nmos     48u    0.2u  4  F0P      VIN   f0k1s
+xf0k1ref         nmos     48u    0.2u  4  F0N      T16   f0k1s
+xf0k1tc          nmos     64u      2u  8  f0k1s    VBC   f0k1tx
+xf0k1tb          nmos     32u      2u  4  f0k1tx   VBN   VSS
+xf0k2in          nmos     48u    0.2u  4  F0N      VIN   f0k2s
+xf0k2ref         nmos     48u    0.2u  4  F0P      T32   f0k2s
+xf0k2tc          nmos     64u      2u  8  f0k2s    VBC   f0k2tx
+xf0k2tb          nmos     32u      2u  4  f0k2tx   VBN   VSS
+xf0k3in          nmos     48u    0.2u  4  F0P      VIN   f0k3s
+xf0k3ref         nmos     48u    0.2u  4  F0N      T48   f0k3s
+xf0k3tc          nmos     64u      2u  8  f0k3s    VBC   f0k3tx
+xf0k3tb          nmos     32u      2u  4  f0k3tx   VBN   VSS
+xf0k4in          nmos     48u    0.2u  4  F0N      VIN   f0k4s
+xf0k4ref         nmos     48u    0.2u  4  F0P      T64   f0k4s
+xf0k4tc          nmos     64u      2u  8  f0k4s    VBC   f0k4tx
+xf0k4tb          nmos     32u      2u  4  f0k4tx   VBN   VSS
+xf0a1in          nmos     48u    0.2u  4  F0P      A16   f0a1s
+xf0a1ref         nmos     48u    0.2u  4  F0N      T64   f0a1s
+xf0a1tc          nmos     64u      2u  8  f0a1s    VBC   f0a1tx
+xf0a1tb          nmos     32u      2u  4  f0a1tx   VBN   VSS
+xf0a2in          nmos     48u    0.2u  4  F0N      A32   f0a2s
+xf0a2ref         nmos     48u    0.2u  4  F0P      T64   f0a2s
+xf0a2tc          nmos     64u      2u  8  f0a2s    VBC   f0a2tx
+xf0a2tb          nmos     32u      2u  4  f0a2tx   VBN   VSS
+xload1p          rppd      8u   18.3u  -  VDD      -     F1P
+xload1n          rppd      8u   18.3u  -  VDD      -     F1N
+xf1b3in          nmos     48u    0.2u  4  F1P      VIN   f1b3s
+xf1b3ref         nmos     48u    0.2u  4  F1N      B44   f1b3s
+xf1b3tc          nmos     64u      2u  8  f1b3s    VBC   f1b3tx
+xf1b3tb          nmos     32u      2u  4  f1b3tx   VBN   VSS
+xf1b2in          nmos     48u    0.2u  4  F1N      VIN   f1b2s
+xf1b2ref         nmos     48u    0.2u  4  F1P      B28   f1b2s
+xf1b2tc          nmos     64u      2u  8  f1b2s    VBC   f1b2tx
+xf1b2tb          nmos     32u      2u  4  f1b2tx   VBN   VSS
+xf1b1in          nmos     48u    0.2u  4  F1P      VIN   f1b1s
+xf1b1ref         nmos     48u    0.2u  4  F1N      B12   f1b1s
+xf1b1tc          nmos     64u      2u  8  f1b1s    VBC   f1b1tx
+xf1b1tb          nmos     32u      2u  4  f1b1tx   VBN   VSS
+xf1k0in          nmos     48u    0.2u  4  F1N      VIN   f1k0s
+xf1k0ref         nmos     48u    0.2u  4  F1P      T4    f1k0s
+xf1k0tc          nmos     64u      2u  8  f1k0s    VBC   f1k0tx
+xf1k0tb          nmos     32u      2u  4  f1k0tx   VBN   VSS
+xf1k1in          nmos     48u    0.2u  4  F1P      VIN   f1k1s
+xf1k1ref         nmos     48u    0.2u  4  F1N      T20   f1k1s
+xf1k1tc          nmos     64u      2u  8  f1k1s    VBC   f1k1tx
+xf1k1tb          nmos     32u      2u  4  f1k1tx   VBN   VSS
+xf1k2in          nmos     48u    0.2u  4  F1N      VIN   f1k2s
+xf1k2ref         nmos     48u    0.2u  4  F1P      T36   f1k2s
+xf1k2tc          nmos     64u      2u  8  f1k2s    VBC   f1k2tx
+xf1k2tb          nmos     32u      2u  4  f1k2tx   VBN   VSS
+xf1k3in          nmos     48u    0.2u  4  F1P      VIN   f1k3s
+xf1k3ref         nmos     48u    0.2u  4  F1N      T52   f1k3s
+xf1k3tc          nmos     64u      2u  8  f1k3s    VBC   f1k3tx
+xf1k3tb          nmos     32u      2u  4  f1k3tx   VBN   VSS
+xf1a1in          nmos     48u    0.2u  4  F1N      A4    f1a1s
+xf1a1ref         nmos     48u    0.2u  4  F1P      T64   f1a1s
+xf1a1tc          nmos     64u      2u  8  f1a1s    VBC   f1a1tx
+xf1a1tb          nmos     32u      2u  4  f1a1tx   VBN   VSS
+xf1a2in          nmos     48u    0.2u  4  F1P      A20   f1a2s
+xf1a2ref         nmos     48u    0.2u  4  F1N      T64   f1a2s
+xf1a2tc          nmos     64u      2u  8  f1a2s    VBC   f1a2tx
+xf1a2tb          nmos     32u      2u  4  f1a2tx   VBN   VSS
+xload2p          rppd      8u   18.3u  -  VDD      -     F2P
+xload2n          rppd      8u   18.3u  -  VDD      -     F2N
+xf2b3in          nmos     48u    0.2u  4  F2P      VIN   f2b3s
+xf2b3ref         nmos     48u    0.2u  4  F2N      B40   f2b3s
+xf2b3tc          nmos     64u      2u  8  f2b3s    VBC   f2b3tx
+xf2b3tb          nmos     32u      2u  4  f2b3tx   VBN   VSS
+xf2b2in          nmos     48u    0.2u  4  F2N      VIN   f2b2s
+xf2b2ref         nmos     48u    0.2u  4  F2P      B24   f2b2s
+xf2b2tc          nmos     64u      2u  8  f2b2s    VBC   f2b2tx
+xf2b2tb          nmos     32u      2u  4  f2b2tx   VBN   VSS
+xf2b1in          nmos     48u    0.2u  4  F2P      VIN   f2b1s
+xf2b1ref         nmos     48u    0.2u  4  F2N      B8    f2b1s
+xf2b1tc          nmos     64u      2u  8  f2b1s    VBC   f2b1tx
+xf2b1tb          nmos     32u      2u  4  f2b1tx   VBN   VSS
+xf2k0in          nmos     48u    0.2u  4  F2N      VIN   f2k0s
+xf2k0ref         nmos     48u    0.2u  4  F2P      T8    f2k0s
+xf2k0tc          nmos     64u      2u  8  f2k0s    VBC   f2k0tx
+xf2k0tb          nmos     32u      2u  4  f2k0tx   VBN   VSS
+xf2k1in          nmos     48u    0.2u  4  F2P      VIN   f2k1s
+xf2k1ref         nmos     48u    0.2u  4  F2N      T24   f2k1s
+xf2k1tc          nmos     64u      2u  8  f2k1s    VBC   f2k1tx
+xf2k1tb          nmos     32u      2u  4  f2k1tx   VBN   VSS
+xf2k2in          nmos     48u    0.2u  4  F2N      VIN   f2k2s
+xf2k2ref         nmos     48u    0.2u  4  F2P      T40   f2k2s
+xf2k2tc          nmos     64u      2u  8  f2k2s    VBC   f2k2tx
+xf2k2tb          nmos     32u      2u  4  f2k2tx   VBN   VSS
+xf2k3in          nmos     48u    0.2u  4  F2P      VIN   f2k3s
+xf2k3ref         nmos     48u    0.2u  4  F2N      T56   f2k3s
+xf2k3tc          nmos     64u      2u  8  f2k3s    VBC   f2k3tx
+xf2k3tb          nmos     32u      2u  4  f2k3tx   VBN   VSS
+xf2a1in          nmos     48u    0.2u  4  F2N      A8    f2a1s
+xf2a1ref         nmos     48u    0.2u  4  F2P      T64   f2a1s
+xf2a1tc          nmos     64u      2u  8  f2a1s    VBC   f2a1tx
+xf2a1tb          nmos     32u      2u  4  f2a1tx   VBN   VSS
+xf2a2in          nmos     48u    0.2u  4  F2P      A24   f2a2s
+xf2a2ref         nmos     48u    0.2u  4  F2N      T64   f2a2s
+xf2a2tc          nmos     64u      2u  8  f2a2s    VBC   f2a2tx
+xf2a2tb          nmos     32u      2u  4  f2a2tx   VBN   VSS
+xload3p          rppd      8u   18.3u  -  VDD      -     F3P
+xload3n          rppd      8u   18.3u  -  VDD      -     F3N
+xf3b3in          nmos     48u    0.2u  4  F3P      VIN   f3b3s
+xf3b3ref         nmos     48u    0.2u  4  F3N      B36   f3b3s
+xf3b3tc          nmos     64u      2u  8  f3b3s    VBC   f3b3tx
+xf3b3tb          nmos     32u      2u  4  f3b3tx   VBN   VSS
+xf3b2in          nmos     48u    0.2u  4  F3N      VIN   f3b2s
+xf3b2ref         nmos     48u    0.2u  4  F3P      B20   f3b2s
+xf3b2tc          nmos     64u      2u  8  f3b2s    VBC   f3b2tx
+xf3b2tb          nmos     32u      2u  4  f3b2tx   VBN   VSS
+xf3b1in          nmos     48u    0.2u  4  F3P      VIN   f3b1s
+xf3b1ref         nmos     48u    0.2u  4  F3N      B4    f3b1s
+xf3b1tc          nmos     64u      2u  8  f3b1s    VBC   f3b1tx
+xf3b1tb          nmos     32u      2u  4  f3b1tx   VBN   VSS
+xf3k0in          nmos     48u    0.2u  4  F3N      VIN   f3k0s
+xf3k0ref         nmos     48u    0.2u  4  F3P      T12   f3k0s
+xf3k0tc          nmos     64u      2u  8  f3k0s    VBC   f3k0tx
+xf3k0tb          nmos     32u      2u  4  f3k0tx   VBN   VSS
+xf3k1in          nmos     48u    0.2u  4  F3P      VIN   f3k1s
+xf3k1ref         nmos     48u    0.2u  4  F3N      T28   f3k1s
+xf3k1tc          nmos     64u      2u  8  f3k1s    VBC   f3k1tx
+xf3k1tb          nmos     32u      2u  4  f3k1tx   VBN   VSS
+xf3k2in          nmos     48u    0.2u  4  F3N      VIN   f3k2s
+xf3k2ref         nmos     48u    0.2u  4  F3P      T44   f3k2s
+xf3k2tc          nmos     64u      2u  8  f3k2s    VBC   f3k2tx
+xf3k2tb          nmos     32u      2u  4  f3k2tx   VBN   VSS
+xf3k3in          nmos     48u    0.2u  4  F3P      VIN   f3k3s
+xf3k3ref         nmos     48u    0.2u  4  F3N      T60   f3k3s
+xf3k3tc          nmos     64u      2u  8  f3k3s    VBC   f3k3tx
+xf3k3tb          nmos     32u      2u  4  f3k3tx   VBN   VSS
+xf3a1in          nmos     48u    0.2u  4  F3N      A12   f3a1s
+xf3a1ref         nmos     48u    0.2u  4  F3P      T64   f3a1s
+xf3a1tc          nmos     64u      2u  8  f3a1s    VBC   f3a1tx
+xf3a1tb          nmos     32u      2u  4  f3a1tx   VBN   VSS
+xf3a2in          nmos     48u    0.2u  4  F3P      A28   f3a2s
+xf3a2ref         nmos     48u    0.2u  4  F3N      T64   f3a2s
+xf3a2tc          nmos     64u      2u  8  f3a2s    VBC   f3a2tx
+xf3a2tb          nmos     32u      2u  4  f3a2tx   VBN   VSS
 """
 
 import argparse
@@ -178,6 +226,7 @@ OUTPUT_SPACE = 1500   # around the tracks of folder outputs
 VIA_SIZE = 190
 VIA_PITCH = 410
 RISER = 160           # Metal1 from a terminal into its channel
+ATTENUATOR_PITCH = 1320  # between attenuator bodies: 0.42 um of SalBlock between them
 LOAD_RISER = 300      # Metal1 from an rppd head
 CHANNEL_GAP = 600     # between a row's cells and its first track, and between channels
 TREE_STEP = 1000      # between the levels of the tree
@@ -216,14 +265,43 @@ def read_table():
 
 # Roles
 #
-# A load is an rppd; its net other than a supply is a folder output. A MOS whose drain
-# is an output is a pair device, and pair devices that share a source form one group
-# (its common-source node). Below each group, the tail is the chain of devices whose
-# drain is the node above, down to ground. Outputs joined by groups make one folder.
-# Every other device is bias.
+# A load is an rppd with one terminal on VDD; its other net is a folder output. The other
+# rppd form the attenuator: one series string from VIN to VSS, whose inner nets are its
+# taps. A MOS whose drain is an output is a pair device, and pair devices that share a
+# source form one group (its common-source node); the device gated by VIN or a tap is its
+# input. Below each group, the tail is the chain of devices whose drain is the node above,
+# down to ground. Outputs joined by groups make one folder. Every other device is bias.
+
+def series_string(resistors):
+    """Order the attenuator's resistors from the tree net down to ground"""
+    string, net, left = [], TREE_NET, list(resistors)
+    while left:
+        nexts = [d for d in left if net in (d.drain, d.source)]
+        if len(nexts) != 1:
+            raise SystemExit(f"folders: the attenuator branches or breaks at {net}")
+        device = nexts[0]
+        left.remove(device)
+        net = device.source if device.drain == net else device.drain
+        string.append((device, net))
+    if string and net != GROUND:
+        raise SystemExit(f"folders: the attenuator ends on {net}, not on {GROUND}")
+    return [device for device, _ in string]
+
+
+def string_nets(string):
+    """Nets of the string in order, from the tree net to ground"""
+    nets = [TREE_NET]
+    for device in string:
+        nets.append(device.source if device.drain == nets[-1] else device.drain)
+    return nets
+
 
 def roles(devices):
-    loads = [d for d in devices if d.kind == "rppd"]
+    resistors = [d for d in devices if d.kind == "rppd"]
+    loads = [d for d in resistors if SUPPLY in (d.drain, d.source)]
+    string = series_string([d for d in resistors if d not in loads])
+    taps = set(string_nets(string)[1:-1])
+    inputs = {TREE_NET} | taps
     mos = [d for d in devices if d.kind != "rppd"]
     output = {}
     for load in loads:
@@ -279,10 +357,18 @@ def roles(devices):
         folder["loads"].append(load)
     for node, members in groups.items():
         folder = next(f for f in folders if f["root"] == find(members[0].drain))
-        # Put the device on the tree net first: it takes the outer places of ABBA
-        members.sort(key=lambda d: d.gate != TREE_NET)
-        folder["groups"].append((node, members))
-    return folders, tails, bias
+        # Put the input device first: it takes the outer places of ABBA
+        inputs_first = sorted(members, key=lambda d: d.gate not in inputs)
+        if inputs_first[0].gate not in inputs:
+            raise SystemExit(f"folders: pair {node} has no device on {TREE_NET} or an attenuator tap")
+        folder["groups"].append((node, inputs_first))
+
+    # Put the pairs on attenuator taps nearest the attenuator, in the middle of the core
+    for index, folder in enumerate(folders):
+        beyond = lambda group: any(d.gate in taps for d in group[1])
+        left_half = index < len(folders) / 2
+        folder["groups"].sort(key=lambda group: beyond(group) if left_half else not beyond(group))
+    return folders, tails, bias, string
 
 
 # Instances
@@ -353,7 +439,7 @@ def tap(pcell, height):
 
 def instances(devices):
     """Every instance of the core, arranged in blocks and rows (no positions yet)"""
-    folders, tails, bias = roles(devices)
+    folders, tails, bias, string = roles(devices)
     stages = max(len(chain) for chain in tails.values())
     tail_rows = [f"tail{k + 1}a" for k in range(stages)] + [f"tail{k + 1}b" for k in range(stages)]
     slots = max(len(f["groups"]) for f in folders)
@@ -405,6 +491,14 @@ def instances(devices):
         block["rows"][tail_rows[-1]] = row
     blocks.append(block)
 
+    # String the attenuator in its order, a dummy like the end segment at each end
+    if string:
+        nets = string_nets(string)
+        segments = [Instance("rppd", d.w, d.l, nets={"a": a, "b": b}) for d, a, b in zip(string, nets, nets[1:])]
+        ends = [Instance("rppd", s.w, s.l, nets={"a": GROUND, "b": GROUND}, dummy=True)
+                for s in (segments[0], segments[-1])]
+        blocks.append({"name": "attenuator", "kind": "attenuator", "segments": segments, "dummies": ends})
+
     # Add taps and end dummies to the folder rows
     for block in blocks:
         if block["kind"] != "folder":
@@ -433,6 +527,9 @@ def all_instances(blocks):
                 yield from (i for i in columns if i is not None)
                 yield block["tail_taps"][row]
                 yield from block["tail_dummies"][row]
+        elif block["kind"] == "attenuator":
+            yield from block["segments"]
+            yield from block["dummies"]
         else:
             for row in block["rows"].values():
                 yield from row
@@ -528,6 +625,99 @@ class Unit:
         x0, y0, x1, y1 = local_box
         a, b = self.x(x0), self.x(x1)
         return min(a, b), y0, max(a, b), y1
+
+    def references(self):
+        """Device cells as (cell, x, y, rotation, mirrored) about the row's baseline"""
+        flip = self.instance.flip
+        return [(self.cell, self.origin, 0, math.pi if flip else 0, flip)]
+
+
+def quarter_turn(rect, x, y):
+    """A cell's rectangle turned a quarter counter-clockwise about its origin, moved to (x, y)"""
+    x0, y0, x1, y1 = rect
+    return x - y1, y + x0, x - y0, y + x1
+
+
+class Attenuator(Unit):
+    """The attenuator: equal-width rppd bodies lying across the row, stacked and joined end to end
+
+    Every body is centred on x = 0, so the segments share one centroid axis. Segment s runs
+    from its first net to its second, left to right when s is even, so neighbours meet at
+    the right and the left end in turn (a serpentine). A dummy like the end segment lies
+    below and above the stack, both heads on VSS. Each net that leaves the stack runs down
+    a Metal1 lane beside it, further out than every shape below its joint.
+    """
+
+    def __init__(self, block, cells, exported):
+        self.instance = Instance("attenuator", 0)
+        self.parts, self.shapes, self.pins, self.labels = [], [], [], []
+        bodies = [block["dummies"][0]] + block["segments"] + [block["dummies"][1]]
+        heads, outlines = [], []
+        for index, body in enumerate(bodies):
+            cell = cells[body.cell]
+            metal1 = sorted((rect_of(p) for p in cell.polygons if on(p, METAL[1])), key=lambda r: r[1])
+            (x0, y0), (x1, y1) = cell.bounding_box()
+            x, y = snap(body.l / 2), index * ATTENUATOR_PITCH
+            self.parts.append((cell, x, y, math.pi / 2))
+            # Turn the cell's lower head to the right end and its upper head to the left
+            heads.append({"right": quarter_turn(metal1[0], x, y), "left": quarter_turn(metal1[-1], x, y)})
+            outlines.append(quarter_turn((snap(x0 * 1000, 1), snap(y0 * 1000, 1),
+                                          snap(x1 * 1000, 1), snap(y1 * 1000, 1)), x, y))
+        metal1 = [h for pair in heads for h in pair.values()]
+
+        # Join neighbours at alternate ends, the last segment to the top dummy
+        joints = []
+        for joint, segment in enumerate(block["segments"], start=1):
+            side = "right" if joint % 2 else "left"
+            lower, upper = heads[joint][side], heads[joint + 1][side]
+            if side == "right":
+                edge = max(lower[2], upper[2])
+                bar = (edge - WIRE, lower[1], edge, upper[3])
+                stubs = [(h[0], h[1], edge, h[3]) for h in (lower, upper) if h[2] < edge]
+            else:
+                edge = min(lower[0], upper[0])
+                bar = (edge, lower[1], edge + WIRE, upper[3])
+                stubs = [(edge, h[1], h[2], h[3]) for h in (lower, upper) if h[0] > edge]
+            metal1 += [bar] + stubs
+            joints.append((segment.nets["b"], side, bar, upper))
+
+        # Tie each dummy's heads by a strip beyond it
+        bottom, top = outlines[0], outlines[-1]
+        low = (heads[0]["left"][0], bottom[1] - SPACE - WIRE, heads[0]["right"][2], bottom[1] - SPACE)
+        high = (heads[-1]["left"][0], top[3] + SPACE, heads[-1]["right"][2], top[3] + SPACE + WIRE)
+        for strip, pair in ((low, heads[0]), (high, heads[-1])):
+            metal1.append(strip)
+            for head in pair.values():
+                metal1.append((head[0], min(head[1], strip[1]), head[2], max(head[3], strip[3])))
+        self.pins.append((GROUND, 0, low[3], "down", WIRE))
+
+        # Run every net that leaves the stack down a lane of its own
+        lanes = []
+        for net, side, bar, upper in joints:
+            if net not in exported:
+                self.labels.append((net, (bar[0] + bar[2]) // 2, (bar[1] + bar[3]) // 2))
+                continue
+            below = [r for r in metal1 + lanes if r[1] <= upper[3]]
+            if side == "right":
+                x0 = max(r[2] for r in below if r[0] + r[2] > 0) + SPACE
+                stub = (bar[0], upper[1], x0 + WIRE, upper[3])
+            else:
+                x0 = min(r[0] for r in below if r[0] + r[2] < 0) - SPACE - WIRE
+                stub = (x0, upper[1], bar[2], upper[3])
+            metal1.append(stub)
+            lanes.append((x0, low[1], x0 + WIRE, upper[3]))
+            self.pins.append((net, x0 + WIRE // 2, upper[3], "down", WIRE))
+
+        # Feed the first segment's free head from above
+        self.feed = (block["segments"][0].nets["a"], heads[1]["left"])
+        self.shapes = [(METAL[1], r) for r in metal1]
+        every = metal1 + lanes + outlines
+        self.box = (min(r[0] for r in every), min(r[1] for r in every),
+                    max(r[2] for r in every), max(r[3] for r in every))
+        self.origin = 0
+
+    def references(self):
+        return [(cell, self.origin + x, y, rotation, False) for cell, x, y, rotation in self.parts]
 
 
 def pack(units, x):
@@ -762,8 +952,9 @@ def draw_tree(cell, node):
 
 # Core
 
-def place_core(blocks, rows, slots, make):
-    """Place the folders at one pitch, then the bias; returns units by row and block edges"""
+def place_core(blocks, rows, slots, make, make_attenuator):
+    """Place the folders at one pitch, then the bias and the attenuator; returns units by row,
+    block edges and the attenuator"""
     folders = [b for b in blocks if b["kind"] == "folder"]
     for block in folders:
         block["slot_count"] = slots
@@ -773,8 +964,10 @@ def place_core(blocks, rows, slots, make):
     for block in blocks:
         if block["kind"] == "folder":
             rows_of, block_width, _, pitch = place_folder(block, make, width)
-        else:
+        elif block["kind"] == "bias":
             rows_of, block_width = place_bias(block, make)
+        else:
+            continue
         for row, units in rows_of.items():
             for unit in units:
                 unit.origin += x
@@ -782,7 +975,21 @@ def place_core(blocks, rows, slots, make):
         edges.append(x)
         x += block_width
     print(f"folders: folder pitch {width / 1000:.2f} um, slot pitch {pitch / 1000:.2f} um")
-    return placed, edges + [x]
+
+    # Put the attenuator in the loads row between the middle folders, beside the pairs it feeds
+    attenuator = None
+    for block in blocks:
+        if block["kind"] == "attenuator":
+            attenuator = make_attenuator(block)
+            attenuator.place_left(edges[len(folders) // 2] - attenuator.width // 2)
+            x0, x1 = attenuator.left(), attenuator.left() + attenuator.width
+            for unit in placed["loads"]:
+                if unit.left() < x1 + UNIT_GAP and x0 < unit.left() + unit.width + UNIT_GAP:
+                    raise SystemExit(f"folders: the attenuator overlaps {unit.instance.cell} in the loads row")
+            placed["loads"].append(attenuator)
+            print(f"folders: attenuator of {len(block['segments'])} segments, "
+                  f"{attenuator.width / 1000:.2f} x {(attenuator.box[3] - attenuator.box[1]) / 1000:.2f} um")
+    return placed, edges + [x], attenuator
 
 
 def collect_pins(placed, rows):
@@ -801,9 +1008,9 @@ def collect_pins(placed, rows):
     return pins, intervals
 
 
-def choose_trunks(pins, intervals, leaf_channel, edges):
+def choose_trunks(pins, intervals, leaf_channel, edges, reserved=()):
     """Metal3 lanes that join each net's tracks across channels"""
-    trunks = []
+    trunks = list(reserved)
     # Reserve the tree's leaf stacks
     for (net, key), (x0, x1) in intervals.get(leaf_channel, {}).items():
         if net == TREE_NET:
@@ -889,13 +1096,23 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
             cells[instance.cell] = gdstk.read_gds(os.path.join(cell_dir, instance.cell + ".gds")).top_level()[0]
 
     # Place, then plan the wiring
-    placed, edges = place_core(blocks, rows, slots, lambda instance: Unit(instance, cells[instance.cell]))
+    outside = {net for d in devices if d.kind != "rppd" for net in (d.drain, d.gate, d.source)} | {GROUND}
+    placed, edges, attenuator = place_core(blocks, rows, slots, lambda instance: Unit(instance, cells[instance.cell]),
+                                           lambda block: Attenuator(block, cells, outside))
     pins, intervals = collect_pins(placed, rows)
     leaf_channel = 2 * rows.index("pairs") + 1
     if any(p["net"] == TREE_NET and p["channel"] != leaf_channel for p in pins):
         raise SystemExit(f"folders: {TREE_NET} reaches a gate outside the pair row, which the tree does not serve")
-    trunks = choose_trunks(pins, intervals, leaf_channel, edges)
-    outputs = {d.drain if d.source == SUPPLY else d.source for d in devices if d.kind == "rppd"}
+    # Keep Metal3 trunks off the attenuator's feed, which drops from Metal5 through the loads row
+    reserved = []
+    if attenuator is not None:
+        feed_net, head = attenuator.feed
+        if feed_net != TREE_NET:
+            raise SystemExit(f"folders: the attenuator starts on {feed_net}, not on {TREE_NET}")
+        reserved.append((None, attenuator.x((head[0] + head[2]) // 2), 3 * WIRE, 0, 2 * rows.index("loads") + 1))
+    trunks = choose_trunks(pins, intervals, leaf_channel, edges, reserved)
+    outputs = {d.drain if d.source == SUPPLY else d.source for d in devices
+               if d.kind == "rppd" and SUPPLY in (d.drain, d.source)}
     tracks, track_of = lay_tracks(intervals, trunks, outputs, 2 * len(rows))
     baseline, height = stack_rows(placed, rows, tracks)
     top = gdstk.Cell("folders")
@@ -903,9 +1120,9 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     # Draw devices and gate straps
     for r, row in enumerate(rows):
         for unit in placed[row]:
-            flip = unit.instance.flip
-            top.add(gdstk.Reference(unit.cell, (unit.origin / 1000, baseline[r] / 1000),
-                                    rotation=math.pi if flip else 0, x_reflection=flip))
+            for cell, x, y, rotation, flip in unit.references():
+                top.add(gdstk.Reference(cell, (x / 1000, (baseline[r] + y) / 1000),
+                                        rotation=rotation, x_reflection=flip))
             for layer, local in unit.shapes:
                 x0, y0, x1, y1 = unit.span(local)
                 box(top, layer, x0, baseline[r] + y0, x1, baseline[r] + y1)
@@ -949,6 +1166,21 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     print(f"folders: tree of {len(lengths)} leaves, {min(lengths) / 1000:.3f} to {max(lengths) / 1000:.3f} um "
           f"from the root")
 
+    # Feed the attenuator from the root: Metal5 up and across, then vias down to its first head
+    # It hangs at the root, so it loads every leaf alike.
+    if attenuator is not None:
+        row = baseline[rows.index("loads")]
+        x0, y0, x1, y1 = attenuator.span(attenuator.feed[1])
+        x, y = (x0 + x1) // 2, row + (y0 + y1) // 2
+        box(top, METAL[5], root.x - WIRE // 2, root.y - WIRE // 2, root.x + WIRE // 2, y + WIRE // 2)
+        box(top, METAL[5], min(x, root.x) - WIRE // 2, y - WIRE // 2, max(x, root.x) + WIRE // 2, y + WIRE // 2)
+        box(top, METAL[5], x - 300, y - 300, x + 300, y + 300)
+        for level in (2, 3, 4):
+            box(top, METAL[level], x - 250, y - 250, x + 250, y + 250)
+        for level in (1, 2, 3, 4):
+            via_array(top, level, x - 150, y - 150, x + 150, y + 150)
+        print(f"folders: attenuator fed {(abs(x - root.x) + abs(y - root.y)) / 1000:.2f} um from the root")
+
     # Cover the bias PMOS with one well
     for r, row in enumerate(rows):
         spans = [u.span(u.box) for u in placed[row] if u.instance.pcell in ("pmos", "ntap1")]
@@ -961,6 +1193,12 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     missing = [p for p in ports if p not in names]
     if missing:
         raise SystemExit(f"folders: ports {missing} reach no device")
+    inner = []
+    if attenuator is not None:
+        row = baseline[rows.index("loads")]
+        inner = [(net, attenuator.x(x), row + y) for net, x, y in attenuator.labels]
+    for net, x, y in inner:
+        top.add(gdstk.Label(net, (x / 1000, y / 1000), layer=METAL[1][0], texttype=TEXT_TYPE))
     for net in names:
         if net == TREE_NET:
             x, y, layer, half = root.x, root.y, METAL[5], 300
