@@ -7,7 +7,7 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
 PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: all deps cosim bench cosim-smoke test conversion layout layout-picture clean
+.PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout layout-picture clean
 
 all: cosim bench
 
@@ -54,6 +54,11 @@ test: deps all
 conversion: deps all
 	signoff sim signoff/ditvane.toml conversion --corner tt
 	$(PYTHON) benches/plot_conversion.py build/signoff/ditvane.sim.conversion/spec/conversion/tt doc/conversion_tt.png
+
+# Sweep the folder devices' saturation voltages for the headroom bench
+# sizing/vdsat.csv is committed; run this after the folders' sizes change.
+vdsat-table: deps
+	$(PYTHON) sizing/vdsat_sweep.py --jobs 2
 
 # Draw the folding amplifiers: device cells from the IHP PCells, then the core
 KLAYOUT ?= klayout

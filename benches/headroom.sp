@@ -14,6 +14,7 @@ vin vin_source 0 1.025
 rin vin_source VIN 75
 
 * Core
+* The folders' VSS is ground, which benches/headroom.py takes as 0 V.
 xbias ibias VBN vdd 0 bias
 xladder T64 T0 T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
 + B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 0 ladder
@@ -26,52 +27,32 @@ xinterp F0P F0N F1P F1N F2P F2N F3P F3N
 
 .control
 set num_threads=1
-save VIN
+set wr_singlescale
+set wr_vecnames
 
-* List every conducting folder device
-* The gate capacitor carries no current and is left out.
-* VDSAT is the PSP model's own vdss at the operating point. The probes name schematic
-* instances, so this bench reads the schematic netlist.
-set nmos = ( )
-set nmos = ( $nmos xcasref xcasdiode xf0b2in xf0b2ref xf0b2tc xf0b2tb xf0b1in xf0b1ref xf0b1tc xf0b1tb xf0k0in xf0k0ref )
-set nmos = ( $nmos xf0k0tc xf0k0tb xf0k1in xf0k1ref xf0k1tc xf0k1tb xf0k2in xf0k2ref xf0k2tc xf0k2tb xf0k3in xf0k3ref )
-set nmos = ( $nmos xf0k3tc xf0k3tb xf0k4in xf0k4ref xf0k4tc xf0k4tb xf0a1in xf0a1ref xf0a1tc xf0a1tb xf0a2in xf0a2ref )
-set nmos = ( $nmos xf0a2tc xf0a2tb xf1b3in xf1b3ref xf1b3tc xf1b3tb xf1b2in xf1b2ref xf1b2tc xf1b2tb xf1b1in xf1b1ref )
-set nmos = ( $nmos xf1b1tc xf1b1tb xf1k0in xf1k0ref xf1k0tc xf1k0tb xf1k1in xf1k1ref xf1k1tc xf1k1tb xf1k2in xf1k2ref )
-set nmos = ( $nmos xf1k2tc xf1k2tb xf1k3in xf1k3ref xf1k3tc xf1k3tb xf1a1in xf1a1ref xf1a1tc xf1a1tb xf1a2in xf1a2ref )
-set nmos = ( $nmos xf1a2tc xf1a2tb xf2b3in xf2b3ref xf2b3tc xf2b3tb xf2b2in xf2b2ref xf2b2tc xf2b2tb xf2b1in xf2b1ref )
-set nmos = ( $nmos xf2b1tc xf2b1tb xf2k0in xf2k0ref xf2k0tc xf2k0tb xf2k1in xf2k1ref xf2k1tc xf2k1tb xf2k2in xf2k2ref )
-set nmos = ( $nmos xf2k2tc xf2k2tb xf2k3in xf2k3ref xf2k3tc xf2k3tb xf2a1in xf2a1ref xf2a1tc xf2a1tb xf2a2in xf2a2ref )
-set nmos = ( $nmos xf2a2tc xf2a2tb xf3b3in xf3b3ref xf3b3tc xf3b3tb xf3b2in xf3b2ref xf3b2tc xf3b2tb xf3b1in xf3b1ref )
-set nmos = ( $nmos xf3b1tc xf3b1tb xf3k0in xf3k0ref xf3k0tc xf3k0tb xf3k1in xf3k1ref xf3k1tc xf3k1tb xf3k2in xf3k2ref )
-set nmos = ( $nmos xf3k2tc xf3k2tb xf3k3in xf3k3ref xf3k3tc xf3k3tb xf3a1in xf3a1ref xf3a1tc xf3a1tb xf3a2in xf3a2ref )
-set nmos = ( $nmos xf3a2tc xf3a2tb )
-set pmos = ( xcasmirror xcassource )
+* Keep the nets that the layout labels in its top cell
+* Ports are read on the bench's nets of the same name, inner nets inside xfolders. Extraction
+* renumbers devices but keeps these names, so the deck serves the schematic and the drawn
+* folders alike; benches/headroom.py turns the voltages into margins.
+save vdd VIN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
+save B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 F0P F0N F1P F1N F2P F2N F3P F3N VBN
+save xfolders.vbc xfolders.pref xfolders.a4 xfolders.a8 xfolders.a12 xfolders.a16
+save xfolders.a20 xfolders.a24 xfolders.a28 xfolders.a32
+save xfolders.f0b2s xfolders.f0b2tx xfolders.f0b1s xfolders.f0b1tx xfolders.f0k0s xfolders.f0k0tx
+save xfolders.f0k1s xfolders.f0k1tx xfolders.f0k2s xfolders.f0k2tx xfolders.f0k3s xfolders.f0k3tx
+save xfolders.f0k4s xfolders.f0k4tx xfolders.f0a1s xfolders.f0a1tx xfolders.f0a2s xfolders.f0a2tx
+save xfolders.f1b3s xfolders.f1b3tx xfolders.f1b2s xfolders.f1b2tx xfolders.f1b1s xfolders.f1b1tx
+save xfolders.f1k0s xfolders.f1k0tx xfolders.f1k1s xfolders.f1k1tx xfolders.f1k2s xfolders.f1k2tx
+save xfolders.f1k3s xfolders.f1k3tx xfolders.f1a1s xfolders.f1a1tx xfolders.f1a2s xfolders.f1a2tx
+save xfolders.f2b3s xfolders.f2b3tx xfolders.f2b2s xfolders.f2b2tx xfolders.f2b1s xfolders.f2b1tx
+save xfolders.f2k0s xfolders.f2k0tx xfolders.f2k1s xfolders.f2k1tx xfolders.f2k2s xfolders.f2k2tx
+save xfolders.f2k3s xfolders.f2k3tx xfolders.f2a1s xfolders.f2a1tx xfolders.f2a2s xfolders.f2a2tx
+save xfolders.f3b3s xfolders.f3b3tx xfolders.f3b2s xfolders.f3b2tx xfolders.f3b1s xfolders.f3b1tx
+save xfolders.f3k0s xfolders.f3k0tx xfolders.f3k1s xfolders.f3k1tx xfolders.f3k2s xfolders.f3k2tx
+save xfolders.f3k3s xfolders.f3k3tx xfolders.f3a1s xfolders.f3a1tx xfolders.f3a2s xfolders.f3a2tx
 
-let least = 10
-foreach level 1.025 1.05
-  alter vin dc=$level
-  op
-
-  * Take VDS - VDSAT of each device
-  foreach device $nmos
-    let margin = @n.xfolders.{$device}.nsg13_lv_nmos[vds] - @n.xfolders.{$device}.nsg13_lv_nmos[vdss]
-    if margin < least
-      let least = margin
-      set worst = "$device at VIN = $level"
-    end
-  end
-  foreach device $pmos
-    let margin = abs(@n.xfolders.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xfolders.{$device}.nsg13_lv_pmos[vdss])
-    if margin < least
-      let least = margin
-      set worst = "$device at VIN = $level"
-    end
-  end
-end
-
-let min_margin_mv = least * 1e3
-echo "least margin at $worst"
-echo "min_margin_mv = $&min_margin_mv"
+* Write every kept net at VIN = 1.025 V and 1.05 V
+dc vin 1.025 1.05 0.025
+wrdata headroom.txt all
 .endc
 .end
