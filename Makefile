@@ -75,10 +75,13 @@ $(LAYOUT_DIR)/folders.gds: layout/folders.py layout/devices.py $(BUILD)/.deps
 		-rd cells=$(LAYOUT_DIR)/devices.json -rd out=$(LAYOUT_DIR)/devices
 	$(PYTHON) layout/folders.py --cells $(LAYOUT_DIR)/devices --out $@
 
-# Redraw the layout picture in doc/
+# Redraw the layout pictures in doc/: the core and the attenuator's detail
 layout-picture: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_folders.py \
 		-rd gds=$(LAYOUT_DIR)/folders.gds -rd png=doc/folders_layout.png
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_folders.py \
+		-rd gds=$(LAYOUT_DIR)/folders.gds -rd png=doc/folders_attenuator.png -rd width=900 \
+		-rd window=$$(awk '$$1 == "attenuator" {print $$2}' $(LAYOUT_DIR)/folders_regions.txt)
 
 clean:
 	rm -rf $(BUILD)

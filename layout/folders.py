@@ -1217,6 +1217,15 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     library.add(top, *cells.values())
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     library.write_gds(out_path)
+
+    # List the attenuator's place for the detail picture, 3 um around it
+    if attenuator is not None:
+        row = baseline[rows.index("loads")]
+        x0, y0, x1, y1 = attenuator.span(attenuator.box)
+        regions = os.path.splitext(out_path)[0] + "_regions.txt"
+        with open(regions, "w") as handle:
+            handle.write(f"attenuator {(x0 - 3000) / 1000:g},{(row + y0 - 3000) / 1000:g},"
+                         f"{(x1 + 3000) / 1000:g},{(row + y1 + 3000) / 1000:g}\n")
     print(f"folders: {sum(len(u) for u in placed.values())} cells, {len(pins)} risers, "
           f"{sum(1 for t in trunks if t[0])} trunks")
     print(f"folders: core {edges[-1] / 1000:.2f} x {height / 1000:.2f} um, wrote {out_path}")
