@@ -1,26 +1,34 @@
 Folding amplifiers layout
 =========================
 
-The four folding amplifiers are one drawn core, the cell ``folders``. Its
-schematic is ``spice/folders.spice``; the layout comes from two scripts and is
-never committed:
+The four folding amplifiers are one drawn core, the cell ``folders``. Each
+folder has nine equal pair units (input device, reference device, cascode tail,
+bottom tail) on two rppd loads: four or five on the ladder taps, two or three
+on the taps B4 ... B44 below VREFN, and two above the range whose input devices
+take their gates from taps A4 ... A32 of an rppd attenuator on VIN. A small
+cascode bias (VBC) serves every tail.
+
+Its schematic is ``spice/folders.spice``; the layout comes from two scripts and
+is never committed:
 
 * ``layout/devices.py`` runs inside KLayout and writes each distinct device
   (sg13_lv_nmos, sg13_lv_pmos, rppd and the substrate and well taps) as its own
   GDS cell from the IHP PCells, one PCell at a time;
 * ``layout/folders.py`` (gdstk) places those cells and wires them, following the
-  device table at its top.
+  device table at its top, which matches the schematic line for line.
 
-.. image:: folders_layout.png
+.. figure:: folders_layout.png
 
-The picture is drawn from the built GDS by ``layout/plot_folders.py``
-(``make layout-picture``).
+   The core as drawn by this commit (``make layout-picture``): loads and the
+   attenuator on top, the pair row, then four tail rows; the cascode bias at the
+   right end.
 
 Design
 ------
 
 The core is six rows across four folder blocks of one pitch, with the cascode
-bias at the right end. From the top:
+bias at the right end and the attenuator in the loads row between folders 1
+and 2. From the top:
 
 .. list-table::
    :header-rows: 1
@@ -31,11 +39,13 @@ bias at the right end. From the top:
    * - loads
      - each load split into two parallel rppd strips of half the width,
        interdigitated P N N P, a dummy strip at each end with both heads on VDD;
-       the bias PMOS pair with its dummies and an n-tap in one well
+       the attenuator in the middle; the bias PMOS pair with its dummies and an
+       n-tap in one well
    * - pairs
      - one slot per pair: each device split into two halves, common centroid
-       A B B A with the right half mirrored, the VIN device outside; a p-tap on
-       every slot edge, a dummy beyond each end tap
+       A B B A with the right half mirrored, the input device outside; a p-tap
+       on every slot edge, a dummy beyond each end tap. The pairs above the
+       range sit at the end of their folder nearest the attenuator
    * - tail1a, tail2a
      - cascode and bottom tail halves of pair i in column i
    * - tail1b, tail2b
@@ -48,21 +58,42 @@ Every MOS half keeps the finger width of its schematic device where it can
 LVS merges the two halves back into the schematic device. Dummies have every
 terminal on their bulk; LVS drops them.
 
-Wiring follows one rule. Each drain runs up in Metal1 into the channel above
-its row, each source and gate strap down into the channel below; in the
-channel every net has a Metal2 track, and one Metal3 trunk per net joins its
-tracks across channels. VDD and VSS get one more trunk in each block where they
-reach two channels. Folder outputs keep 1.5 um of space around their tracks,
-since their coupling counts twice for a differential signal.
+**Attenuator.** Its sixteen segments are rppd bodies of one width (0.5 um)
+lying across the row, stacked 1.32 um apart (the least SalBlock space) and
+centred on one axis, so that every segment's centroid lies on the same line and
+a gradient across the stack moves the segments in order. Segments join end to
+end, at the right and the left end in turn (a serpentine), in the string's
+order from VIN at the bottom to VSS at the top. A dummy like the end segment
+lies below and above the stack with both heads on VSS. The tap ratios set the
+transitions above the range, and the drawing keeps them: every segment has the
+schematic's w and l, with no bend and no split. Each tap leaves down a Metal1
+lane beside the stack, outside every shape below its joint, into the channel
+below the row; from there it runs like any other net to the gates of its pair.
+VIN reaches the first segment from the tree root in Metal5, so the attenuator
+loads every tree leaf alike.
 
-VIN reaches the pairs through a zero-skew tree in Metal4 and Metal5: each node
-sits on its children's span where the wire to every leaf below it is equally
-long, so all 25 pairs are 173.68 um from the root.
+.. figure:: folders_attenuator.png
 
-Every port is a pin on Metal2 (VIN on Metal5, at the tree root), and every
-other net of the table is a text label on its topmost track, so the extracted
-netlist keeps the schematic's names (``f0k0s``, ``f0k0tx``, ``VBC``, ``pref``
-and so on) for benches that probe them.
+   The attenuator as drawn by this commit (``make layout-picture``): the eight
+   long segments of 41.09 um on top, the eight short ones below with their tap
+   lanes at the sides, VIN entering the lowest segment from below.
+
+**Wiring.** Each drain runs up in Metal1 into the channel above its row, each
+source and gate strap down into the channel below; in the channel every net
+has a Metal2 track, and one Metal3 trunk per net joins its tracks across
+channels. VDD and VSS get one more trunk in each block where they reach two
+channels. Folder outputs keep 1.5 um of space around their tracks, since their
+coupling counts twice for a differential signal.
+
+**VIN tree.** VIN reaches the 28 pairs on VIN through a zero-skew tree in Metal4
+and Metal5: each node sits on its children's span where the wire to every leaf
+below it is equally long, so every leaf is 227.155 um from the root.
+
+**Labels.** Every port is a pin on Metal2 (VIN on Metal5, at the tree root),
+and every other net of the table is a text label on its topmost track (the
+attenuator's inner nets on Metal1 at their joints), so the extracted netlist
+keeps the schematic's names (``f0k0s``, ``f0k0tx``, ``vbc``, ``pref``, ``a16``
+and so on) for benches that read them.
 
 Ports
 -----
@@ -80,6 +111,9 @@ Ports
    * - T0 ... T64
      - Metal2
      - tracks in the channel below the pair row
+   * - B4 ... B44
+     - Metal2
+     - tracks in the channel below the pair row
    * - F0P ... F3N
      - Metal2
      - tracks in the channel above the pair row
@@ -91,7 +125,7 @@ Ports
      - track in the channel above the loads
    * - VSS
      - Metal2
-     - track in the channel below the pair row, joined to every row's VSS track
+     - track in the channel below the loads, joined to every row's VSS track
 
 Building
 --------
@@ -106,26 +140,30 @@ Building
      - lists the device cells, runs KLayout on them and draws
        ``build/layout/folders.gds``
    * - ``make layout-picture``
-     - redraws ``doc/folders_layout.png``
+     - redraws ``doc/folders_layout.png`` and ``doc/folders_attenuator.png``
    * - ``signoff run signoff/folders.toml --only drc,lvs -j 2``
      - DRC and LVS of the built core
+   * - ``signoff run signoff/folders.toml -j 2``
+     - every check of the folders, with the bandwidth row on the extracted core
    * - ``signoff extract signoff/folders.toml folders``
      - writes the extracted netlist ``build/extracted/folders.spice``
 
-Each script prints its progress: cell sizes, folder and slot pitch, the tree's
-leaf lengths and the core size.
+Each script prints its progress: cell sizes, folder and slot pitch, the
+attenuator's size, the tree's leaf lengths and the core size.
 
 Applying a new device table
 ---------------------------
 
-When the folder topology changes, you change only the top of
+When sizes or the folder topology change, you change only the top of
 ``layout/folders.py``:
 
 1. Replace ``DEVICES`` with the new netlist's devices, one line each: name,
    kind (nmos, pmos or rppd), w, l, ng, drain, gate, source. For an rppd, the
    drain and source columns are its two terminals and the gate is ``-``.
 2. Replace ``PORTS`` with the new subcircuit's port list, in its order.
-3. Run ``make layout`` and the two signoff commands above.
+3. Run ``make layout`` and the signoff commands above.
+4. If MOS sizes changed, run ``make vdsat-table`` and commit
+   ``sizing/vdsat.csv`` (see Headroom on the drawn folders below).
 
 The script finds each device's place from its nets alone:
 
@@ -136,10 +174,16 @@ The script finds each device's place from its nets alone:
    * - Role
      - Rule
    * - load
-     - every rppd; its terminal other than VDD and VSS is a folder output
+     - an rppd with one terminal on VDD; its other terminal is a folder output
+   * - attenuator
+     - every other rppd; together they must form one series string from VIN to
+       VSS, whose inner nets are its taps
    * - pair device
      - a MOS whose drain is a folder output; devices with one source form a
        pair, and that source is its common-source node
+   * - input device
+     - the pair device gated by VIN or an attenuator tap; it takes the outer
+       places of A B B A
    * - tail
      - the chain of devices below a common-source node, each with its drain on
        the node above, down to VSS; chains may differ in length
@@ -148,50 +192,111 @@ The script finds each device's place from its nets alone:
    * - bias
      - every other MOS
 
-New pairs on new taps, other edge pairs, other tails and loads therefore need
+New pairs on new taps, other tails, loads and attenuator lengths therefore need
 no change to the code. The script stops with a message when a node has no
-single tail device below it, when VIN reaches a gate outside the pair row, or
-when a port reaches no device.
+single tail device below it, when the attenuator branches or does not end on
+VSS, when a pair has no input device, when the attenuator overlaps a load, when
+VIN reaches a gate outside the pair row, or when a port reaches no device.
+
+Headroom on the drawn folders
+-----------------------------
+
+Extraction renumbers the devices and splits each pair device into its halves
+and fingers, so no bench can probe a device of the drawn folders by name. The
+headroom bench therefore reads nets, not devices:
+
+* ``benches/headroom.sp`` writes the voltage of every labelled net (outputs,
+  common sources ``f*s``, tail middles ``f*tx``, ``vbc``, ``pref``, the
+  attenuator taps and the ports) at VIN = 1.025 V and 1.05 V;
+* ``benches/headroom.py`` takes each device's drain, gate and source from the
+  schematic, its VDSAT from ``sizing/vdsat.csv`` for the corner's process and
+  temperature (``SIGNOFF_PROCESS``, ``SIGNOFF_TEMP``), and prints
+  ``min_margin_mv`` and the worst device;
+* ``sizing/vdsat_sweep.py`` (``make vdsat-table``) writes that table: for tt,
+  ss and ff at 0, 27 and 85 C, the schematic folders at VIN = VREFP, and for
+  each device geometry the kit's vdss of the device of that geometry carrying
+  the most current, a whole tail current for the pair devices.
+
+The table takes every pair device at its whole tail current, so a pair near
+its crossing, which carries half of it, is judged against a larger VDSAT than
+it has: the figure reads about 5 mV below the kit's vdss at each device's own
+operating point (38.3 mV against 32.8 mV on the schematic at ss_hot).
 
 Results
 -------
 
-Built core of this commit, ``spice/folders.spice`` as it stands:
+Built core of this commit, ``spice/folders.spice`` as it stands. Runs name
+their command; "extracted" is the drawn core through Magic with capacitance,
+"schematic" is ``spice/folders.spice``. Route loads of the outputs and VIN
+(``spice/core.spice``) are in every simulation.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 25 35
+   :widths: 34 28 38
 
    * - Item
      - Result
      - Source
    * - Size
-     - 406.6 x 131.9 um, 53,245 um2
-     - ``signoff run``, folders.area_um2
+     - 501.1 x 127.5 um, 63,476 um2
+     - ``signoff run signoff/folders.toml``, folders.area_um2
    * - Cells
-     - 462 (125 schematic devices)
+     - 567 (173 schematic devices)
      - ``make layout``
    * - DRC
      - 0 errors
      - ``signoff run signoff/folders.toml --only drc,lvs -j 2``
    * - LVS
-     - 125 devices and 29 ports match
+     - 173 devices and 40 ports match
      - same run
    * - Wiring capacitance
-     - 2,899 fF in all
+     - 4,127 fF in all
      - ``signoff run``, folders.wiring_fF
    * - Folder outputs F0P ... F3N
-     - 36.1 to 40.6 fF each, 3.8 fF of it between P and N
+     - 54.4 to 59.9 fF each, 4.2 fF of it between P and N
      - extracted netlist
    * - VIN
-     - 138 fF
+     - 176 fF
+     - extracted netlist
+   * - Attenuator taps A4 ... A32
+     - 10.5 to 33.3 fF each
+     - extracted netlist
+   * - Extracted MOS
+     - 769 (every finger one device), 45 of them dummies
      - extracted netlist
 
-About 20 fF of each output's capacitance couples the drain fingers to their
-own common-source nodes inside the pair devices; the schematic's wire-load
-estimate was 20 fF an output. A trial ``signoff sim`` of folder_ac at ss_hot,
-with this layout given to the folders in a copy of the converter's
-configuration (every other block on its schematic, no route loads), read
-556 MHz against the 600 MHz row, where the schematic without wire loads reads
-759 MHz. The bandwidth row of this configuration waits for its bench and is
-listed in ``signoff/pending``.
+Rows on the folders at their corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 34
+
+   * - Figure
+     - Extracted
+     - Schematic
+     - Run
+   * - folder_bw at ss_hot (row: at least 600 MHz)
+     - 1245.1 MHz
+     - 1329.5 MHz
+     - extracted: ``signoff run signoff/folders.toml -j 2``; schematic:
+       ``signoff sim signoff/ditvane.toml folder_ac --corner ss_hot
+       --schematic``
+   * - folder_ac bw_60_mhz, input_bw_mhz at ss_hot
+     - 1592.3, 1255.5 MHz
+     - 1901.5, 1448.6 MHz
+     - same runs
+   * - headroom at ss_hot (row: at least 0 mV)
+     - 33.2 mV, xf0k4ref at VIN = 1.05 V
+     - 32.8 mV, xf0k4ref at VIN = 1.05 V
+     - ``signoff sim signoff/ditvane.toml headroom --corner ss_hot``, with and
+       without ``--schematic``
+   * - folders_dc folder and ring shift at tt
+     - 0.294, 0.383 LSB
+     - 0.294, 0.383 LSB
+     - ``signoff sim signoff/ditvane.toml folders_dc --corner tt``, with and
+       without ``--schematic``
+
+About 20 fF of each output's capacitance couples the drain fingers to their own
+common-source nodes inside the pair devices, which no placement removes (see
+Drawn folders below the bandwidth row, in the failures). The output tracks now
+span nine slots a folder, against seven before.

@@ -364,8 +364,10 @@ def roles(devices):
         folder["groups"].append((node, inputs_first))
 
     # Put the pairs on attenuator taps nearest the attenuator, in the middle of the core
+    def beyond(group):
+        return any(d.gate in taps for d in group[1])
+
     for index, folder in enumerate(folders):
-        beyond = lambda group: any(d.gate in taps for d in group[1])
         left_half = index < len(folders) / 2
         folder["groups"].sort(key=lambda group: beyond(group) if left_half else not beyond(group))
     return folders, tails, bias, string
@@ -708,7 +710,7 @@ class Attenuator(Unit):
             lanes.append((x0, low[1], x0 + WIRE, upper[3]))
             self.pins.append((net, x0 + WIRE // 2, upper[3], "down", WIRE))
 
-        # Feed the first segment's free head from above
+        # Keep the first segment's free head for the feed from the tree root
         self.feed = (block["segments"][0].nets["a"], heads[1]["left"])
         self.shapes = [(METAL[1], r) for r in metal1]
         every = metal1 + lanes + outlines
@@ -1193,6 +1195,7 @@ def draw(devices, blocks, rows, slots, ports, cell_dir, out_path):
     missing = [p for p in ports if p not in names]
     if missing:
         raise SystemExit(f"folders: ports {missing} reach no device")
+    # Label the attenuator's inner nets on Metal1 at their joints
     inner = []
     if attenuator is not None:
         row = baseline[rows.index("loads")]

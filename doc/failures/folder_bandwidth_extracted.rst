@@ -15,6 +15,8 @@ Moving the output tracks from Metal2 to Metal4 took off at most 1 fF, since
 Magic's fringe capacitance per length hardly falls with height, and was not
 kept.
 
-**Fix.** Not fixed in the layout. The row needs the circuit's levers (folder
-current against load resistance, pair finger count) and is listed in
-``signoff/pending`` until the bandwidth bench of the drawn folders runs.
+**Fix.** Not fixed in the layout. The row needed the circuit's levers (folder
+current against load resistance, pair finger count). After the circuit moved to
+nine pairs a folder with 0.6 kohm loads, the redrawn folders read 1245.1 MHz at
+ss_hot, extracted, in the folders' own configuration with the route loads in
+the top level, and the row left ``signoff/pending``.
