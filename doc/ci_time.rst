@@ -18,6 +18,11 @@ the schematic.
    * - One ``conversion`` run at tt in CI
      - 12.3 minutes of wall time
      - file times of its run folder, eight jobs on eight cores
+   * - One ``conversion`` run at tt, folders extracted
+     - 16.9 minutes of wall time, one core
+     - ``time`` around ``signoff sim signoff/ditvane.toml conversion --corner
+       tt -j 1`` at commit 555797b; Magic gives every finger its own device,
+       769 MOS in the folders against 149 in their schematic
    * - One ``offset`` run at tt, no mismatch
      - 99 s of wall time
      - ``signoff sim ... offset --corner tt --samples 0``, one other job
