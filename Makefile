@@ -7,7 +7,7 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
 PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: all deps cosim bench cosim-smoke test conversion layout layout-picture crossed clean
+.PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout layout-picture crossed clean
 
 all: cosim bench
 
@@ -55,6 +55,11 @@ conversion: deps all
 	signoff sim signoff/ditvane.toml conversion --corner tt
 	$(PYTHON) benches/plot_conversion.py build/signoff/ditvane.sim.conversion/spec/conversion/tt doc/conversion_tt.png
 
+# Sweep the folder devices' saturation voltages for the headroom bench
+# sizing/vdsat.csv is committed; run this after the folders' sizes change.
+vdsat-table: deps
+	$(PYTHON) sizing/vdsat_sweep.py --jobs 2
+
 # Draw the folding amplifiers: device cells from the IHP PCells, then the core
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
@@ -70,10 +75,13 @@ $(LAYOUT_DIR)/folders.gds: layout/folders.py layout/devices.py $(BUILD)/.deps
 		-rd cells=$(LAYOUT_DIR)/devices.json -rd out=$(LAYOUT_DIR)/devices
 	$(PYTHON) layout/folders.py --cells $(LAYOUT_DIR)/devices --out $@
 
-# Redraw the layout picture in doc/
+# Redraw the layout pictures in doc/: the core and the attenuator's detail
 layout-picture: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_folders.py \
 		-rd gds=$(LAYOUT_DIR)/folders.gds -rd png=doc/folders_layout.png
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_folders.py \
+		-rd gds=$(LAYOUT_DIR)/folders.gds -rd png=doc/folders_attenuator.png -rd width=900 \
+		-rd window=$$(awk '$$1 == "attenuator" {print $$2}' $(LAYOUT_DIR)/folders_regions.txt)
 
 # Run each block's shortest bench once at the crossed corners, outside CI
 CROSSED := ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold,ff_low_hot,ss_high_cold
