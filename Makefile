@@ -7,7 +7,7 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
 PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout layout-picture crossed clean
+.PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout extracted layout-picture crossed clean
 
 all: cosim bench
 
@@ -75,6 +75,13 @@ $(LAYOUT_DIR)/folders.gds: layout/folders.py layout/devices.py $(BUILD)/.deps
 		-rd cells=$(LAYOUT_DIR)/devices.json -rd out=$(LAYOUT_DIR)/devices
 	$(PYTHON) layout/folders.py --cells $(LAYOUT_DIR)/devices --out $@
 
+# Extract the drawn folders and merge their fingers for the converter's rows
+extracted: $(BUILD)/extracted/folders_merged.spice
+
+$(BUILD)/extracted/folders_merged.spice: $(LAYOUT_DIR)/folders.gds spice/folders.spice layout/merge_fingers.py
+	signoff extract signoff/folders.toml folders
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/folders.spice $@
+
 # Redraw the layout pictures in doc/: the core and the attenuator's detail
 layout-picture: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_folders.py \
@@ -88,7 +95,7 @@ CROSSED := ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold,ff_low_hot,ss_high_cold
 CROSSED_BENCHES := folders_dc headroom folder_ac comparator avgring clkbuf
 JOBS ?= 3
 
-crossed: deps all layout
+crossed: deps all extracted
 	for bench in $(CROSSED_BENCHES); do \
 		signoff sim sizing/crossed_corners.toml $$bench --corner $(CROSSED) -j $(JOBS) \
 			--out $(BUILD)/crossed/$$bench > $(BUILD)/crossed_$$bench.log 2>&1 || true; \

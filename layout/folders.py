@@ -39,8 +39,8 @@ xdivide_bottom4  rppd    0.5u  41.09u  -  divide3  -     divide4
 xdivide_bottom5  rppd    0.5u  41.09u  -  divide4  -     divide5
 xdivide_bottom6  rppd    0.5u  41.09u  -  divide5  -     divide6
 xdivide_bottom7  rppd    0.5u  41.09u  -  divide6  -     VSS
-xload0p          rppd      8u   18.3u  -  VDD      -     F0P
-xload0n          rppd      8u   18.3u  -  VDD      -     F0N
+xload0p          rppd      8u   15.7u  -  VDD      -     F0P
+xload0n          rppd      8u   15.7u  -  VDD      -     F0N
 xf0b2in          nmos     48u    0.2u  4  F0N      VIN   f0b2s
 xf0b2ref         nmos     48u    0.2u  4  F0P      B32   f0b2s
 xf0b2tc          nmos     64u      2u  8  f0b2s    VBC   f0b2tx
@@ -77,8 +77,8 @@ xf0a2in          nmos     48u    0.2u  4  F0N      A32   f0a2s
 xf0a2ref         nmos     48u    0.2u  4  F0P      T64   f0a2s
 xf0a2tc          nmos     64u      2u  8  f0a2s    VBC   f0a2tx
 xf0a2tb          nmos     32u      2u  4  f0a2tx   VBN   VSS
-xload1p          rppd      8u   18.3u  -  VDD      -     F1P
-xload1n          rppd      8u   18.3u  -  VDD      -     F1N
+xload1p          rppd      8u   15.7u  -  VDD      -     F1P
+xload1n          rppd      8u   15.7u  -  VDD      -     F1N
 xf1b3in          nmos     48u    0.2u  4  F1P      VIN   f1b3s
 xf1b3ref         nmos     48u    0.2u  4  F1N      B44   f1b3s
 xf1b3tc          nmos     64u      2u  8  f1b3s    VBC   f1b3tx
@@ -115,8 +115,8 @@ xf1a2in          nmos     48u    0.2u  4  F1P      A20   f1a2s
 xf1a2ref         nmos     48u    0.2u  4  F1N      T64   f1a2s
 xf1a2tc          nmos     64u      2u  8  f1a2s    VBC   f1a2tx
 xf1a2tb          nmos     32u      2u  4  f1a2tx   VBN   VSS
-xload2p          rppd      8u   18.3u  -  VDD      -     F2P
-xload2n          rppd      8u   18.3u  -  VDD      -     F2N
+xload2p          rppd      8u   15.7u  -  VDD      -     F2P
+xload2n          rppd      8u   15.7u  -  VDD      -     F2N
 xf2b3in          nmos     48u    0.2u  4  F2P      VIN   f2b3s
 xf2b3ref         nmos     48u    0.2u  4  F2N      B40   f2b3s
 xf2b3tc          nmos     64u      2u  8  f2b3s    VBC   f2b3tx
@@ -153,8 +153,8 @@ xf2a2in          nmos     48u    0.2u  4  F2P      A24   f2a2s
 xf2a2ref         nmos     48u    0.2u  4  F2N      T64   f2a2s
 xf2a2tc          nmos     64u      2u  8  f2a2s    VBC   f2a2tx
 xf2a2tb          nmos     32u      2u  4  f2a2tx   VBN   VSS
-xload3p          rppd      8u   18.3u  -  VDD      -     F3P
-xload3n          rppd      8u   18.3u  -  VDD      -     F3N
+xload3p          rppd      8u   15.7u  -  VDD      -     F3P
+xload3n          rppd      8u   15.7u  -  VDD      -     F3N
 xf3b3in          nmos     48u    0.2u  4  F3P      VIN   f3b3s
 xf3b3ref         nmos     48u    0.2u  4  F3N      B36   f3b3s
 xf3b3tc          nmos     64u      2u  8  f3b3s    VBC   f3b3tx
