@@ -1,20 +1,47 @@
 * Comparator
 .subckt comparator INP INN CLK OUTP OUTN POP PON VBN VDD VSS
 
-* Preamp tail
-* Three 10 uA units (w = 4u each, l = 2u) give 30 uA, the preamp's share of 40 uA
+* First stage tail
+* Three 10 uA units (w = 4u each, l = 2u) give 30 uA
 xtail TAIL VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=3
 
-* Preamp input pair
-* w = 5u, l = 0.3u gives gm/ID 17 at 15 uA (256 uS); input capacitance caps the width
-xinp PON INP TAIL VSS sg13_lv_nmos w=5u l=0.3u ng=2
-xinn POP INN TAIL VSS sg13_lv_nmos w=5u l=0.3u ng=2
+* First stage input pair
+* 4.2 um2 a device, 1.9 mV of VT sigma, 2.7 mV for the pair; gm/ID near 20 at 15 uA.
+* The folder bandwidth caps the area: the comparator's input capacitance is about 29 fF
+xinp FIRSTN INP TAIL VSS sg13_lv_nmos w=14u l=0.3u ng=2
+xinn FIRSTP INN TAIL VSS sg13_lv_nmos w=14u l=0.3u ng=2
 
-* Preamp loads
-* About 20.7 kohm for a gain near 4 with the pair's 15 uS of gds and a drop of 0.3 V
-* Narrow poly keeps the load's own capacitance near 3 fF
-xloadp VDD POP VSS rppd w=0.5u l=40u
-xloadn VDD PON VSS rppd w=0.5u l=40u
+* Neutralise the pair's gate-drain overlap
+* Half-width devices with source and drain on the opposite output carry the same overlap, so
+* the Miller current of each input cancels and the input capacitance falls from 51 fF
+* to 29 fF at ss_hot. Their channels stay off: the gate sits below the outputs plus a threshold.
+xneutralp FIRSTP INP FIRSTP VSS sg13_lv_nmos w=7u l=0.13u ng=1
+xneutraln FIRSTN INN FIRSTN VSS sg13_lv_nmos w=7u l=0.13u ng=1
+
+* First stage loads
+* About 20.7 kohm for a gain near 4 and a drop of 0.3 V at 15 uA
+xloadp VDD FIRSTP VSS rppd w=0.5u l=40u
+xloadn VDD FIRSTN VSS rppd w=0.5u l=40u
+
+* First stage output wiring
+* wire load estimate
+cwirefirstp FIRSTP VSS 1f
+* wire load estimate
+cwirefirstn FIRSTN VSS 1f
+
+* Second stage tail
+xsecondtail SECONDTAIL VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=3
+
+* Second stage input pair
+* 1.8 um2 a device; its 4.1 mV of pair sigma counts divided by the first stage's gain
+xsecondp PON FIRSTP SECONDTAIL VSS sg13_lv_nmos w=6u l=0.3u ng=2
+xsecondn POP FIRSTN SECONDTAIL VSS sg13_lv_nmos w=6u l=0.3u ng=2
+
+* Second stage loads
+* Same load as the first stage; the averaging ring joins these outputs, POP and PON.
+* Preamp gain 16 at ss_hot and 25 at ss_cold, bandwidth about 200 MHz at ss_hot
+xsecondloadp VDD POP VSS rppd w=0.5u l=40u
+xsecondloadn VDD PON VSS rppd w=0.5u l=40u
 
 * Preamp output wiring
 * wire load estimate
@@ -27,9 +54,9 @@ cwiren PON VSS 1.5f
 xlatchtail LTAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * Latch input pair
-* Small, because its gate overlap loads the preamp; 8.2 mV sigma per device, which the preamp gain divides
-xlatchp DA POP LTAIL VSS sg13_lv_nmos w=1.5u l=0.15u
-xlatchn DB PON LTAIL VSS sg13_lv_nmos w=1.5u l=0.15u
+* 2 um2 a device, 2.8 mV sigma, which the preamp gain of 16 divides
+xlatchp DA POP LTAIL VSS sg13_lv_nmos w=4u l=0.5u
+xlatchn DB PON LTAIL VSS sg13_lv_nmos w=4u l=0.5u
 
 * Cross-coupled inverters
 * Minimum length; widths set for gm/C above 1e10 /s at ss_cold, two fingers to halve the drain load
