@@ -91,7 +91,7 @@ code of the sample taken at rising edge k is valid after edge k + 1.
 | ladder | `spice/ladder.spice` | 16 rppd segments of 4 LSB, 394 ohm in all |
 | folders | `spice/folders.spice` | four folding amplifiers of four (folder 0: five) weak-inversion pairs, edge pairs on VREFN and VREFP, balance tails, cascoded tails, rppd loads |
 | interp | `spice/interp.spice` | ring of 32 rppd segments, fourfold interpolation |
-| comparator | `spice/comparator.spice` | NMOS preamp with rppd loads, StrongARM latch, SR output latch |
+| comparator | `spice/comparator.spice` | two-stage NMOS preamp with rppd loads and a neutralised input pair, StrongARM latch, SR output latch |
 | avgring | `spice/avgring.spice` | rppd averaging ring on the 16 fine preamp outputs |
 | clkbuf | `spice/clkbuf.spice` | two-stage clock driver for 19 comparators and the encoder |
 | bias | `spice/bias.spice` | diode of the 10 uA tail unit, filtered |
@@ -112,10 +112,13 @@ reason is written beside it.
 | `offset` | vos_mv | transition n = 28 by a bench-side successive approximation over +-8 LSB, one mismatch sample a run |
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
 | `headroom` | min_margin_mv | least VDS - VDSAT of the folder devices at the top of the range |
-| `comparator`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
+| `offset_groups` | vos_folders_mv, vos_comparators_mv, vos_rest_mv | the offset deck with mismatch in one group of cells at a time, one mismatch sample a run; no row reads it |
+| `comparator`, `comparator_offset`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
 
 The design review and its tests are in `doc/design_review.rst`, and the design
 failures met on the way in `doc/failures/`.
+The attempts to lower the transition offset, with their predictions and
+recorded runs, are in the guide Offset attempts.
 
 ## Using it
 
