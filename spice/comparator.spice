@@ -2,26 +2,28 @@
 .subckt comparator INP INN CLK OUTP OUTN POP PON VBN VDD VSS
 
 * First stage tail
-* Three 10 uA units (w = 4u each, l = 2u) give 30 uA
-xtail TAIL VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=3
+* Six 10 uA units (w = 4u each, l = 2u) give 60 uA, so the larger pair keeps the stage's
+* bandwidth near 250 MHz at ss_hot
+xtail TAIL VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=6
 
 * First stage input pair
-* 4.2 um2 a device, 1.9 mV of VT sigma, 2.7 mV for the pair; gm/ID near 20 at 15 uA.
-* The folder bandwidth caps the area: the comparator's input capacitance is about 29 fF
-xinp FIRSTN INP TAIL VSS sg13_lv_nmos w=14u l=0.3u ng=2
-xinn FIRSTP INN TAIL VSS sg13_lv_nmos w=14u l=0.3u ng=2
+* 10.8 um2 a device, 1.2 mV of VT sigma, 1.7 mV for the pair; gm/ID near 20 at 30 uA.
+* The folder bandwidth caps the area: with 70 fF of comparator input the extracted folders
+* keep 924 MHz at ss_hot, against 1207 MHz with a 4.2 um2 pair (folder_ac)
+xinp FIRSTN INP TAIL VSS sg13_lv_nmos w=36u l=0.3u ng=4
+xinn FIRSTP INN TAIL VSS sg13_lv_nmos w=36u l=0.3u ng=4
 
 * Neutralise the pair's gate-drain overlap
 * Half-width devices with source and drain on the opposite output carry the same overlap, so
 * the Miller current of each input cancels and the input capacitance falls from 51 fF
 * to 29 fF at ss_hot. Their channels stay off: the gate sits below the outputs plus a threshold.
-xneutralp FIRSTP INP FIRSTP VSS sg13_lv_nmos w=7u l=0.13u ng=1
-xneutraln FIRSTN INN FIRSTN VSS sg13_lv_nmos w=7u l=0.13u ng=1
+xneutralp FIRSTP INP FIRSTP VSS sg13_lv_nmos w=18u l=0.13u ng=2
+xneutraln FIRSTN INN FIRSTN VSS sg13_lv_nmos w=18u l=0.13u ng=2
 
 * First stage loads
-* About 20.7 kohm for a gain near 4 and a drop of 0.3 V at 15 uA
-xloadp VDD FIRSTP VSS rppd w=0.5u l=40u
-xloadn VDD FIRSTN VSS rppd w=0.5u l=40u
+* About 10.4 kohm for a gain near 4 and a drop of 0.3 V at 30 uA
+xloadp VDD FIRSTP VSS rppd w=0.5u l=20u
+xloadn VDD FIRSTN VSS rppd w=0.5u l=20u
 
 * First stage output wiring
 * wire load estimate
