@@ -15,8 +15,8 @@ xinn FIRSTP INN TAIL VSS sg13_lv_nmos w=36u l=0.3u ng=4
 
 * Neutralise the pair's gate-drain overlap
 * Half-width devices with source and drain on the opposite output carry the same overlap, so
-* the Miller current of each input cancels and the input capacitance falls from 51 fF
-* to 29 fF at ss_hot. Their channels stay off: the gate sits below the outputs plus a threshold.
+* the Miller current of each input cancels; for a 4.2 um2 pair the input capacitance fell from
+* 51 fF to 29 fF at ss_hot. Their channels stay off: the gate sits below the outputs plus a threshold.
 xneutralp FIRSTP INP FIRSTP VSS sg13_lv_nmos w=18u l=0.13u ng=2
 xneutraln FIRSTN INN FIRSTN VSS sg13_lv_nmos w=18u l=0.13u ng=2
 
