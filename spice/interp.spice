@@ -4,48 +4,49 @@
 * by name, and the ring segments here end on the F ports.
 
 * Size the segments
-* rppd w = 2u l = 2.05u, about 300 ohm. The delay of S_4j+3 behind S_4j is about 1.5 R C,
-* 16 ps with 35 fF per node (30 fF comparator input and wire). With 1.0 kohm folder loads the
-* paper's DNL correction factor (Low Power Folding A/D Converters, section 4, eq. 9, with R_i
-* as the four segments between folder nodes) is about 0.32. A lower R also widens the folder
-* bandwidth, at the price of attenuation: the folder_ac deck at ss_hot read 640 MHz and
-* -14.2 dB with 300 ohm against 606 MHz and -13.6 dB with 370 ohm (schematic).
+* rppd w = 2u l = 4.37u, about 600 ohm. The ring passes a folder's fundamental at
+* R_4 / (R_4 + 2 (1 - cos 45 deg) R_L), with R_4 the four segments between folder nodes:
+* 0.89 with 0.52 kohm folder loads, against 0.80 with 300 ohm segments, so the slope at the
+* comparators rises by a tenth. The price is delay: S_4j+3 lags S_4j by about 1.5 R C, some
+* 65 ps with 72 fF per node (a 70 fF comparator input and wire), against 34 ps with 300 ohm.
+* folder_ac at ss_hot read -16.8 dB and 801 MHz against -17.7 dB and 924 MHz with 300 ohm
+* (extracted folders).
 
 * Run the P side, closing crossed onto F0N
-xringp0 F0P S1P VSS rppd w=2u l=2.05u
-xringp1 S1P S2P VSS rppd w=2u l=2.05u
-xringp2 S2P S3P VSS rppd w=2u l=2.05u
-xringp3 S3P F1P VSS rppd w=2u l=2.05u
-xringp4 F1P S5P VSS rppd w=2u l=2.05u
-xringp5 S5P S6P VSS rppd w=2u l=2.05u
-xringp6 S6P S7P VSS rppd w=2u l=2.05u
-xringp7 S7P F2P VSS rppd w=2u l=2.05u
-xringp8 F2P S9P VSS rppd w=2u l=2.05u
-xringp9 S9P S10P VSS rppd w=2u l=2.05u
-xringp10 S10P S11P VSS rppd w=2u l=2.05u
-xringp11 S11P F3P VSS rppd w=2u l=2.05u
-xringp12 F3P S13P VSS rppd w=2u l=2.05u
-xringp13 S13P S14P VSS rppd w=2u l=2.05u
-xringp14 S14P S15P VSS rppd w=2u l=2.05u
-xringp15 S15P F0N VSS rppd w=2u l=2.05u
+xringp0 F0P S1P VSS rppd w=2u l=4.37u
+xringp1 S1P S2P VSS rppd w=2u l=4.37u
+xringp2 S2P S3P VSS rppd w=2u l=4.37u
+xringp3 S3P F1P VSS rppd w=2u l=4.37u
+xringp4 F1P S5P VSS rppd w=2u l=4.37u
+xringp5 S5P S6P VSS rppd w=2u l=4.37u
+xringp6 S6P S7P VSS rppd w=2u l=4.37u
+xringp7 S7P F2P VSS rppd w=2u l=4.37u
+xringp8 F2P S9P VSS rppd w=2u l=4.37u
+xringp9 S9P S10P VSS rppd w=2u l=4.37u
+xringp10 S10P S11P VSS rppd w=2u l=4.37u
+xringp11 S11P F3P VSS rppd w=2u l=4.37u
+xringp12 F3P S13P VSS rppd w=2u l=4.37u
+xringp13 S13P S14P VSS rppd w=2u l=4.37u
+xringp14 S14P S15P VSS rppd w=2u l=4.37u
+xringp15 S15P F0N VSS rppd w=2u l=4.37u
 
 * Run the N side, closing crossed onto F0P
-xringn0 F0N S1N VSS rppd w=2u l=2.05u
-xringn1 S1N S2N VSS rppd w=2u l=2.05u
-xringn2 S2N S3N VSS rppd w=2u l=2.05u
-xringn3 S3N F1N VSS rppd w=2u l=2.05u
-xringn4 F1N S5N VSS rppd w=2u l=2.05u
-xringn5 S5N S6N VSS rppd w=2u l=2.05u
-xringn6 S6N S7N VSS rppd w=2u l=2.05u
-xringn7 S7N F2N VSS rppd w=2u l=2.05u
-xringn8 F2N S9N VSS rppd w=2u l=2.05u
-xringn9 S9N S10N VSS rppd w=2u l=2.05u
-xringn10 S10N S11N VSS rppd w=2u l=2.05u
-xringn11 S11N F3N VSS rppd w=2u l=2.05u
-xringn12 F3N S13N VSS rppd w=2u l=2.05u
-xringn13 S13N S14N VSS rppd w=2u l=2.05u
-xringn14 S14N S15N VSS rppd w=2u l=2.05u
-xringn15 S15N F0P VSS rppd w=2u l=2.05u
+xringn0 F0N S1N VSS rppd w=2u l=4.37u
+xringn1 S1N S2N VSS rppd w=2u l=4.37u
+xringn2 S2N S3N VSS rppd w=2u l=4.37u
+xringn3 S3N F1N VSS rppd w=2u l=4.37u
+xringn4 F1N S5N VSS rppd w=2u l=4.37u
+xringn5 S5N S6N VSS rppd w=2u l=4.37u
+xringn6 S6N S7N VSS rppd w=2u l=4.37u
+xringn7 S7N F2N VSS rppd w=2u l=4.37u
+xringn8 F2N S9N VSS rppd w=2u l=4.37u
+xringn9 S9N S10N VSS rppd w=2u l=4.37u
+xringn10 S10N S11N VSS rppd w=2u l=4.37u
+xringn11 S11N F3N VSS rppd w=2u l=4.37u
+xringn12 F3N S13N VSS rppd w=2u l=4.37u
+xringn13 S13N S14N VSS rppd w=2u l=4.37u
+xringn14 S14N S15N VSS rppd w=2u l=4.37u
+xringn15 S15N F0P VSS rppd w=2u l=4.37u
 
 * Place ring wires
 * Wire load estimate, 5 fF per ring node
