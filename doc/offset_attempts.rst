@@ -39,7 +39,8 @@ the default seeds, one ngspice thread each, three runs at a time.
      - ``bw_mhz``; ``gain_db`` is the slope at comparator 12, which decides
        transition n = 28
    * - ``comparator``, ``avgring``
-     - ``signoff sim signoff/ditvane.toml comparator --corner tt``
+     - ``signoff sim signoff/ditvane.toml comparator --corner tt``, and
+       likewise ``avgring``
      - preamp gain, input capacitance, delay, power; ring reduction
 
 The offset split
@@ -224,3 +225,206 @@ Block checks made while sizing, on scratch copies of the cell (``comparator``
 and ``comparator_offset`` benches, ss_hot, 24 to 48 comparators): the lone
 comparator reads 3.02 mV, of which the first stage 2.55 mV, the second stage
 0.86 mV and the latch 0.49 mV.
+
+Measured
+~~~~~~~~
+
+Every run below is on commit a32eea3; the commits after it up to this record
+change documents only. The split's figures are signoff's sigma over all 30
+samples, each of which printed all three figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 36
+
+   * - Figure
+     - Predicted
+     - Measured
+     - Run
+   * - Offset sigma, ss_hot, 30 samples
+     - 9.9 mV
+     - 10.5 mV
+     - ``offset``, ss_hot, 30 samples
+   * - Offset sigma, ss_cold, 30 samples
+     - about 5 mV
+     - 4.6 mV
+     - ``offset``, ss_cold, 30 samples
+   * - Split at ss_hot: folders
+     - 6.6 mV
+     - 6.59 mV
+     - ``offset_groups``, ss_hot, 30 samples
+   * - Split at ss_hot: comparators and averaging ring
+     - 7.4 mV
+     - 9.89 mV
+     - the same run
+   * - Split at ss_hot: ladder, ring, bias, clock
+     - 0.25 mV
+     - 0.25 mV
+     - the same run
+   * - Lone comparator, ss_hot, 48 comparators
+     - 2.9 mV
+     - 3.02 mV
+     - ``comparator_offset``, ss_hot, 6 samples
+   * - Folder 3 bandwidth, ss_hot (row, at least 600 MHz)
+     -
+     - 635 MHz
+     - ``folder_ac``, ss_hot
+   * - Slope at comparator 12, ss_hot and ss_cold
+     -
+     - -13.87 dB (0.202), -6.96 dB (0.449)
+     - ``folder_ac``, ss_hot and ss_cold
+   * - Averaging ring reduction and signal attenuation, ss_hot
+     -
+     - 0.513, 0.900
+     - ``avgring``, ss_hot
+   * - Missing codes, largest error and supply power at tt (power row at most
+       8 mW, the encoder's 0.5 mW not counted)
+     -
+     - 0, 1 LSB, 5.11 mW
+     - ``conversion``, tt; first cut 4.34 mW
+
+The comparator's block figures (``comparator`` bench, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Preamp gain
+     - Input capacitance
+     - Preamp bandwidth
+     - Delay
+     - Power
+     - Wrong decisions
+   * - tt
+     - 19.8
+     - 28.0 fF
+     - 200 MHz
+     - 490 ps
+     - 85.9 uW
+     - 0
+   * - ss_hot
+     - 16.1
+     - 28.8 fF
+     - 199 MHz
+     - 858 ps
+     - 73.2 uW
+     - 0
+   * - ss_cold
+     - 24.7
+     - 28.2 fF
+     - 184 MHz
+     - 871 ps
+     - 71.5 uW
+     - 0
+
+At ff_cold and ff_hot it reads gains of 21.4 and 13.9, delays of 318 and
+360 ps, and no wrong decision. The first cut's comparator reads gain 3.9,
+20.6 fF, 1042 MHz, 491 ps and 44.8 uW at tt (the same bench, commit 2f339d5).
+
+What the figures say
+~~~~~~~~~~~~~~~~~~~~
+
+- The offset fell from 18.9 to 10.5 mV at ss_hot and from 7.0 to 4.6 mV at
+  ss_cold, close to the prediction. The row (1.3 mV) stays missed by a factor
+  of eight.
+- The comparators' term fell by half (20.7 to 9.9 mV) and now only just exceeds
+  the folders' (6.6 mV, unchanged). Even a comparator without offset would leave
+  about 6.6 mV at ss_hot: the next attempts must work on the slope and on the
+  folders' own mismatch.
+- The comparators' term reads a third above its prediction, while the lone
+  comparator matches its own. Two causes are possible and neither is checked:
+  decisions that remember the last one through the slower preamp (the offset
+  bench steps VIN once a period, the lone-comparator bench decides once from
+  rest), and kickback shared through the averaging ring by neighbours that
+  decide the other way. Check them first in attempt 2.
+- No sample lost its transition: the comparators' group printed all 30, where
+  the first cut lost 6.
+
+The folder trade
+~~~~~~~~~~~~~~~~
+
+The plan was to pay for a larger comparator with folder current: lower loads at
+the same I_t R_L for more bandwidth. The runs below scale, in a scratch copy of
+commit a32eea3 and never committed, the folder loads (``xload*``, the rppd bar
+shortened from l = 30.5 um), the widths of every tail device (``xf*tc``,
+``xf*tb``, edge and balance tails included) and, where the table says so, the
+widths of every pair, edge pair, balance and dummy device. ``folder_ac`` and
+``headroom`` ran at ss_hot, ``folders_dc`` at tt for the folder power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 13 15 13 13 12
+
+   * - Loads
+     - Tails
+     - Pair widths
+     - Bandwidth
+     - Slope at n = 28
+     - Headroom
+     - Folder power
+     - Ring shift
+   * - 1.0 kohm
+     - 1
+     - 1
+     - 635 MHz
+     - -13.87 dB
+     - 32 mV
+     - 2.18 mW
+     - 0.69 LSB
+   * - 0.67 kohm
+     - 1.5
+     - 1
+     - 819 MHz
+     - -18.30 dB
+     -
+     -
+     -
+   * - 0.8 kohm
+     - 1.25
+     - 1.25
+     - 644 MHz
+     - -13.36 dB
+     -
+     -
+     -
+   * - 0.67 kohm
+     - 1.5
+     - 1.5
+     - 640 MHz
+     - -13.01 dB
+     - 16 mV
+     - 3.62 mW
+     - 0.88 LSB
+   * - 0.5 kohm
+     - 2
+     - 2
+     - 618 MHz
+     - -12.64 dB
+     - -7 mV
+     - 5.19 mW
+     - 1.05 LSB
+
+The ring shift is ``folders_dc`` at ss_hot. Read the table this way.
+
+- More tail current through the same pairs raises their current density, and
+  the fold's slope falls by 40% (-18.3 dB): every comparator term grows by the
+  same factor, more than the larger pair that the bandwidth would buy.
+- With the pairs widened to hold their current density, the bandwidth does not
+  move (635 to 640 MHz): the folder node is mostly the pairs' drain
+  capacitance, which grows with the width as the load falls.
+- What the lower load does buy is slope, about 10% at 0.67 kohm, because the
+  interpolation ring loads a lower folder load less. That is the ring ratio of
+  attempt 2, and it costs 1.4 mW of folder power at tt and half the headroom
+  margin; 0.5 kohm fails the headroom row.
+
+With the 0.67 kohm, 1.5 times row applied in the same scratch copy, ``offset``
+at ss_hot (30 samples, default seeds) reads 10.0 mV against 10.5 mV. That is the
+tenth that the slope predicts, but within what 30 samples can tell apart, and
+the wider folder pairs change the folders' own mismatch as well.
+
+Attempt 1 therefore needs no folder change: the comparator's input is held at
+29 fF, inside what the present folders carry at ss_hot (635 MHz). Larger first
+pairs need bandwidth that only a lower pair current density gives, and that
+costs slope at the same rate. In one-stage scratch copies with the same
+neutralisation, a first pair of 6 um2 (w = 12 um, l = 0.5 um) read 38 fF and
+584 MHz at ss_hot, and one of 8 um2 read 48 fF and 538 MHz.
