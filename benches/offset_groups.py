@@ -20,6 +20,7 @@ GROUPS = [
 MISMATCH_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}
 
 FIGURE = re.compile(r"^vos_mv = (\S+)\s*$", re.MULTILINE)
+FAULT = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
 
 
 class GroupError(Exception):
@@ -51,9 +52,9 @@ def instance_model(tokens):
 def switch_off_mismatch(text, keep_cells):
     """Return the netlist with mm_ok=0 on every kit device outside keep_cells.
 
-    Every subcircuit in the netlist must be a cell named in keep_cells or in the
-    other groups' lists the caller checks; devices sit only inside subcircuits.
-    Returns the new text and the number of devices switched off in each cell.
+    Devices must sit inside subcircuits, and every cell in keep_cells must be
+    defined. Returns the new text and the number of devices switched off in
+    each subcircuit.
     """
     keep = {cell.lower() for cell in keep_cells}
     lines, groups = logical_lines(text)
@@ -140,6 +141,10 @@ def offset_deck(header_path, netlist_path, root=ROOT):
 
 def read_figure(log):
     """Return the one vos_mv figure of an offset log"""
+    # Void the run on any simulator error, as signoff does for a deck
+    for line in log.splitlines():
+        if FAULT.search(line):
+            raise GroupError(f"ngspice reported '{line.strip()}'")
     found = FIGURE.findall(log)
     if not found:
         if "no figure" in log:

@@ -115,6 +115,8 @@ def test_figure_known_answer():
     ("vos_mv = 1.0\nvos_mv = 2.0\n", "2 vos_mv"),
     ("vos_mv = 1.0.3\n", "garbled"),
     ("vos_mv = nan\n", "not finite"),
+    ("Error: no such vector vfinal\nvos_mv = 1.0\n", "ngspice reported"),
+    ("doAnalyses: TRAN:  Timestep too small\nvos_mv = 1.0\n", "ngspice reported"),
 ])
 def test_garbled_log_fails(log, message):
     print(f"offset groups: garbled log, expect '{message}'")
