@@ -7,18 +7,18 @@
 xtail TAIL VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=6
 
 * First stage input pair
-* 10.8 um2 a device, 1.2 mV of VT sigma, 1.7 mV for the pair; gm/ID near 20 at 30 uA.
-* The folder bandwidth caps the area: with 70 fF of comparator input the extracted folders
-* keep 924 MHz at ss_hot, against 1207 MHz with a 4.2 um2 pair (folder_ac)
-xinp FIRSTN INP TAIL VSS sg13_lv_nmos w=36u l=0.3u ng=4
-xinn FIRSTP INN TAIL VSS sg13_lv_nmos w=36u l=0.3u ng=4
+* 6.3 um2 a device, 1.6 mV of VT sigma, 2.2 mV for the pair; gm/ID near 20 at 30 uA.
+* The folder bandwidth caps the area, and the folders' 60 um pairs took most of it: the
+* extracted folders keep 681 MHz at ss_hot with this pair (folder_ac)
+xinp FIRSTN INP TAIL VSS sg13_lv_nmos w=21u l=0.3u ng=2
+xinn FIRSTP INN TAIL VSS sg13_lv_nmos w=21u l=0.3u ng=2
 
 * Neutralise the pair's gate-drain overlap
 * Half-width devices with source and drain on the opposite output carry the same overlap, so
 * the Miller current of each input cancels; for a 4.2 um2 pair the input capacitance fell from
 * 51 fF to 29 fF at ss_hot. Their channels stay off: the gate sits below the outputs plus a threshold.
-xneutralp FIRSTP INP FIRSTP VSS sg13_lv_nmos w=18u l=0.13u ng=2
-xneutraln FIRSTN INN FIRSTN VSS sg13_lv_nmos w=18u l=0.13u ng=2
+xneutralp FIRSTP INP FIRSTP VSS sg13_lv_nmos w=10.5u l=0.13u ng=1
+xneutraln FIRSTN INN FIRSTN VSS sg13_lv_nmos w=10.5u l=0.13u ng=1
 
 * First stage loads
 * About 10.4 kohm for a gain near 4 and a drop of 0.3 V at 30 uA
