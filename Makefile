@@ -51,7 +51,7 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole converter at typical and plot its codes
-conversion: deps all
+conversion: deps all extracted
 	signoff sim signoff/ditvane.toml conversion --corner tt
 	$(PYTHON) benches/plot_conversion.py build/signoff/ditvane.sim.conversion/spec/conversion/tt doc/conversion_tt.png
 
