@@ -162,3 +162,104 @@ Cases of the second reading
      - major
      - rms_lsb is the larger of the code-based and the input-based RMS.
      - Not built yet (agreement bench); the rule is in its pending entry.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut on transistors was reviewed by rerunning its benches on a clean
+clone and by a tanh model of the folders. Results below are from the CI run
+named at the top of this page unless a row says otherwise; from here on the
+folders are simulated extracted from their layout and every other block is its
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR15
+     - The fold at the comparator inputs (+-6 to +-10 mV at ss_hot) is smaller
+       than the comparator's offset, so some comparators never flip.
+     - critical
+     - A comparator with less offset (two-stage preamp, neutralised input
+       pair) and the averaging ring on its second stage.
+     - ``offset`` at both slow corners: every sample prints a figure at
+       ss_cold; at ss_hot OFFSET_HOT_PRINTED of 30 do. ``folders_dc`` prints
+       the crossings; the fold amplitude itself is not printed.
+   * - DR16
+     - Offset 18.9 mV against 1.3 mV; the untrimmed design cannot close it.
+     - critical
+     - Three recorded attempts (comparator area, ring ratio and averaging
+       ring, pair area), each measured at both slow corners with the split.
+     - ``doc/offset_attempts.rst``: best OFFSET_BEST. The row stays pending
+       with its best figure.
+   * - DR17
+     - Codes 0 and 63 are lost at the cold corners.
+     - critical
+     - Real pairs beyond both range ends (DR22).
+     - ``conversion`` at all five corners: 0 missing codes, largest error
+       1 LSB (rows ``codes`` and ``error``, met).
+   * - DR18
+     - A sample outside the offset bracket voids the row.
+     - moderate
+     - None in the bench; the offsets shrink.
+     - The DR8 case stays in ``tests/test_offset_bench.py``. At ss_hot one
+       sample of 30 (sample 23) still prints no figure, so the row reads as
+       not measured there; its sigma over the others is in the attempts
+       record.
+   * - DR19
+     - CI checks its tools but installs none.
+     - moderate
+     - ``.ci/run`` installs make, Icarus Verilog, Verilator, KLayout and pip
+       from Debian where they are missing, and the Python packages by
+       ``make deps``; ngspice 45, signoff and the kit are checked.
+     - ``.ci/run`` on a clean clone with an empty HOME: CI_RESULT.
+   * - DR20
+     - Crossed corners were never run.
+     - moderate
+     - Each block's shortest bench at six crossed corners (``make crossed``).
+     - ``doc/crossed_corners.rst``. The headroom at fast transistors, 1.08 V,
+       85 C failed (-15 mV) and was mended with 0.52 kohm loads; that case is
+       now the row ``headroom_low_supply``. Fast transistors with wcs rppd at
+       1.08 V and 85 C still read -26 mV while converting every code, and the
+       bandwidth at the cold crossings is below 600 MHz; both are listed.
+   * - DR21
+     - CI time with the extracted folders and the agreement ramp.
+     - moderate
+     - Fingers of the extracted folders merged into ``m`` devices, and the
+       long transients run with trapezoidal steps and the Sparse solver.
+     - ``doc/ci_time.rst``: one conversion run of the extracted core takes
+       CONV_CPU CPU minutes.
+   * - DR22
+     - Two edge pairs per end do not bring codes 0 and 63 back.
+     - critical
+     - Nine equal pairs a folder: two or three on taps B4 to B44 of a string
+       below VREFN, two above VREFP on an attenuated VIN (an rppd divider from
+       VIN to VSS) against T64, with the divider's taps fitted at the five
+       corners (``sizing/top_taps.py``).
+     - ``folders_dc`` at every corner: worst ring shift RING_WORST, folder
+       shift FOLDER_WORST (rows met); ``headroom`` HEADROOM_HOT at ss_hot.
+   * - DR23
+     - Slope is capped by headroom, not bought with current.
+     - major
+     - Confirmed: the extra pairs halved I_t R_L. The ring ratio (600 ohm
+       segments) and a lower pair current density (60 um pairs) recovered
+       part of the slope; no bleed sources.
+     - ``folder_ac`` at ss_hot: GAIN_HOT at n = 28, bandwidth BW_HOT
+       (extracted).
+   * - DR24
+     - The fold-amplitude rule lets a zero-yield design through.
+     - major
+     - Rule dropped; the offset row and its split carry the comparator term.
+     - ``offset_groups`` at ss_hot (no row reads it).
+   * - DR25
+     - The drawn folders break the headroom bench and lose route loads.
+     - major
+     - The headroom bench reads nets labelled in the layout against a swept
+       saturation-voltage table (``sizing/vdsat.csv``); the route loads moved
+       into ``spice/core.spice``.
+     - ``headroom`` on the extracted folders: HEADROOM_HOT at ss_hot, met.

@@ -428,3 +428,41 @@ pairs need bandwidth that only a lower pair current density gives, and that
 costs slope at the same rate. In one-stage scratch copies with the same
 neutralisation, a first pair of 6 um2 (w = 12 um, l = 0.5 um) read 38 fF and
 584 MHz at ss_hot, and one of 8 um2 read 48 fF and 538 MHz.
+
+The folders with real pairs beyond the range
+--------------------------------------------
+
+After attempt 1 the folders were reworked for the range ends (see the failure
+note on the range-end crossings): each folder now has nine equal pairs, with
+two or three on taps below VREFN and two above VREFP on an attenuated VIN. The
+extra pairs put 4.5 tails on each load at a crossing instead of about 2.5, so
+the loads fell to 0.52 kohm to keep the headroom of the pairs gated at 1.05 V.
+I_t R_L halved, and the slope at comparator 12 fell with it, partly made good by
+the interpolation ring, which loads a lower folder load less. The change was
+made for the codes and error rows at every corner, not for the offset, and the
+offset grew.
+
+From here on the folders are simulated extracted from their layout, with
+their fingers merged (the ``[[cell]]`` entry of ``signoff/ditvane.toml``); every
+other block is its schematic. signoff prints no sigma for a run in which a
+sample printed no figure, so such sigmas below are taken from the run folders'
+logs over the samples that did print, and the table gives their count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Figure
+     - Value
+     - Run
+   * - Offset sigma, ss_hot, first-cut comparator, 0.6 kohm loads
+     - 22.5 mV
+     - ``offset``, ss_hot, 30 samples, commit d66d45f, schematic; 20 of 30
+       printed, the other 10 never flipped within +-8 LSB
+   * - Offset sigma, ss_cold, first-cut comparator, 0.52 kohm loads
+     - 15.5 mV
+     - ``offset``, ss_cold, 30 samples, commit fab8e84, schematic; 29 of 30
+       printed
+
+With the slope this low, the first-cut comparator flips in only two of three
+samples at ss_hot.
