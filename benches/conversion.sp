@@ -42,9 +42,10 @@ aout [ovrbit unrbit codebit5 codebit4 codebit3 codebit2 codebit1 codebit0] [ovr 
 * Loosen reltol to 1e-3 and let steps grow to 0.5 ns between edges for this long run:
 * 1e-4 took 1.6 times the CPU time on 60 ns of an early core with behavioural stand-in
 * folders, and 20 ps steps 2.4 times on 60 ns of this core
-* Use trapezoidal steps and the Sparse solver: on 215 ns of this core at tt they took 0.69
-* of the CPU time of gear with KLU, and the five corners' whole ramps gave the same codes
-.options method=trap reltol=1e-3 sparse
+* Use the Sparse solver: on 215 ns of this core at tt it took 0.84 of the CPU time of KLU
+* with the same codes. Trapezoidal steps took 0.69, but an offset run at ss_cold stopped
+* with 'timestep too small' under them, so the long runs keep gear
+.options method=gear reltol=1e-3 sparse
 .control
 set num_threads=1
 save ovr unr code5 code4 code3 code2 code1 code0 vdd#branch vrefp#branch vbiassupply#branch

@@ -42,9 +42,9 @@ rsource vset vin 75
 bideal videal 0 v = {vrefn} + 28*({vrefp} - {vrefn})/64
 
 * Use reltol 1e-3: at tt the nominal run found the same level as with 1e-4 (-1.5137 mV)
-* in 60% of the time. Trapezoidal steps and the Sparse solver found the same level as gear
-* with KLU at ss_hot (1.6113 mV) in 0.9 of the time
-.options method=trap reltol=1e-3 sparse
+* in 60% of the time. Use the Sparse solver, as the conversion deck does; trapezoidal steps
+* stopped one sample of 30 at ss_cold with 'timestep too small'
+.options method=gear reltol=1e-3 sparse
 .control
 set num_threads=1
 save vset videal aok adone v(vin) v(fine12) v(clk)
