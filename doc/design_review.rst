@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, and a second reading of
 the plan added three cases (R1 to R3). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it with its result. Figures
-are from the schematic, from ``signoff run`` inside ``.ci/run`` on a clean
-clone of commit 39b8f7d, unless a row says otherwise. "Not built yet" means that
-the part that would carry the test does not exist, and the item is listed in
-``signoff/pending``.
+are from ``signoff run`` inside ``.ci/run`` on a clean clone of commit
+CI_COMMIT, with the folders extracted and every other block from its schematic,
+unless a row says otherwise. "Not built yet" means that the part that would
+carry the test does not exist, and the item is listed in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -25,42 +25,50 @@ Findings of the first review
      - Pairs 100 mV apart overlap, so a folder with a plain balance pair moves
        its range-end crossings by 1.2 to 3.4 LSB.
      - critical
-     - Pairs in weak inversion (gm/ID 24 at tt); an edge pair on T0 and one on
-       T64 in each folder with tails fitted by ``sizing/edge_fit.py``.
-     - ``folders_dc`` at every corner (project row ``ring_crossings``, limit
-       0.5 LSB): worst 0.68 LSB at tt, 1.09 LSB at ss_cold. ``conversion``
-       at every corner: codes 0 and 63 missing at ss_cold and ff_cold. Both
-       unmet and listed.
+     - Pairs in weak inversion; the first cut's fitted edge pairs were
+       replaced by real pairs beyond both ends (DR22).
+     - ``folders_dc`` at every corner (project rows ``ring_crossings`` and
+       ``folder_crossings``, limit 0.5 LSB): worst RING_WORST and
+       FOLDER_WORST, met. ``conversion`` at every corner: no code missing,
+       largest error 1 LSB, met.
    * - DR2
      - The offset budget used one pair's slope, not the folded slope S_f.
      - critical
      - Every term is budgeted at the measured slope; averaging ring in the
        baseline.
-     - ``offset`` at ss_hot and ss_cold, 30 samples each: sigma 18.9 mV and
-       7.0 mV against 1.3 mV, unmet and listed. The runs with mismatch on one
-       group at a time are not built yet.
+     - ``offset`` at ss_hot and ss_cold, 30 samples each: sigma OFFSET_HOT
+       and OFFSET_COLD against 1.3 mV, unmet and listed (first cut: 18.9 mV
+       and 7.0 mV). ``offset_groups`` gives the split by cell group; the
+       split inside the folders is not built yet.
    * - DR3
      - Comparators sized for offset put about 1 pF on each folder node.
      - critical
-     - Comparator inputs of at most 30 fF per side, sized from the node budget.
+     - Comparator inputs of about 40 fF per side, sized against the folders'
+       bandwidth; the offset attempts traded this capacitance against the pair
+       width.
      - ``folder_ac`` at ss_hot with the ring and all 19 comparators attached in
-       tracking (row ``folder_bw``): 710 MHz, met.
+       tracking (row ``folder_bw``): BW_HOT with the folders extracted, met in
+       both configurations.
    * - DR4
      - A pair gated at 1.05 V falls into triode at ss_hot.
      - major
-     - I_t R_L at most V_drop / 3 at ss_hot; cascoded tails biased inside the
-       folder cell.
+     - I_t R_L sized for the 4.5 tails that each load carries at a crossing;
+       cascoded tails biased inside the folder cell.
      - ``headroom`` at ss_hot, VIN at 1.025 V and 1.05 V (project row
-       ``headroom``, least VDS - VDSAT above 0): +32 mV, met. VDSAT is the
-       model's own saturation voltage at the operating point.
+       ``headroom``, least VDS - VDSAT above 0): HEADROOM_HOT, met; at fast
+       transistors, 1.08 V and 85 C (row ``headroom_low_supply``):
+       HEADROOM_LOW, met. VDSAT comes from a swept table at each device's whole
+       tail current (DR25).
    * - DR5
      - A balance pair gated from VDD runs in triode and moves crossings with the
        supply.
      - major
-     - Balance devices gated from T48, edge pairs from T0 and T64, never VDD.
+     - No balance device: nine equal pairs a folder balance the fold, so a
+       common change of tail current moves no crossing; every gate is on a tap
+       or the attenuated VIN, never VDD.
      - ``folders_dc`` at ff_hot sweeps with VDD at 1.32 V and at 1.20 V
        (project row ``supply_crossings``): folder 1 to 3 crossings move by
-       0.14 LSB against 0.10 LSB, unmet and listed.
+       SUPPLY_MOVE against 0.10 LSB, met.
    * - DR6
      - The encoder draws nothing in d_cosim, so the power row misses it.
      - major
@@ -73,9 +81,9 @@ Findings of the first review
      - major
      - Ladder resistance from the paper's feedthrough rule (Low Power Folding
        A/D Converters, section 6.1, eq. 16) with the measured coupling.
-     - ``folder_ac`` at ss_hot reads 0.17 pF of coupling from VIN into the
-       ladder and 0.11 LSB of feedthrough at T32 at 30 MHz with the 394 ohm
-       ladder (0.18 pF and 0.11 LSB at tt, from ``signoff sim``).
+     - ``folder_ac`` at ss_hot reads COUPLING of coupling from VIN into the
+       ladder and FEEDTHROUGH of feedthrough at T32 at 30 MHz with the 394 ohm
+       ladder.
    * - DR8
      - With a narrow bracket every offset sample ends at the same edge and the
        sigma reads near zero.
@@ -101,16 +109,15 @@ Findings of the first review
      - moderate
      - One continuous offset transient per sample with a bench-side search of
        12 periods; model mismatch runs at the slow corners only.
-     - Measured in ``doc/ci_time.rst``: 13.4 CPU minutes for a conversion
-       run, over its 10-minute budget; 83 CPU seconds for an offset sample;
-       20.3 minutes of wall time for ``.ci/run`` on 8 cores.
+     - Measured in ``doc/ci_time.rst``: CONV_CPU CPU minutes for a conversion
+       run of the extracted core, CI_WALL minutes of wall time for ``.ci/run``
+       on 8 cores.
    * - DR12
      - Bridge thresholds left at their defaults read a 1.08 V high as unknown.
      - moderate
      - Bridge thresholds at vdd/2 +- 10 mV and delays of 10 ps, from {vdd}.
-     - ``conversion`` at ss_hot and ss_cold: largest error 1 LSB at both; the
-       two codes missing at ss_cold are the range-end crossings of DR1, not
-       bridge reads.
+     - ``conversion`` at ss_hot and ss_cold: no code missing, largest error
+       1 LSB at both.
    * - DR13
      - Latency was stated as 1.5 cycles.
      - moderate

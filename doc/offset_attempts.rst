@@ -6,7 +6,9 @@ ss_hot and ss_cold, limit 1.3 mV) is missed by far, and the plan does not
 expect it to close without trimming (Ditvane architecture, section Budgets).
 This guide records each attempt to lower it: what changed and why, the offset
 predicted before the runs, and the measured figures with the run that made
-each one. Every figure is from the schematic with estimated wire loads.
+each one. Figures up to attempt 1 on the first-cut folders are from the schematic
+with estimated wire loads; later ones simulate the folders extracted from their
+layout and every other block from its schematic.
 
 Runs
 ----
@@ -442,12 +444,6 @@ the interpolation ring, which loads a lower folder load less. The change was
 made for the codes and error rows at every corner, not for the offset, and the
 offset grew.
 
-From here on the folders are simulated extracted from their layout, with
-their fingers merged (the ``[[cell]]`` entry of ``signoff/ditvane.toml``); every
-other block is its schematic. signoff prints no sigma for a run in which a
-sample printed no figure, so such sigmas below are taken from the run folders'
-logs over the samples that did print, and the table gives their count.
-
 .. list-table::
    :header-rows: 1
    :widths: 40 14 46
@@ -466,3 +462,213 @@ logs over the samples that did print, and the table gives their count.
 
 With the slope this low, the first-cut comparator flips in only two of three
 samples at ss_hot.
+
+From here on the folders are simulated extracted from their layout, with
+their fingers merged (the ``[[cell]]`` entry of ``signoff/ditvane.toml``); every
+other block is its schematic. signoff prints no sigma for a run in which a
+sample printed no figure, so such sigmas below are taken from the run folders'
+logs over the samples that did print, and the table gives their count.
+
+Attempt 1 on the reworked folders
+---------------------------------
+
+What changed. The 0.52 kohm loads doubled the folders' bandwidth (1354 MHz at
+ss_hot, extracted, with 29 fF comparators), so the comparator could take a
+larger input pair: 10.8 um2 a device (w = 36 um, l = 0.3 um) with its
+neutralisation scaled, and a first stage of 60 uA on 10.4 kohm loads to hold
+its bandwidth near 250 MHz (commit ea3e206). The input is 70 fF, and the
+extracted folders keep 924 MHz at ss_hot.
+
+Prediction. The lone comparator reads 2.11 mV at ss_hot (``comparator_offset``,
+6 samples, 48 comparators) against 3.02 mV, so the comparators' term should fall
+by about 0.7 from what the reworked folders' slope makes of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Figure
+     - Value
+     - Run
+   * - Offset sigma, ss_hot
+     - 12.8 mV
+     - ``offset``, ss_hot, 30 samples, commit ea3e206; 29 printed, sample 23
+       never flipped within +-8 LSB
+   * - Offset sigma, ss_cold
+     - 6.09 mV
+     - ``offset``, ss_cold, 30 samples, commit ea3e206; all 30 printed
+   * - Split at ss_hot: folders
+     - 6.35 mV
+     - ``offset_groups``, ss_hot, 30 samples, commit ea3e206; all printed
+   * - Split at ss_hot: comparators and averaging ring
+     - 10.8 mV
+     - the same run; all printed
+   * - Split at ss_hot: ladder, ring, bias, clock
+     - 0.26 mV
+     - the same run; 29 printed, sample 4 stopped with 'timestep too small'
+   * - Folder 3 bandwidth, ss_hot
+     - 924 MHz
+     - ``folder_ac``, ss_hot, commit ea3e206, extracted folders
+
+The comparators' term is as large as before the rework (10.8 mV against 9.9),
+because the larger pair was spent against a slope 0.6 times as large. The
+folders' term is unchanged within what 30 samples resolve.
+
+Attempt 2: ring ratio and averaging ring
+----------------------------------------
+
+What changed and why. The interpolation segments went from 300 to 600 ohm, so
+the ring passes 0.89 of a folder's fundamental instead of 0.80 with 0.52 kohm
+loads, and the averaging ring's segments from 9.9 to 5 kohm, so it leaves 0.46
+of the preamp offset at 0.85 of the fold instead of 0.52 at 0.90 (``avgring``,
+ss_hot). Commit cc7d56a.
+
+Prediction. The slope rises by about a tenth (``folder_ac`` at ss_hot read
+-16.8 dB against -17.7 dB, extracted folders) and the comparators' term falls by
+a further 7% from the averaging, so about 15% off the comparators' term and a
+tenth off the whole at ss_hot: about 11.5 mV, and 5.5 mV at ss_cold. The cost
+is delay along the ring: S_4j+3 lags S_4j by about 1.5 R C, near 65 ps with
+72 fF nodes, against the plan's 20 ps budget, and the bandwidth fell from 924 to
+801 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Figure
+     - Value
+     - Run
+   * - Offset sigma, ss_hot
+     - 10.7 mV
+     - ``offset``, ss_hot, 30 samples, commit cc7d56a; 29 printed, sample 23
+       never flipped
+   * - Offset sigma, ss_cold
+     - 5.49 mV
+     - ``offset``, ss_cold, 30 samples, commit cc7d56a; 29 printed, sample 10
+       stopped with 'timestep too small'
+   * - Split at ss_hot: folders
+     - 8.31 mV
+     - ``offset_groups``, ss_hot, 15 samples, commit cc7d56a; all printed
+   * - Split at ss_hot: comparators and averaging ring
+     - 6.73 mV
+     - the same run
+   * - Split at ss_hot: ladder, ring, bias, clock
+     - 0.28 mV
+     - the same run
+   * - Folder 3 bandwidth, ss_hot
+     - 801 MHz
+     - ``folder_ac``, ss_hot, extracted folders, scratch copy of the same
+       netlists
+
+The offset fell as predicted, by 16% at ss_hot and 10% at ss_cold. The split
+ran on 15 samples to save time, so its sigmas carry about 19% of statistical
+uncertainty each; it still shows the comparators' term down and the folders'
+term now the larger.
+
+Attempt 3: pair area
+--------------------
+
+What changed and why. The folders' term now leads, and most of it is the pairs'
+VT mismatch, which the fold multiplies by 1/S_f. The pairs went from 48 to
+60 um wide at l = 0.2 um (12 um2 a device), which also lowers their current
+density and so narrows their transitions, raising S_f and the slope. Longer
+pairs were tried and refused: at l = 0.3 um the pairs gated at 1.05 V read
+-43 mV of headroom at fast, 1.08 V, 85 C. Tail area could not grow at the same
+current, because every tail is a mirror of the l = 2 um bias diode; a longer
+tail carries more current. The wider pairs' drain capacitance took the
+bandwidth, so the comparator's input pair went back to 6.3 um2 (w = 21 um) and
+the loads to 0.50 kohm for the headroom. Commit 87927bf.
+
+Prediction. Pair area up by 1.25 and a steeper fold (``folder_ac`` at ss_hot
+read -15.5 dB against -16.8 dB) take the folders' term down by about a fifth;
+the smaller comparator pair (sigma up 1.31 times) against the steeper slope
+(1.16 times) raises the comparators' term by about a tenth. About 10 mV at
+ss_hot and 5 mV at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Figure
+     - Value
+     - Run
+   * - Offset sigma, ss_hot
+     - 11.2 mV
+     - ``offset``, ss_hot, 30 samples, commit 87927bf; 29 printed, sample 29
+       stopped with 'timestep too small'
+   * - Offset sigma, ss_cold
+     - 5.32 mV
+     - ``offset``, ss_cold, 30 samples, commit 87927bf; 29 printed, sample 9
+       stopped with 'timestep too small'
+   * - Folder 3 bandwidth, ss_hot
+     - 681 MHz
+     - ``folder_ac``, ss_hot, commit 87927bf, extracted folders
+
+After these runs the comparator's first stage went back to 30 uA (commit
+9a37d69): the 6.3 um2 pair keeps 176 MHz of first-stage bandwidth with it and
+makes no wrong decision at any corner on the ``comparator`` bench, and it saves
+0.7 mW at tt. That is the design kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Figure of the design kept
+     - Value
+     - Run
+   * - Offset sigma, ss_hot
+     - 10.9 mV
+     - ``signoff run`` inside ``.ci/run``, clean clone of commit 9a37d69; all
+       30 samples printed
+   * - Offset sigma, ss_cold
+     - 5.34 mV
+     - the same run; all 30 printed
+   * - Split at ss_hot: folders, comparators, rest
+     - FINAL_SPLIT
+     - ``offset_groups``, ss_hot, 15 samples, commit SPLIT_COMMIT
+   * - Folder 3 bandwidth, ss_hot
+     - 692 MHz
+     - the same CI run, extracted folders, in both configurations
+
+The runs of attempts 1 to 3 and of commit 9a37d69 used trapezoidal steps in the
+offset deck; four of them stopped with 'timestep too small', so the decks now
+keep gear steps (see the failure note on trapezoidal steps).
+
+Where it stands
+---------------
+
+The three attempts, measured at both slow corners with 30 samples each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - ss_hot
+     - ss_cold
+   * - First cut
+     - 18.9 mV
+     - 7.0 mV
+   * - Attempt 1 on the first-cut folders
+     - 10.5 mV
+     - 4.6 mV
+   * - Folders with real pairs beyond the range, first-cut comparator
+     - 22.5 mV (20 of 30)
+     - 15.5 mV
+   * - Attempt 1 on the reworked folders
+     - 12.8 mV
+     - 6.09 mV
+   * - Attempt 2
+     - 10.7 mV
+     - 5.49 mV
+   * - Attempt 3, as kept
+     - 10.9 mV
+     - 5.34 mV
+
+The row's 1.3 mV is missed by a factor of eight at ss_hot and four at ss_cold.
+The split says why no single lever closes it: the folders' own pair mismatch
+and the comparators each give 6 to 8 mV at ss_hot, the slope that would divide
+both is capped by the headroom of the pairs gated at 1.05 V, and every larger
+device costs the bandwidth row. Offset trimming, a foreground search that sets
+a small trim in each comparator and beside each pair's reference gate, is the
+planned route to the limit. The row stays in the pending list with its best
+figure, and these three records are its attempts.

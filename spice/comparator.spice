@@ -2,8 +2,7 @@
 .subckt comparator INP INN CLK OUTP OUTN POP PON VBN VDD VSS
 
 * First stage tail
-* Three 10 uA units (w = 4u each, l = 2u) give 30 uA. The stage keeps 176 MHz at ss_hot
-* with the 6.3 um2 pair, and the comparator bench makes no wrong decision at any corner
+* Three 10 uA units (w = 4u each, l = 2u) give 30 uA
 xtail TAIL VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=3
 
 * First stage input pair
@@ -21,9 +20,11 @@ xneutralp FIRSTP INP FIRSTP VSS sg13_lv_nmos w=10.5u l=0.13u ng=1
 xneutraln FIRSTN INN FIRSTN VSS sg13_lv_nmos w=10.5u l=0.13u ng=1
 
 * First stage loads
-* About 20.7 kohm for a gain near 4 and a drop of 0.3 V at 15 uA
-xloadp VDD FIRSTP VSS rppd w=0.5u l=40u
-xloadn VDD FIRSTN VSS rppd w=0.5u l=40u
+* About 15.5 kohm for a gain near 3.5. The stage then keeps about 180 MHz at every corner:
+* with 20.7 kohm it fell to 150 MHz at ss, 1.32 V, 0 C, and the comparator bench decided a
+* 1 mV input wrongly after a 100 mV step there and at ff with wcs rppd at 1.32 V
+xloadp VDD FIRSTP VSS rppd w=0.5u l=30u
+xloadn VDD FIRSTN VSS rppd w=0.5u l=30u
 
 * First stage output wiring
 * wire load estimate
