@@ -1,9 +1,10 @@
 CI time
 =======
 
-The plan allows one full-converter transient of 1.3 us at most 10 minutes on one
-core, and the whole CI 30 minutes on 8 cores. These are the measured times of
-the schematic.
+The plan allows one full-converter transient of 1.3 us about 9 CPU minutes with
+the folders extracted, and the whole CI 30 minutes on 8 cores. These are the
+measured times. Each figure names its run; CPU times grow by up to a third when
+every core is busy, so the load beside each run is given.
 
 .. list-table::
    :header-rows: 1
@@ -11,43 +12,42 @@ the schematic.
    * - Run
      - Time
      - How it was measured
-   * - One ``conversion`` run, any corner
-     - about 13.4 CPU minutes
-     - four corners at once under ``signoff sim``: 53.7 CPU minutes in all,
-       14.9 minutes of wall time
-   * - One ``conversion`` run at tt in CI
-     - 12.3 minutes of wall time
-     - file times of its run folder, eight jobs on eight cores
-   * - One ``conversion`` run at tt, folders extracted
+   * - 215 ns of the ``conversion`` deck at tt, folders extracted and fingers
+       merged, gear steps and the Sparse solver
+     - 87.8 CPU s; a whole ramp is about 6.1 times as long, about 8.9 CPU
+       minutes
+     - ``/usr/bin/time`` around ``signoff sim`` with the deck's stop time cut,
+       commit d6de8b5, three jobs on eight cores; the same with KLU took
+       90.2 s, and with trtol 15, abstol 1e-10 and vntol 1e-5 81.0 s (not
+       adopted)
+   * - One whole ``conversion`` run at tt, the same settings
+     - 11.3 CPU minutes
+     - ``/usr/bin/time`` around ``signoff sim ... conversion --corner tt
+       -j 1``, commit d6de8b5, with eight other jobs on eight cores
+   * - One ``conversion`` run at tt, Magic's extraction with every finger a
+       device (769 MOS in the folders against 149 in their schematic)
      - 16.9 minutes of wall time, one core
-     - ``time`` around ``signoff sim signoff/ditvane.toml conversion --corner
-       tt -j 1`` at commit 555797b; Magic gives every finger its own device,
-       769 MOS in the folders against 149 in their schematic
-   * - One ``offset`` run at tt, no mismatch
-     - 99 s of wall time
-     - ``signoff sim ... offset --corner tt --samples 0``, one other job
-       running beside it
+     - ``time`` around ``signoff sim``, commit 555797b, before the fingers were
+       merged and before the Sparse solver
    * - One ``offset`` sample, ss_hot
-     - about 83 CPU seconds
-     - 30 samples under ``signoff sim``: 41.3 CPU minutes, 6.5 minutes of
-       wall time
-   * - ``make test`` (685 tests)
-     - 57 s
+     - about 85 CPU seconds
+     - ``/usr/bin/time`` around ``signoff sim ... offset --samples 0`` at
+       ss_hot, commit 9a37d69 (87.4 s with gear and KLU)
+   * - ``make test``
+     - 25 s (731 tests)
      - pytest's own count, inside ``.ci/run``
    * - ``.ci/run`` as a whole
-     - 20.3 minutes of wall time, 145.6 CPU minutes; its spec check 18.9
-       minutes
-     - ``time`` around ``.ci/run`` on a clean clone of commit 39b8f7d, and
-       the spec check's own count
+     - 22.8 of wall time, 153 CPU minutes
+     - ``time`` around ``.ci/run`` on a clean clone of commit 6f44e26, with
+       no other job on the machine
 
-The conversion run misses its 10-minute budget by a third. The core has about
-750 PSP transistors, each Newton iteration costs about 8 ms, and the latches
-need about 13 timepoints per ns. Two settings of the conversion deck bring it to
-this figure: reltol of 1e-3 (1e-4 took 1.6 times as long on 60 ns of an early
-core whose folders were behavioural stand-ins, not rerun on this core) and a
-largest step of 0.5 ns between edges (20 ps steps took 2.4 times as long on 60
-ns of this core). The offset deck uses the same reltol; at tt its nominal run
-found the same level with 1e-3 as with 1e-4 (-1.5137 mV) in 60% of the time.
+Three settings bring the conversion run to its budget. The extracted folders
+are simulated with their parallel fingers merged into ``m`` devices
+(``layout/merge_fingers.py``), which simulate exactly as the fingers do
+(``folder_ac`` reads 1354.2 MHz on both netlists). The long decks use the
+Sparse solver. reltol stays at 1e-3 and the largest step at 0.5 ns between
+edges, as in the first cut. Trapezoidal steps took 0.69 of gear's CPU time but
+stopped four offset runs with 'timestep too small', so they are not used.
 
-On a machine of 2 cores the same CI would take about 75 minutes, inside the
-120 minutes that a CI run may take but well over the 30-minute aim.
+On a machine of 2 cores the same CI would take about four times as long,
+inside the 120 minutes that a CI run may take but well over the 30-minute aim.

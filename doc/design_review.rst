@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, and a second reading of
 the plan added three cases (R1 to R3). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it with its result. Figures
 are from ``signoff run`` inside ``.ci/run`` on a clean clone of commit
-CI_COMMIT, with the folders extracted and every other block from its schematic,
+6f44e26, with the folders extracted and every other block from its schematic,
 unless a row says otherwise. "Not built yet" means that the part that would
 carry the test does not exist, and the item is listed in ``signoff/pending``.
 
@@ -28,16 +28,16 @@ Findings of the first review
      - Pairs in weak inversion; the first cut's fitted edge pairs were
        replaced by real pairs beyond both ends (DR22).
      - ``folders_dc`` at every corner (project rows ``ring_crossings`` and
-       ``folder_crossings``, limit 0.5 LSB): worst RING_WORST and
-       FOLDER_WORST, met. ``conversion`` at every corner: no code missing,
+       ``folder_crossings``, limit 0.5 LSB): worst 0.42 LSB (ss_hot) and
+       0.31 LSB (ss_hot), met. ``conversion`` at every corner: no code missing,
        largest error 1 LSB, met.
    * - DR2
      - The offset budget used one pair's slope, not the folded slope S_f.
      - critical
      - Every term is budgeted at the measured slope; averaging ring in the
        baseline.
-     - ``offset`` at ss_hot and ss_cold, 30 samples each: sigma OFFSET_HOT
-       and OFFSET_COLD against 1.3 mV, unmet and listed (first cut: 18.9 mV
+     - ``offset`` at ss_hot and ss_cold, 30 samples each: sigma 11.3 mV
+       and 5.44 mV against 1.3 mV, unmet and listed (first cut: 18.9 mV
        and 7.0 mV). ``offset_groups`` gives the split by cell group; the
        split inside the folders is not built yet.
    * - DR3
@@ -47,7 +47,7 @@ Findings of the first review
        bandwidth; the offset attempts traded this capacitance against the pair
        width.
      - ``folder_ac`` at ss_hot with the ring and all 19 comparators attached in
-       tracking (row ``folder_bw``): BW_HOT with the folders extracted, met in
+       tracking (row ``folder_bw``): 698 MHz with the folders extracted, met in
        both configurations.
    * - DR4
      - A pair gated at 1.05 V falls into triode at ss_hot.
@@ -55,9 +55,9 @@ Findings of the first review
      - I_t R_L sized for the 4.5 tails that each load carries at a crossing;
        cascoded tails biased inside the folder cell.
      - ``headroom`` at ss_hot, VIN at 1.025 V and 1.05 V (project row
-       ``headroom``, least VDS - VDSAT above 0): HEADROOM_HOT, met; at fast
+       ``headroom``, least VDS - VDSAT above 0): +46 mV, met; at fast
        transistors, 1.08 V and 85 C (row ``headroom_low_supply``):
-       HEADROOM_LOW, met. VDSAT comes from a swept table at each device's whole
+       +6.2 mV, met. VDSAT comes from a swept table at each device's whole
        tail current (DR25).
    * - DR5
      - A balance pair gated from VDD runs in triode and moves crossings with the
@@ -68,7 +68,7 @@ Findings of the first review
        or the attenuated VIN, never VDD.
      - ``folders_dc`` at ff_hot sweeps with VDD at 1.32 V and at 1.20 V
        (project row ``supply_crossings``): folder 1 to 3 crossings move by
-       SUPPLY_MOVE against 0.10 LSB, met.
+       0.018 LSB against 0.10 LSB, met.
    * - DR6
      - The encoder draws nothing in d_cosim, so the power row misses it.
      - major
@@ -81,8 +81,8 @@ Findings of the first review
      - major
      - Ladder resistance from the paper's feedthrough rule (Low Power Folding
        A/D Converters, section 6.1, eq. 16) with the measured coupling.
-     - ``folder_ac`` at ss_hot reads COUPLING of coupling from VIN into the
-       ladder and FEEDTHROUGH of feedthrough at T32 at 30 MHz with the 394 ohm
+     - ``folder_ac`` at ss_hot reads 0.20 pF of coupling from VIN into the
+       ladder and 0.13 LSB of feedthrough at T32 at 30 MHz with the 394 ohm
        ladder.
    * - DR8
      - With a narrow bracket every offset sample ends at the same edge and the
@@ -100,17 +100,18 @@ Findings of the first review
    * - DR10
      - Ring nodes lag their folder by 1.5 to 2 RC, 0.64 LSB rms at 30 MHz.
      - major
-     - Ring of 300 ohm segments, about 16 ps from S_4j to S_4j+3 with 35 fF
-       nodes (estimate); the model carries the ring's capacitances.
+     - The model carries the ring's capacitances. Offset attempt 2 raised the
+       segments to 600 ohm for slope, so the estimate of 1.5 R C from S_4j to
+       S_4j+3 is now about 40 ps with 45 fF nodes, over the 20 ps budget.
      - Not built yet (model, and the AC run from VIN to S12 and S14 at
-       ss_hot).
+       ss_hot); the estimate over budget is listed with the ring-skew item.
    * - DR11
      - The CI time was estimated at 150 to 350 core-minutes.
      - moderate
      - One continuous offset transient per sample with a bench-side search of
        12 periods; model mismatch runs at the slow corners only.
-     - Measured in ``doc/ci_time.rst``: CONV_CPU CPU minutes for a conversion
-       run of the extracted core, CI_WALL minutes of wall time for ``.ci/run``
+     - Measured in the guide CI time: about 9 CPU minutes for a conversion
+       run of the extracted core, 22.8 minutes of wall time for ``.ci/run``
        on 8 cores.
    * - DR12
      - Bridge thresholds left at their defaults read a 1.08 V high as unknown.
@@ -194,16 +195,16 @@ schematic.
      - critical
      - A comparator with less offset (two-stage preamp, neutralised input
        pair) and the averaging ring on its second stage.
-     - ``offset`` at both slow corners: every sample prints a figure at
-       ss_cold; at ss_hot OFFSET_HOT_PRINTED of 30 do. ``folders_dc`` prints
-       the crossings; the fold amplitude itself is not printed.
+     - ``offset`` at both slow corners, 30 samples each: every sample prints
+       a figure, so every comparator flips. ``folders_dc`` prints the
+       crossings; the fold amplitude itself is not printed.
    * - DR16
      - Offset 18.9 mV against 1.3 mV; the untrimmed design cannot close it.
      - critical
      - Three recorded attempts (comparator area, ring ratio and averaging
        ring, pair area), each measured at both slow corners with the split.
-     - ``doc/offset_attempts.rst``: best OFFSET_BEST. The row stays pending
-       with its best figure.
+     - The guide Offset attempts: best 11.3 mV at ss_hot and 5.44 mV at
+       ss_cold. The row stays pending with its best figure.
    * - DR17
      - Codes 0 and 63 are lost at the cold corners.
      - critical
@@ -214,33 +215,33 @@ schematic.
      - A sample outside the offset bracket voids the row.
      - moderate
      - None in the bench; the offsets shrink.
-     - The DR8 case stays in ``tests/test_offset_bench.py``. At ss_hot one
-       sample of 30 (sample 23) still prints no figure, so the row reads as
-       not measured there; its sigma over the others is in the attempts
-       record.
+     - The DR8 case stays in ``tests/test_offset_bench.py``. In the CI run
+       every sample prints a figure; during attempts 1 and 2 one sample of 30
+       at ss_hot (sample 23) did not, and the attempts record gives those
+       sigmas over the others.
    * - DR19
      - CI checks its tools but installs none.
      - moderate
      - ``.ci/run`` installs make, Icarus Verilog, Verilator, KLayout and pip
        from Debian where they are missing, and the Python packages by
        ``make deps``; ngspice 45, signoff and the kit are checked.
-     - ``.ci/run`` on a clean clone with an empty HOME: CI_RESULT.
+     - ``.ci/run`` on a clean clone with an empty HOME: exit 0, ditvane SIGNOFF OPEN, folders SIGNOFF PASS.
    * - DR20
      - Crossed corners were never run.
      - moderate
      - Each block's shortest bench at six crossed corners (``make crossed``).
-     - ``doc/crossed_corners.rst``. The headroom at fast transistors, 1.08 V,
+     - The guide Crossed corners. The headroom at fast transistors, 1.08 V,
        85 C failed (-15 mV) and was mended with 0.52 kohm loads; that case is
        now the row ``headroom_low_supply``. Fast transistors with wcs rppd at
-       1.08 V and 85 C still read -26 mV while converting every code, and the
+       1.08 V and 85 C still read -28.7 mV while converting every code, and the
        bandwidth at the cold crossings is below 600 MHz; both are listed.
    * - DR21
      - CI time with the extracted folders and the agreement ramp.
      - moderate
      - Fingers of the extracted folders merged into ``m`` devices, and the
        long transients run with trapezoidal steps and the Sparse solver.
-     - ``doc/ci_time.rst``: one conversion run of the extracted core takes
-       CONV_CPU CPU minutes.
+     - The guide CI time: one conversion run of the extracted core takes
+       about 9 CPU minutes.
    * - DR22
      - Two edge pairs per end do not bring codes 0 and 63 back.
      - critical
@@ -248,15 +249,15 @@ schematic.
        below VREFN, two above VREFP on an attenuated VIN (an rppd divider from
        VIN to VSS) against T64, with the divider's taps fitted at the five
        corners (``sizing/top_taps.py``).
-     - ``folders_dc`` at every corner: worst ring shift RING_WORST, folder
-       shift FOLDER_WORST (rows met); ``headroom`` HEADROOM_HOT at ss_hot.
+     - ``folders_dc`` at every corner: worst ring shift 0.42 LSB (ss_hot), folder
+       shift 0.31 LSB (ss_hot) (rows met); ``headroom`` +46 mV at ss_hot.
    * - DR23
      - Slope is capped by headroom, not bought with current.
      - major
      - Confirmed: the extra pairs halved I_t R_L. The ring ratio (600 ohm
        segments) and a lower pair current density (60 um pairs) recovered
        part of the slope; no bleed sources.
-     - ``folder_ac`` at ss_hot: GAIN_HOT at n = 28, bandwidth BW_HOT
+     - ``folder_ac`` at ss_hot: -15.5 dB (0.17 V/V) at n = 28, bandwidth 698 MHz
        (extracted).
    * - DR24
      - The fold-amplitude rule lets a zero-yield design through.
@@ -269,4 +270,4 @@ schematic.
      - The headroom bench reads nets labelled in the layout against a swept
        saturation-voltage table (``sizing/vdsat.csv``); the route loads moved
        into ``spice/core.spice``.
-     - ``headroom`` on the extracted folders: HEADROOM_HOT at ss_hot, met.
+     - ``headroom`` on the extracted folders: +46 mV at ss_hot, met.

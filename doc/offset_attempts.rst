@@ -605,9 +605,10 @@ ss_hot and 5 mV at ss_cold.
      - ``folder_ac``, ss_hot, commit 87927bf, extracted folders
 
 After these runs the comparator's first stage went back to 30 uA (commit
-9a37d69): the 6.3 um2 pair keeps 176 MHz of first-stage bandwidth with it and
-makes no wrong decision at any corner on the ``comparator`` bench, and it saves
-0.7 mW at tt. That is the design kept.
+9a37d69), which saves 0.7 mW at tt, and then to 15.5 kohm loads (commit
+6f44e26), because with 20.7 kohm its bandwidth fell to 150 MHz at the crossed
+corners at 1.32 V and it decided a 1 mV input wrongly after a 100 mV step there
+(the guide Crossed corners). That is the design kept.
 
 .. list-table::
    :header-rows: 1
@@ -617,22 +618,24 @@ makes no wrong decision at any corner on the ``comparator`` bench, and it saves
      - Value
      - Run
    * - Offset sigma, ss_hot
-     - 10.9 mV
-     - ``signoff run`` inside ``.ci/run``, clean clone of commit 9a37d69; all
-       30 samples printed
+     - 11.3 mV
+     - ``signoff run`` inside ``.ci/run``, clean clone of commit 6f44e26;
+       all 30 samples printed
    * - Offset sigma, ss_cold
-     - 5.34 mV
+     - 5.44 mV
      - the same run; all 30 printed
    * - Split at ss_hot: folders, comparators, rest
-     - FINAL_SPLIT
-     - ``offset_groups``, ss_hot, 15 samples, commit SPLIT_COMMIT
+     - 5.87, 6.59, 0.24 mV
+     - ``offset_groups``, ss_hot, 15 samples, commit d6de8b5 (the 30 uA first
+       stage on 20.7 kohm loads); all printed
    * - Folder 3 bandwidth, ss_hot
-     - 692 MHz
+     - 698 MHz
      - the same CI run, extracted folders, in both configurations
 
-The runs of attempts 1 to 3 and of commit 9a37d69 used trapezoidal steps in the
+The runs of attempts 1 to 3 used trapezoidal steps and the Sparse solver in the
 offset deck; four of them stopped with 'timestep too small', so the decks now
-keep gear steps (see the failure note on trapezoidal steps).
+keep gear steps (see the failure note on trapezoidal steps). The split of the
+design kept and its CI run used gear steps.
 
 Where it stands
 ---------------
@@ -660,13 +663,16 @@ The three attempts, measured at both slow corners with 30 samples each:
    * - Attempt 2
      - 10.7 mV
      - 5.49 mV
-   * - Attempt 3, as kept
-     - 10.9 mV
-     - 5.34 mV
+   * - Attempt 3
+     - 11.2 mV (29 of 30)
+     - 5.32 mV (29 of 30)
+   * - The design kept
+     - 11.3 mV
+     - 5.44 mV
 
 The row's 1.3 mV is missed by a factor of eight at ss_hot and four at ss_cold.
 The split says why no single lever closes it: the folders' own pair mismatch
-and the comparators each give 6 to 8 mV at ss_hot, the slope that would divide
+and the comparators each give about 6 to 7 mV at ss_hot, the slope that would divide
 both is capped by the headroom of the pairs gated at 1.05 V, and every larger
 device costs the bandwidth row. Offset trimming, a foreground search that sets
 a small trim in each comparator and beside each pair's reference gate, is the

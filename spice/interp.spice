@@ -8,9 +8,9 @@
 * R_4 / (R_4 + 2 (1 - cos 45 deg) R_L), with R_4 the four segments between folder nodes:
 * 0.89 with 0.52 kohm folder loads, against 0.80 with 300 ohm segments, so the slope at the
 * comparators rises by a tenth. The price is delay: S_4j+3 lags S_4j by about 1.5 R C, some
-* 65 ps with 72 fF per node (a 70 fF comparator input and wire), against 34 ps with 300 ohm.
-* folder_ac at ss_hot read -16.8 dB and 801 MHz against -17.7 dB and 924 MHz with 300 ohm
-* (extracted folders).
+* 40 ps with 45 fF per node (a 40 fF comparator input and wire), against 20 ps with 300 ohm.
+* folder_ac at ss_hot read -16.8 dB and 801 MHz against -17.7 dB and 924 MHz with 300 ohm,
+* both with 70 fF comparator inputs (extracted folders).
 
 * Run the P side, closing crossed onto F0N
 xringp0 F0P S1P VSS rppd w=2u l=4.37u

@@ -24,8 +24,9 @@ IBIAS 20 uA --[bias]--VBN ------------------------------------------- folder tai
 ## Results
 
 Every figure below was made by `signoff run` inside `.ci/run` on a clean clone
-of commit CI_COMMIT (CI_WHEN). The folding amplifiers are simulated extracted
-from their layout (Magic's capacitance, fingers merged); every other block is
+of commit 6f44e26 (22.8 minutes of wall time, exit 0). The folding amplifiers
+are simulated extracted from their layout (Magic's capacitance, fingers
+merged); every other block is
 its schematic with estimated wire loads, and the routes between blocks are
 marked estimates in `spice/core.spice`. Corners are tt (1.2 V, 27 C), ss_hot
 (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C) and ff_hot
@@ -35,42 +36,43 @@ marked estimates in `spice/core.spice`. Corners are tt (1.2 V, 27 C), ss_hot
 |---|---|---|---|---|---|---|---|
 | Missing codes on the ramp | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Largest code error (LSB) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Supply power (mW), ladder included | 8 | P_TT | | | | | met; the encoder's share is not counted yet |
-| Folder 3 bandwidth (MHz) | 600 | | BW_HOT | | | | met, here and in `signoff/folders.toml` |
-| Transition offset sigma (mV), 30 samples | 1.3 | | OFF_HOT | OFF_COLD | | | missed after three recorded attempts |
-| Ring crossing shift (LSB), project row | 0.5 | R_TT | R_HOT | R_COLD | R_FFC | R_FFH | met |
-| Folder crossing shift (LSB), project row | 0.5 | F_TT | F_HOT | F_COLD | F_FFC | F_FFH | met |
-| Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | SUP | met |
-| Least VDS - VDSAT in the folders (mV), project row | 0 | | H_HOT | | | H_LOW at 1.08 V | met |
+| Supply power (mW), ladder included | 8 | 6.81 | | | | | met; the encoder's share is not counted yet |
+| Folder 3 bandwidth (MHz) | 600 | | 698 | | | | met, here and in `signoff/folders.toml` |
+| Transition offset sigma (mV), 30 samples | 1.3 | | 11.3 | 5.44 | | | missed after three recorded attempts |
+| Ring crossing shift (LSB), project row | 0.5 | 0.35 | 0.42 | 0.31 | 0.27 | 0.30 | met |
+| Folder crossing shift (LSB), project row | 0.5 | 0.27 | 0.31 | 0.23 | 0.21 | 0.28 | met |
+| Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | 0.018 | met |
+| Least VDS - VDSAT in the folders (mV), project row | 0 | | 46 | | | 6.2 at 1.08 V | met |
 | Yield, SNDR, model agreement, encoder bench and flow | | | | | | | not built yet |
 
 The drawn folders pass the kit's DRC with no error and match their schematic in
 LVS (`signoff/folders.toml`, SIGNOFF PASS in the same CI run); the core is
-501 um by 130 um (AREA um2) with WIRING fF of extracted wiring capacitance.
+500 um by 130 um (64,976 um2) with 4,220 fF of extracted wiring capacitance.
 
 The offset is far from its limit. Headroom caps the slope of the fold at the
 comparators, and the pairs beyond the range ends, which bring every code back
-at the cold corners, halved it. Three recorded attempts (the guide Offset
-attempts) took it from 18.9 mV to OFFSET_BEST at ss_hot; the row stays listed in
-`signoff/pending` with its best figure, and offset trimming is the planned
-route to the limit. Every other figure still missed, and every part not built
-yet, is listed there too.
+at the cold corners, put more current on each load and lowered it further. The
+first cut read 18.9 mV at ss_hot and 7.0 mV at ss_cold; three recorded
+attempts (the guide Offset attempts) leave 11.3 mV and 5.44 mV. The row stays
+listed in `signoff/pending` with its best figure, and offset trimming is the
+planned route to the limit. Every part not built yet is listed there too, and
+so are two findings at crossed corners (the guide Crossed corners).
 
 Other figures of the same run:
 
 | Figure | Value | Bench and corner |
 |---|---|---|
-| Folder 3 gain from VIN, n = 28 | GAIN dB | folder_ac, ss_hot |
-| Input bandwidth from the 75 ohm source | INBW GHz | folder_ac, ss_hot |
-| Ladder feedthrough at T32, 30 MHz full scale | FEED LSB | folder_ac, ss_hot |
-| Coupling from VIN into the ladder | COUP pF | folder_ac, ss_hot |
-| Folder power, ladder power | FOLDP mW, LADP mW | folders_dc, tt |
-| Power at ss_hot, ss_cold, ff_cold, ff_hot | PWR_OTHER mW | conversion |
+| Folder 3 gain from VIN, n = 28 | -15.5 dB | folder_ac, ss_hot |
+| Input bandwidth from the 75 ohm source | 1.09 GHz | folder_ac, ss_hot |
+| Ladder feedthrough at T32, 30 MHz full scale | 0.13 LSB | folder_ac, ss_hot |
+| Coupling from VIN into the ladder | 0.20 pF | folder_ac, ss_hot |
+| Folder power, ladder power | 3.85 mW, 1.21 mW | folders_dc, tt |
+| Power at ss_hot, ss_cold, ff_cold, ff_hot | 5.93, 5.92, 7.78, 7.80 mW | conversion |
 
 ![Codes against input at typical](doc/conversion_tt.png)
 
 The plot is the `conversion` bench at tt (folders extracted), drawn by
-`benches/plot_conversion.py` (`make conversion`) from PLOT_RUN.
+`benches/plot_conversion.py` (`make conversion`) from that run's tt folder.
 
 ## Ports
 
@@ -121,7 +123,7 @@ reason is written beside it.
 | `offset_groups` | vos_folders_mv, vos_comparators_mv, vos_rest_mv | the offset deck with mismatch in one group of cells at a time, one mismatch sample a run; no row reads it |
 | `comparator`, `comparator_offset`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
 
-The design review and its tests are in `doc/design_review.rst`, and the design
+The design review and its tests are in the guide Design review, and the design
 failures met on the way in `doc/failures/`.
 The attempts to lower the transition offset, with their predictions and
 recorded runs, are in the guide Offset attempts.
