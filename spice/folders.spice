@@ -22,9 +22,10 @@ xcasfilter VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 * Pairs: w = 60u l = 0.2u ng = 4, about 0.7 uA/um per device at a crossing. The width is
 * set by the offset: 12 um2 a device, 1.1 mV of VT sigma, and the lower current density
 * narrows the transition, so the slope at the comparators rose by a sixth against 48 um
-* pairs (folder_ac, ss_hot, extracted). Drain capacitance caps it: 681 MHz at ss_hot.
+* pairs (folder_ac, ss_hot, extracted). Drain capacitance caps it: 698 MHz at ss_hot.
 * Length stays at 0.2 um, because a longer pair has less VGS and the pairs gated at 1.05 V
-* would leave saturation at the low supply (l = 0.3 um read -43 mV on the headroom bench).
+* would leave saturation at the low supply: 72 um by 0.3 um pairs, beside l = 4 um tail
+* bottoms, read -43 mV on the headroom bench at fast, 1.08 V, 85 C.
 * Tails: eight 10 uA units (bottom w = 32u l = 2u on VBN) under a w = 64u l = 2u cascode,
 * about 87 uA. All tails are equal, so a common change of tail current scales the fold and
 * moves no crossing.
