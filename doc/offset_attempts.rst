@@ -568,15 +568,17 @@ term now the larger.
 Attempt 3: pair area
 --------------------
 
-What changed and why. The folders' term now leads, and most of it is the pairs'
-VT mismatch, which the fold multiplies by 1/S_f. The pairs went from 48 to
+What changed and why. The folders' term now leads. By hand, most of it comes
+from the pairs' VT mismatch, which the fold multiplies by 1/S_f (the split
+inside the folders is not built). The pairs went from 48 to
 60 um wide at l = 0.2 um (12 um2 a device), which also lowers their current
 density and so narrows their transitions, raising S_f and the slope. Longer
 pairs were tried and refused: 72 um by 0.3 um pairs, beside l = 4 um tail
 bottoms, left the pairs gated at 1.05 V at -43 mV of headroom at fast, 1.08 V,
-85 C. Tail area could not grow at the same
-current, because every tail is a mirror of the l = 2 um bias diode; a longer
-tail carries more current. The wider pairs' drain capacitance took the
+85 C. Tail area could not grow at the same current, because every tail is a
+mirror of the l = 2 um bias diode: with l = 4 um tail bottoms alone the
+headroom at fast, 1.08 V, 85 C fell from +11 to -4 mV, the drop of a larger
+tail current. The wider pairs' drain capacitance took the
 bandwidth, so the comparator's input pair went back to 6.3 um2 (w = 21 um) and
 the loads to 0.50 kohm for the headroom. Commit 87927bf.
 
