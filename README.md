@@ -119,7 +119,7 @@ reason is written beside it.
 | `folder_ac` | bw_mhz, gain_db, input_bw_mhz, feedthrough_lsb | AC from VIN to folder 3 with the ring and all comparators in tracking |
 | `offset` | vos_mv | transition n = 28 by a bench-side successive approximation over +-8 LSB, one mismatch sample a run |
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
-| `headroom` | min_margin_mv | least VDS - VDSAT of the folder devices at the top of the range |
+| `headroom` | min_margin_mv | least VDS - VDSAT of the folder devices at the top of the range, from nets labelled in the layout against the swept saturation voltages of `sizing/vdsat.csv` |
 | `offset_groups` | vos_folders_mv, vos_comparators_mv, vos_rest_mv | the offset deck with mismatch in one group of cells at a time, one mismatch sample a run; no row reads it |
 | `comparator`, `comparator_offset`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
 
