@@ -37,9 +37,10 @@ every core is busy, so the load beside each run is given.
      - 25 s (731 tests)
      - pytest's own count, inside ``.ci/run``
    * - ``.ci/run`` as a whole
-     - 22.8 of wall time, 153 CPU minutes
-     - ``time`` around ``.ci/run`` on a clean clone of commit 6f44e26, with
-       no other job on the machine
+     - 19.8 minutes of wall time, 144 CPU minutes
+     - ``time`` around ``.ci/run`` on a clean clone of commit ad9812e, with
+       no other job on the machine (22.8 minutes for commit 6f44e26 with one
+       conversion run beside it)
 
 Three settings bring the conversion run to its budget. The extracted folders
 are simulated with their parallel fingers merged into ``m`` devices

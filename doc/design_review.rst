@@ -111,8 +111,8 @@ Findings of the first review
      - One continuous offset transient per sample with a bench-side search of
        12 periods; model mismatch runs at the slow corners only.
      - Measured in the guide CI time: about 9 CPU minutes for a conversion
-       run of the extracted core, 22.8 minutes of wall time for ``.ci/run``
-       on 8 cores.
+       run of the extracted core, 19.8 minutes of wall time for ``.ci/run``
+       on 8 cores (commit ad9812e).
    * - DR12
      - Bridge thresholds left at their defaults read a 1.08 V high as unknown.
      - moderate
