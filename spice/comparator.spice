@@ -8,7 +8,7 @@ xtail TAIL VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=3
 * First stage input pair
 * 6.3 um2 a device, 1.6 mV of VT sigma, 2.2 mV for the pair, 15 uA a device.
 * The folder bandwidth caps the area, and the folders' 60 um pairs took most of it: the
-* extracted folders keep 681 MHz at ss_hot with this pair (folder_ac)
+* extracted folders keep 698 MHz at ss_hot with this pair (folder_ac in CI, commit 6f44e26)
 xinp FIRSTN INP TAIL VSS sg13_lv_nmos w=21u l=0.3u ng=2
 xinn FIRSTP INN TAIL VSS sg13_lv_nmos w=21u l=0.3u ng=2
 
@@ -42,7 +42,8 @@ xsecondn POP FIRSTN SECONDTAIL VSS sg13_lv_nmos w=6u l=0.3u ng=2
 
 * Second stage loads
 * Same load as the first stage; the averaging ring joins these outputs, POP and PON.
-* Preamp gain 16 at ss_hot and 25 at ss_cold, bandwidth about 200 MHz at ss_hot
+* Preamp gain 14.5 at ss_hot and 22 at ss_cold, first-stage bandwidth about 200 MHz at
+* ss_hot (comparator bench, schematic, with the 15.5 kohm first-stage loads)
 xsecondloadp VDD POP VSS rppd w=0.5u l=40u
 xsecondloadn VDD PON VSS rppd w=0.5u l=40u
 
@@ -57,7 +58,7 @@ cwiren PON VSS 1.5f
 xlatchtail LTAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * Latch input pair
-* 2 um2 a device, 2.8 mV sigma, which the preamp gain of 16 divides
+* 2 um2 a device, 2.8 mV sigma, which the preamp gain of 14.5 at ss_hot divides
 xlatchp DA POP LTAIL VSS sg13_lv_nmos w=4u l=0.5u
 xlatchn DB PON LTAIL VSS sg13_lv_nmos w=4u l=0.5u
 
