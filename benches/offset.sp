@@ -1,8 +1,8 @@
 Offset of transition n = 28
 * One mismatch sample a run. A successive approximation on the bench side steps
-* VIN once per clock period: the bracket ends (-8 and +8 LSB) first, then ten
-* trial levels. Without opposite decisions at the bracket ends no figure is
-* printed, so the run fails.
+* VIN once per clock period through eight trial levels within -8 and +8 LSB, so
+* it resolves 1/16 LSB. A result at either end of that bracket prints no figure,
+* so the run fails.
 
 .include $ROOT/spice/core.spice
 
@@ -48,16 +48,16 @@ bideal videal 0 v = {vrefn} + 28*({vrefp} - {vrefn})/64
 .control
 set num_threads=1
 save vset videal aok adone v(vin) v(fine12) v(clk)
-tran 200p 123n
-meas tran vfinal find v(vset) at=122n
-meas tran okfinal find v(aok) at=122n
-meas tran donefinal find v(adone) at=122n
-meas tran videalfinal find v(videal) at=122n
+tran 200p 85n
+meas tran vfinal find v(vset) at=84n
+meas tran okfinal find v(aok) at=84n
+meas tran donefinal find v(adone) at=84n
+meas tran videalfinal find v(videal) at=84n
 let vos = (vfinal - videalfinal)*1000
 if (okfinal > 0.5) & (donefinal > 0.5)
   echo "vos_mv = $&vos"
 else
-  echo "offset: the bracket ends gave the same decision; no figure"
+  echo "offset: the search ended at a bracket end; no figure"
 end
 .endc
 .end

@@ -148,7 +148,7 @@ def read_figure(log):
     found = FIGURE.findall(log)
     if not found:
         if "no figure" in log:
-            raise GroupError("the bracket ends gave the same decision")
+            raise GroupError("the search ended at a bracket end")
         raise GroupError("no vos_mv figure in the log")
     if len(found) > 1:
         raise GroupError(f"{len(found)} vos_mv figures in the log")

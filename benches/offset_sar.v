@@ -9,19 +9,18 @@ module offset_sar (
     output reg  [11:0] level
 );
     // level 0 is the bracket's low end, 2048 its high end (16 LSB above)
-    reg        decision_low;
-    reg  [9:0] result;
-    reg  [9:0] trial;
+    reg  [7:0] result;
+    reg  [7:0] trial;
     reg  [3:0] step;
     reg        sampled;
 
+    // Start on the first trial, the bracket's middle
     initial begin
         ok = 1'b0;
         done = 1'b0;
-        level = 12'd0;
-        result = 10'd0;
+        level = 12'd1024;
+        result = 8'd0;
         step = 4'd0;
-        decision_low = 1'b0;
         sampled = 1'b0;
     end
 
@@ -31,33 +30,22 @@ module offset_sar (
             sampled <= 1'b1;
 
     // Read the decision of the last rising edge, set the next level
+    // The comparator reads 0 above its falling transition, so a 0 clears the trial bit.
+    // A result at either end of the bracket cannot tell a transition at that end from
+    // one beyond it, or from a comparator that never flips, so it gives no figure.
     always @(negedge clk) begin
         if (clk === 1'b0 && sampled && !done) begin
-            case (step)
-                4'd0: begin
-                    decision_low <= decision;
-                    level <= 12'd2048;
-                end
-                4'd1: begin
-                    ok <= (decision != decision_low);
-                    result <= 10'd512;
-                    level <= 12'd1024;
-                end
-                default: begin
-                    // Clear the trial bit where the input lies above the transition
-                    trial = result;
-                    if (decision != decision_low)
-                        trial[11 - step] = 1'b0;
-                    if (step == 4'd11) begin
-                        level <= {1'b0, trial, 1'b1};
-                        done <= 1'b1;
-                    end else begin
-                        trial[10 - step] = 1'b1;
-                        level <= {1'b0, trial, 1'b0};
-                    end
-                    result <= trial;
-                end
-            endcase
+            trial = result | (8'd128 >> step);
+            if (decision === 1'b0)
+                trial = trial & ~(8'd128 >> step);
+            if (step == 4'd7) begin
+                level <= {1'b0, trial, 3'd4};
+                ok <= (trial != 8'd0) && (trial != 8'd255);
+                done <= 1'b1;
+            end else begin
+                level <= {1'b0, trial | (8'd64 >> step), 3'd0};
+            end
+            result <= trial;
             step <= step + 4'd1;
             sampled <= 1'b0;
         end

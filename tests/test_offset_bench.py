@@ -30,12 +30,19 @@ def figure(output):
     return float(found[0]) if found else None
 
 
-@pytest.mark.parametrize("shift_mv", [0.7, -3.1, 31.0])
+@pytest.mark.parametrize("shift_mv", [0.7, -3.1, 31.0, -49.5])
 def test_offset_found(tmp_path, shift_mv):
     vos = figure(run_offset(tmp_path, shift_mv))
     assert vos is not None
-    # One trial step is 0.05 mV
-    assert abs(vos - shift_mv) < 0.1
+    # Eight decisions over 16 LSB leave 1/16 LSB, 0.39 mV, read at its middle
+    assert abs(vos - shift_mv) < 0.2
+
+
+def test_offset_at_bracket_edge_gives_no_figure(tmp_path):
+    # A transition inside the last step at the top end cannot be told from one beyond it
+    output = run_offset(tmp_path, 49.9)
+    assert figure(output) is None
+    assert "no figure" in output
 
 
 @pytest.mark.parametrize("shift_mv", [60.0, -55.0])

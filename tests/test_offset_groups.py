@@ -111,7 +111,7 @@ def test_figure_known_answer():
 
 @pytest.mark.parametrize("log, message", [
     ("ngspice done\n", "no vos_mv"),
-    ("offset: the bracket ends gave the same decision; no figure\n", "same decision"),
+    ("offset: the search ended at a bracket end; no figure\n", "bracket end"),
     ("vos_mv = 1.0\nvos_mv = 2.0\n", "2 vos_mv"),
     ("vos_mv = 1.0.3\n", "garbled"),
     ("vos_mv = nan\n", "not finite"),
