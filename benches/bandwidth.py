@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 LOW_FILE = "folder_ac_28.txt"
 HIGH_FILE = "folder_ac_60.txt"
 LADDER_FILE = "folder_ac_op.txt"
@@ -21,28 +23,7 @@ class BandwidthError(Exception):
 
 def read_columns(path):
     """Return the columns of a wrdata file with vector names as a dict"""
-    if not os.path.isfile(path):
-        raise BandwidthError(f"no file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise BandwidthError(f"garbled file {path}:{number}: {len(fields)} fields "
-                                     f"under {len(header)} names")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise BandwidthError(f"garbled file {path}:{number}: '{line.strip()}'") from None
-    if not header or not rows:
-        raise BandwidthError(f"empty file {path}")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BandwidthError(f"garbled file {path}: values not finite")
-    return {name.lower(): table[:, index] for index, name in enumerate(header)}
+    return wrdata.read_columns(path, BandwidthError)
 
 
 def column(columns, name, path):

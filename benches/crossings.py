@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 FOLDERS = 4
 SIGNALS = 16
 WINDOW_LSB = 6.0
@@ -23,20 +25,7 @@ class CrossingError(Exception):
 
 def read_sweep(path):
     """Return the columns of a wrdata file with vector names as a dict"""
-    if not os.path.isfile(path):
-        raise CrossingError(f"no sweep file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            table = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise CrossingError(f"garbled sweep file {path}: {error}") from error
-    if not header or table.size == 0 or table.shape[1] != len(header):
-        raise CrossingError(f"garbled sweep file {path}: {len(header)} names, shape {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise CrossingError(f"garbled sweep file {path}: values not finite")
-    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    return columns
+    return wrdata.read_columns(path, CrossingError)
 
 
 def column(columns, name):

@@ -13,6 +13,8 @@ import math
 import os
 import sys
 
+import wrdata
+
 VOLTAGE_FILE = "headroom.txt"
 SCHEMATIC = "spice/folders.spice"
 TABLE = "sizing/vdsat.csv"
@@ -124,27 +126,9 @@ def read_voltages(path):
 
     The first column is the swept input source; the others are named by the nets.
     """
-    if not os.path.isfile(path):
-        raise HeadroomError(f"no file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise HeadroomError(f"garbled file {path}:{number}: {len(fields)} fields "
-                                    f"under {len(header)} names")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise HeadroomError(f"garbled file {path}:{number}: '{line.strip()}'") from None
-            if not all(math.isfinite(value) for value in values):
-                raise HeadroomError(f"garbled file {path}:{number}: values not finite")
-            rows.append(values)
-    if len(header) < 2 or not rows:
-        raise HeadroomError(f"empty file {path}")
+    header, rows = wrdata.read_named(path, HeadroomError)
+    if len(header) < 2:
+        raise HeadroomError(f"{path}: no net columns")
     levels = []
     for values in rows:
         nets = {}

@@ -1,9 +1,10 @@
 """Conversion measurements"""
 
 import math
-import pathlib
 
 import numpy as np
+
+import wrdata
 
 OUTPUT_BITS = 8
 CODE_MASK = 0x3F
@@ -21,49 +22,8 @@ class MeasurementError(Exception):
 
 
 def read_table(path, columns):
-    """Read a wrdata text file with exactly `columns` numeric columns.
-
-    A first line of vector names (wr_vecnames) is skipped. Any other line that
-    is not `columns` finite numbers raises, as does a missing or empty file or
-    a time column that runs backwards.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if number == 1 and not any(_is_number(field) for field in fields):
-                continue
-            if len(fields) != columns:
-                raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {columns}"
-                                       " (wrdata needs wr_singlescale)")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-            if not all(math.isfinite(value) for value in values):
-                raise MeasurementError(f"{path}:{number}: value is not finite")
-            rows.append(values)
-
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: {len(rows)} data rows, too few to measure")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise MeasurementError(f"{path}: time runs backwards")
-    return table
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+    """Read a wrdata text file with exactly `columns` numeric columns (see wrdata.read_table)."""
+    return wrdata.read_table(path, columns, MeasurementError)
 
 
 def read_words(path, first_edge, vdd, clock_period=10e-9):

@@ -168,7 +168,7 @@ def test_missing_voltage_file_fails(tmp_path):
     os.remove(os.path.join(tmp_path, headroom.VOLTAGE_FILE))
     result, figures = run_script(tmp_path)
     assert result.returncode != 0 and "min_margin_mv" not in figures
-    assert "no file" in result.stderr
+    assert "no such file" in result.stderr
 
 
 def test_garbled_voltage_fails(tmp_path):
