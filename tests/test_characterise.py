@@ -1,0 +1,415 @@
+"""Model parameter measures against synthetic folds, responses and simulator outputs"""
+import math
+import os
+import stat
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import characterise  # noqa: E402
+from characterise import CharacteriseError  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "benches", "characterise.py")
+LSB = 0.4 / 64
+VREFN = 0.65
+WIDTH = 13.7 * LSB
+
+
+def synthetic_folds(moved=None):
+    """Four folds of nine pairs on the map's taps, each centre off by a small known amount"""
+    vin = VREFN + np.arange(-24 * LSB, 88 * LSB + 1e-9, 2e-3)
+    generator = np.random.default_rng(7)
+    centers = np.zeros((4, 9))
+    signs = np.zeros((4, 9), dtype=int)
+    free = np.zeros((4, 9), dtype=bool)
+    starts = np.zeros((4, 9))
+    for folder in range(4):
+        for index, (n, sign) in enumerate(characterise.pair_map(folder)):
+            signs[folder, index] = sign
+            starts[folder, index] = VREFN + n * LSB
+            free[folder, index] = -30 <= n <= 94
+            shift = generator.uniform(-0.7, 0.7) if free[folder, index] else 0.0
+            centers[folder, index] = VREFN + (n + shift) * LSB
+    if moved:
+        folder, index, shift = moved
+        centers[folder, index] += shift * LSB
+    # Held pairs take the free pairs' median width, as the fit assumes
+    widths = WIDTH * (1 + 0.05 * np.sin(np.arange(36).reshape(4, 9)))
+    widths[~free] = np.median(widths[free])
+    scales = np.ones((4, 9))
+    offsets = np.array([-2e-3, -1.7e-3, 1e-4, 3e-3])
+    folds = characterise.fold_model(vin, centers, widths, signs, 0.034, offsets)
+    return vin, folds, starts, signs, free, scales, centers
+
+
+def test_fit_recovers_centres():
+    print("fitting four synthetic folds of nine pairs from the map's taps")
+    vin, folds, starts, signs, free, scales, centers = synthetic_folds()
+    fit = characterise.fit_folds(vin, folds, starts, signs, free, scales, WIDTH, 8 * LSB)
+    error = np.max(np.abs(fit["centers"] - centers)[free]) / LSB
+    print(f"worst centre error {error:.5f} LSB")
+    assert error < 0.01
+    assert fit["amplitude"] == pytest.approx(0.034, rel=1e-3)
+    assert np.max(fit["rms"]) < 1e-6
+
+
+def test_fit_finds_moved_pair():
+    print("fitting with folder 1's pair on T20 moved to n = 24")
+    vin, folds, starts, signs, free, scales, centers = synthetic_folds(moved=(1, 4, 4.0))
+    fit = characterise.fit_folds(vin, folds, starts, signs, free, scales, WIDTH, 8 * LSB)
+    found = (fit["centers"][1, 4] - VREFN) / LSB
+    print(f"moved pair found at n {found:.3f}, planted at "
+          f"{(centers[1, 4] - VREFN) / LSB:.3f}")
+    assert abs(fit["centers"][1, 4] - centers[1, 4]) / LSB < 0.01
+    assert found > 23
+
+
+def test_fit_holds_pairs_beyond_the_sweep():
+    print("checking that pairs far beyond the sweep stay at their taps")
+    vin, folds, starts, signs, free, scales, _ = synthetic_folds()
+    fit = characterise.fit_folds(vin, folds, starts, signs, free, scales, WIDTH, 8 * LSB)
+    assert np.array_equal(fit["centers"][~free], starts[~free])
+    assert (~free).sum() == 5
+
+
+def test_crossing_check_of_a_fit():
+    print("checking crossings of a fit against its sweep")
+    vin, folds, starts, signs, free, scales, _ = synthetic_folds()
+    fit = characterise.fit_folds(vin, folds, starts, signs, free, scales, WIDTH, 8 * LSB)
+    fitted = characterise.fold_model(vin, fit["centers"], fit["widths"], signs,
+                                     fit["amplitude"], fit["offsets"])
+    position = (vin - VREFN) / LSB
+    for folder in range(4):
+        error = characterise.crossing_error(position, folds[folder], fitted[folder], (-8, 72))
+        assert error < 0.01
+
+
+def shifted_sine(position, shift):
+    return np.sin(2 * math.pi * (position - shift) / 32)
+
+
+def test_crossing_error_picks_the_worst_in_both_orders():
+    print("checking the worst crossing of two unequal shifts, both orders")
+    position = np.linspace(-8, 72, 801)
+    simulated = shifted_sine(position, 0.0)
+    small = characterise.crossing_error(position, simulated, shifted_sine(position, 0.02),
+                                        (-8, 72))
+    large = characterise.crossing_error(position, simulated, shifted_sine(position, -0.07),
+                                        (-8, 72))
+    assert small == pytest.approx(0.02, abs=2e-3)
+    assert large == pytest.approx(0.07, abs=2e-3)
+    assert characterise.worst_of([small, large]) == large
+    assert characterise.worst_of([large, small]) == large
+
+
+def test_crossing_error_fails_on_a_missing_crossing():
+    print("checking that a fit without one crossing fails")
+    position = np.linspace(-8, 72, 801)
+    simulated = shifted_sine(position, 0.0)
+    fitted = np.where(np.abs(position - 32) < 4, 1.0, simulated)
+    with pytest.raises(CharacteriseError):
+        characterise.crossing_error(position, simulated, fitted, (-8, 72))
+
+
+def test_one_pole_is_read_back():
+    print("fitting a one-pole response at 215 MHz")
+    frequency = np.logspace(6, 10, 81)
+    response = 14.7 / (1 + 1j * frequency / 215e6)
+    gain, poles = characterise.fit_poles(frequency, response)
+    assert len(poles) == 1
+    assert poles[0] == pytest.approx(215e6, rel=0.01)
+    assert gain == pytest.approx(14.7, rel=0.01)
+
+
+def test_two_poles_are_read_back():
+    print("fitting two poles at 200 MHz and 800 MHz")
+    frequency = np.logspace(6, 10, 81)
+    response = 14.7 / ((1 + 1j * frequency / 200e6) * (1 + 1j * frequency / 800e6))
+    _, poles = characterise.fit_poles(frequency, response)
+    assert len(poles) == 2
+    assert poles[0] == pytest.approx(200e6, rel=0.01)
+    assert poles[1] == pytest.approx(800e6, rel=0.01)
+
+
+def test_pure_delay_is_read_back_with_its_sign():
+    print("reading 40 ps of delay, an 85 ps delay on a negative weight, and an advance")
+    frequency = np.linspace(0, 300e6, 4)
+    delayed = 0.75 * np.exp(-2j * math.pi * frequency * 40e-12)
+    assert characterise.group_delay(frequency, delayed, 100e6, 300e6) == pytest.approx(
+        40e-12, rel=0.01)
+    inverted = -0.25 * np.exp(-2j * math.pi * frequency * 85e-12)
+    assert characterise.group_delay(frequency, inverted, 100e6, 300e6) == pytest.approx(
+        85e-12, rel=0.01)
+    advanced = np.exp(2j * math.pi * frequency * 40e-12)
+    assert characterise.group_delay(frequency, advanced, 100e6, 300e6) == pytest.approx(
+        -40e-12, rel=0.01)
+
+
+def test_one_pole_delay_is_its_group_delay():
+    print("reading the group delay of a 1 GHz pole between 100 and 300 MHz")
+    pole = 1e9
+    frequency = np.linspace(0, 300e6, 4)
+    response = 1 / (1 + 1j * frequency / pole)
+    expected = (math.atan(3e8 / pole) - math.atan(1e8 / pole)) / (2 * math.pi * 2e8)
+    assert characterise.group_delay(frequency, response, 100e6, 300e6) == pytest.approx(
+        expected, rel=0.01)
+
+
+def test_regeneration_rate_of_an_exponential():
+    print("fitting a latch output growing at 1.58e10 /s")
+    time = np.linspace(0, 1e-9, 2001)
+    difference = -1e-4 * np.exp(1.58e10 * time)
+    difference = np.clip(difference, -1.08, 1.08)
+    rate = characterise.regeneration_rate(time, difference, 0.005 * 1.08, 0.1 * 1.08)
+    assert rate == pytest.approx(1.58e10, rel=0.01)
+
+
+def test_sampling_instant_of_linear_latches():
+    print("placing the sampling instant of two linear latches at 1.25 ns")
+    time = np.linspace(1e-9, 3e-9, 4001)
+    growth = np.where(time > 1.2e-9, -np.exp(1.5e10 * (time - 1.2e-9)) + 1, 0.0) * 0.05
+    step, rate, centre, instant = 1e-3, 1e7, 1.2e-9, 1.25e-9
+    constant = growth * step / 1e-3
+    ramp = growth * rate * (instant - centre) / 1e-3
+    found = characterise.sampling_instant(time, constant, ramp, step, rate, centre, 0.108)
+    assert found == pytest.approx(instant, abs=1e-13)
+    early = growth * rate * (1.15e-9 - centre) / 1e-3
+    assert characterise.sampling_instant(time, constant, early, step, rate, centre,
+                                         0.108) == pytest.approx(1.15e-9, abs=1e-13)
+
+
+def test_noise_rms_of_a_flat_density():
+    print("integrating 10 nV/sqrt(Hz) from 1 MHz to 1 GHz")
+    frequency = np.logspace(6, 10, 41)
+    density = np.full(frequency.size, 1e-8)
+    assert characterise.noise_rms(frequency, density, 1e6, 1e9) == pytest.approx(
+        1e-8 * math.sqrt(1e9 - 1e6), rel=1e-6)
+    with pytest.raises(CharacteriseError):
+        characterise.noise_rms(frequency, density, 1e6, 2e10)
+
+
+def latch_outputs(offsets, levels, edges, time, vdd=1.08, rate=1.5e10):
+    """OA - OB of linear latches that clip at the supply, one staircase level an edge"""
+    outputs = np.zeros((len(offsets), time.size))
+    for number, offset in enumerate(offsets):
+        for edge, level in zip(edges, levels):
+            inside = (time >= edge) & (time < edge + 1e-9)
+            growth = np.exp(rate * (time[inside] - edge))
+            outputs[number, inside] = np.clip(-(level - offset) * growth, -vdd, vdd)
+    return outputs
+
+
+def test_flip_points_of_a_staircase():
+    print("placing the flip points of three latches at -12, 3 and 31 mV")
+    levels = np.array(characterise.LATCH_LEVELS_V)
+    edges = [1e-9 + 4e-9 * index for index in range(levels.size)]
+    time = np.linspace(0, edges[-1] + 1.2e-9, 60001)
+    offsets = [-12e-3, 3e-3, 31e-3]
+    outputs = latch_outputs(offsets, levels, edges, time)
+    found = characterise.flip_points(time, outputs, levels, edges, 0.9e-9, 0.108)
+    assert found == pytest.approx(offsets, abs=1e-5)
+
+
+def test_flip_point_outside_the_staircase_fails():
+    print("checking that a latch that never flips fails")
+    levels = np.array(characterise.LATCH_LEVELS_V)
+    edges = [1e-9 + 4e-9 * index for index in range(levels.size)]
+    time = np.linspace(0, edges[-1] + 1.2e-9, 60001)
+    outputs = latch_outputs([60e-3], levels, edges, time)
+    with pytest.raises(CharacteriseError):
+        characterise.flip_points(time, outputs, levels, edges, 0.9e-9, 0.108)
+
+
+def test_spread_needs_separate_draws():
+    print("checking that instances sharing a value fail")
+    assert characterise.spread([1.0, 2.0, 3.0], "test") == pytest.approx(1.0)
+    with pytest.raises(CharacteriseError):
+        characterise.spread([1.0, 1.0, 2.0, 3.0], "test")
+
+
+# Header rewrite
+
+LIBRARY = """* corner library
+.LIB mos_ss
+.include plain.lib
+.ENDL mos_ss
+.LIB mos_ss_mismatch
+.include mismatch.lib
+.ENDL mos_ss_mismatch
+.LIB res_wcs
+.ENDL res_wcs
+.LIB res_wcs_mismatch
+.ENDL res_wcs_mismatch
+.LIB res_typ
+.ENDL res_typ
+.LIB cap_wcs
+.ENDL cap_wcs
+"""
+
+
+def write_header(folder, mos="mos_ss", res="res_wcs"):
+    for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"):
+        (folder / name).write_text(LIBRARY)
+    return (f"* ss_hot\n.lib {folder}/cornerMOSlv.lib {mos}\n.lib {folder}/cornerMOShv.lib {mos}\n"
+            f".lib {folder}/cornerRES.lib {res}\n.lib {folder}/cornerCAP.lib cap_wcs\n"
+            ".option seed=1 method=gear reltol=1e-4\n.temp 85\n.param vdd=1.08\n")
+
+
+def test_header_swaps_every_section(tmp_path):
+    print("swapping the MOS and RES sections for their twins")
+    text = characterise.mismatch_header(write_header(tmp_path))
+    assert f"{tmp_path}/cornerMOSlv.lib mos_ss_mismatch" in text
+    assert f"{tmp_path}/cornerMOShv.lib mos_ss_mismatch" in text
+    assert f"{tmp_path}/cornerRES.lib res_wcs_mismatch" in text
+    assert f"{tmp_path}/cornerCAP.lib cap_wcs\n" in text
+    assert ".option seed=1" in text
+
+
+def test_header_fails_without_a_twin(tmp_path):
+    print("checking that res_typ without res_typ_mismatch fails")
+    with pytest.raises(CharacteriseError, match="no twin"):
+        characterise.mismatch_header(write_header(tmp_path, res="res_typ"))
+
+
+def test_header_fails_without_a_mos_section(tmp_path):
+    print("checking that a header without a MOS section fails")
+    text = "\n".join(line for line in write_header(tmp_path).splitlines() if "MOS" not in line)
+    with pytest.raises(CharacteriseError, match="no section"):
+        characterise.mismatch_header(text)
+
+
+# Decks and netlists
+
+def test_fill_needs_every_value_and_no_more():
+    print("checking deck placeholders")
+    assert characterise.fill("vin a 0 @VIN@\nalter @vu0[acmag] = 0", {"VIN": 0.8}) == (
+        "vin a 0 0.8\nalter @vu0[acmag] = 0")
+    with pytest.raises(CharacteriseError):
+        characterise.fill("vin a 0 @VIN@", {})
+    with pytest.raises(CharacteriseError):
+        characterise.fill("vin a 0 @VIN@", {"VIN": 0.8, "EXTRA": 1})
+
+
+def test_every_deck_template_is_filled_by_the_script():
+    print("checking that every deck template has a title and placeholders")
+    names = sorted(os.listdir(characterise.DECKS))
+    assert len(names) == 10
+    for name in names:
+        with open(os.path.join(characterise.DECKS, name)) as handle:
+            text = handle.read()
+        assert not text.startswith("*") and "set num_threads=1" in text
+        assert ".lib " not in text.lower()
+
+
+def test_device_sizes_of_the_folders():
+    print("reading the pair, tail and load sizes of spice/folders.spice")
+    with open(characterise.FOLDERS_NETLIST) as handle:
+        text = handle.read()
+    sizes = characterise.device_sizes(text, ["xf3k1in", "xf3k1ref", "xf3k1tb", "xload3p"])
+    assert sizes["xf3k1in"] == "sg13_lv_nmos w=60u l=0.2u ng=4"
+    assert sizes["xf3k1in"] == sizes["xf3k1ref"]
+    assert sizes["xload3p"] == "rppd w=8u l=15.0u"
+    with pytest.raises(CharacteriseError):
+        characterise.device_sizes(text, ["xf9k9in"])
+
+
+def test_map_signs_match_the_schematic():
+    print("checking the conversion map's signs against the folders' VIN-side drains")
+    with open(characterise.FOLDERS_NETLIST) as handle:
+        text = handle.read()
+    signs = np.array([[sign for _, sign in characterise.pair_map(j)] for j in range(4)])
+    characterise.check_signs(text, signs)
+    with pytest.raises(CharacteriseError):
+        characterise.check_signs(text, -signs)
+
+
+# Failed and garbled simulations
+
+FAKE_NGSPICE = """#!{python}
+import re, sys
+mode = "{mode}"
+deck = open(sys.argv[-1]).read()
+if mode == "error":
+    print("Error: no convergence in the operating point")
+    sys.exit(0)
+if mode == "exit":
+    sys.exit(1)
+if mode == "garbled":
+    for name in re.findall(r"^wrdata (\\S+)", deck, re.M):
+        open(name, "w").write("v-sweep vin\\n0.5 0.6 abc\\n0.6 0.7 0.8\\n")
+print("No. of Data Rows : 1")
+"""
+
+NETLIST = """* stand-in cells
+.subckt ladder A
+.ends
+.subckt folders A
+xn d g f3k1s 0 sg13_lv_nmos w=1u l=1u
+.ends
+.subckt interp A
+.ends
+.subckt comparator A
+.ends
+.subckt avgring A
+.ends
+.subckt clkbuf A
+.ends
+.subckt bias A
+.ends
+"""
+
+
+def run_fake(tmp_path, mode):
+    """Run the bench script with a stand-in ngspice; return its exit code and stderr"""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode))
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    environment = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}",
+                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_CORNER="ss_hot",
+                       SIGNOFF_VDD="1.08", SIGNOFF_TEMP="85", SIGNOFF_VREFN="0.65",
+                       SIGNOFF_VREFP="1.05", SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
+                            env=environment, cwd=ROOT)
+    return result.returncode, result.stdout, result.stderr
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("missing", "no such file"),
+    ("garbled", "columns"),
+    ("error", "ngspice reported"),
+    ("exit", "exited with 1"),
+])
+def test_failed_simulation_fails_the_bench(tmp_path, mode, message):
+    print(f"running the bench on a stand-in simulator: {mode} output")
+    code, stdout, stderr = run_fake(tmp_path, mode)
+    print(stderr)
+    assert code == 1
+    assert message in stderr
+    assert " = " not in stdout
+
+
+def test_missing_corner_fails(tmp_path, monkeypatch):
+    print("checking that a missing corner variable fails")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(CharacteriseError, match="SIGNOFF_CORNER"):
+        characterise.corner_from_environment()
+
+
+def test_table_of_a_garbled_file(tmp_path):
+    print("reading a wrdata file with a short row")
+    simulator = characterise.Simulator(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice")
+    (tmp_path / "table.txt").write_text("frequency a b\n0 1 2\n1e8 3\n")
+    with pytest.raises(CharacteriseError):
+        simulator.table("table.txt", 3)
+    with pytest.raises(CharacteriseError):
+        simulator.table("absent.txt", 3)

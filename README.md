@@ -121,6 +121,7 @@ reason is written beside it.
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
 | `headroom` | min_margin_mv | least VDS - VDSAT of the folder devices at the top of the range, from nets labelled in the layout against the swept saturation voltages of `sizing/vdsat.csv` |
 | `offset_groups` | vos_folders_mv, vos_comparators_mv, vos_rest_mv | the offset deck with mismatch in one group of cells at a time, one mismatch sample a run; no row reads it |
+| `characterise` | fit_worst_lsb, folder_pole_mhz, preamp_gain, input_noise_uv, gm_over_c_per_ns, jitter_fs and more | the model's parameters from short block simulations at the corner (`benches/characterise/`); `--mismatch` adds the mismatch runs and `--json` writes the set; no row reads it |
 | `comparator`, `comparator_offset`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
 
 The design review and its tests are in the guide Design review, and the design
