@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 FINE_COUNT = 16
 COARSE_COUNT = 3
 SEGMENT_LSB = 16
@@ -123,3 +125,72 @@ def pack_inputs(fine, coarse, rst_n=1, clk=0):
 def pack_outputs(code, ovr, unr):
     """Pack the result into the cosim output word {ovr, unr, code[5:0]}."""
     return (ovr << 7) | (unr << 6) | code
+
+
+def encode_array(fine, coarse):
+    """Return (code, ovr, unr) arrays for arrays of bits, bit-true to encode().
+
+    fine has shape (..., 16) and coarse (..., 3); the leading shapes must agree.
+    """
+    fine = np.asarray(fine).astype(np.int8)
+    coarse = np.asarray(coarse).astype(np.int8)
+    if fine.shape[-1] != FINE_COUNT or coarse.shape[-1] != COARSE_COUNT:
+        raise ValueError("expected 16 fine and 3 coarse bits")
+    if fine.shape[:-1] != coarse.shape[:-1]:
+        raise ValueError("fine and coarse bits differ in shape")
+
+    # Remove bubbles around the inverted ring, then count
+    lower = np.concatenate((1 - fine[..., -1:], fine[..., :-1]), axis=-1)
+    upper = np.concatenate((fine[..., 1:], 1 - fine[..., :1]), axis=-1)
+    fixed = (lower + fine + upper >= 2).astype(np.int16)
+    count = fixed.sum(axis=-1)
+    parity = 1 - fixed[..., 0]
+
+    # Position within the segment
+    position = np.where(parity == 1, FINE_COUNT - 1 - count, count - 1)
+    position = np.clip(position, 0, FINE_COUNT - 1)
+    half = position >= 8
+
+    # Pick the segment whose parity is the fine parity
+    coarse_count = coarse.astype(np.int16).sum(axis=-1)
+    segment = np.where(coarse_count % 2 == parity, coarse_count,
+                       np.where(half, coarse_count - 1, coarse_count + 1))
+
+    unr = segment < 0
+    ovr = segment > COARSE_COUNT
+    code = np.where(unr, 0, np.where(ovr, TOP_CODE, SEGMENT_LSB * segment + position))
+    return code.astype(np.int16), ovr.astype(np.int8), unr.astype(np.int8)
+
+
+def fine_words(fine):
+    """Pack fine bits (..., 16) into words with bit s from S_s."""
+    fine = np.asarray(fine).astype(np.uint32)
+    return (fine << np.arange(FINE_COUNT, dtype=np.uint32)).sum(axis=-1, dtype=np.uint32)
+
+
+_CODE_TABLE = None
+
+
+def code_table():
+    """Return the codes of every fine word, shape (4, 65536), indexed by the coarse count."""
+    global _CODE_TABLE
+    if _CODE_TABLE is None:
+        words = np.arange(1 << FINE_COUNT, dtype=np.uint32)
+        fine = (words[:, None] >> np.arange(FINE_COUNT, dtype=np.uint32)) & 1
+        table = np.empty((COARSE_COUNT + 1, words.size), dtype=np.int16)
+        for count in range(COARSE_COUNT + 1):
+            coarse = np.zeros((words.size, COARSE_COUNT), dtype=np.int8)
+            coarse[:, :count] = 1
+            table[count] = encode_array(fine, coarse)[0]
+        _CODE_TABLE = table
+    return _CODE_TABLE
+
+
+def encode_words(words, coarse_count):
+    """Return the codes of packed fine words and coarse counts (0 to 3), by table."""
+    words = np.asarray(words)
+    coarse_count = np.asarray(coarse_count)
+    if np.any((coarse_count < 0) | (coarse_count > COARSE_COUNT)):
+        raise ValueError("coarse count outside 0 to 3")
+    index = coarse_count.astype(np.int64) << FINE_COUNT | (words & 0xFFFF)
+    return code_table().ravel()[index]

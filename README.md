@@ -43,7 +43,7 @@ marked estimates in `spice/core.spice`. Corners are tt (1.2 V, 27 C), ss_hot
 | Folder crossing shift (LSB), project row | 0.5 | 0.27 | 0.31 | 0.23 | 0.21 | 0.28 | met |
 | Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | 0.018 | met |
 | Least VDS - VDSAT in the folders (mV), project row | 0 | | 46 | | | 6.2 at 1.08 V | met |
-| Yield, SNDR, model agreement, encoder bench and flow | | | | | | | not built yet |
+| Yield, SNDR, model agreement, encoder bench and flow | | | | | | | not measured yet: the model is built, its block simulations and the rest are not |
 
 The drawn folders pass the kit's DRC with no error and match their schematic in
 LVS (`signoff/folders.toml`, SIGNOFF PASS in the same CI run); the core is
@@ -121,12 +121,45 @@ reason is written beside it.
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
 | `headroom` | min_margin_mv | least VDS - VDSAT of the folder devices at the top of the range, from nets labelled in the layout against the swept saturation voltages of `sizing/vdsat.csv` |
 | `offset_groups` | vos_folders_mv, vos_comparators_mv, vos_rest_mv | the offset deck with mismatch in one group of cells at a time, one mismatch sample a run; no row reads it |
+| `model` | yield_pct, sndr_30mhz_db, sndr_49mhz_db, offset_n28_mv, sigma_scale_97 | the model's 1,000 instances at the corner, from block simulations and mismatch runs there |
+| `model_nominal` | sndr_30mhz_nominal_db, sndr_49mhz_nominal_db | the model's instance without mismatch, from the nominal block simulations |
 | `comparator`, `comparator_offset`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
 
 The design review and its tests are in the guide Design review, and the design
 failures met on the way in `doc/failures/`.
 The attempts to lower the transition offset, with their predictions and
 recorded runs, are in the guide Offset attempts.
+
+## Model
+
+The numpy and scipy model in `model/` follows Low Power Folding A/D Converters,
+one file a block. It takes every parameter of a corner from short block
+simulations at that corner (`model/parameters.py` defines them) and answers what
+the transistor runs are too long for: yield over 1,000 instances and SNDR.
+
+| File | Contents |
+|---|---|
+| `ladder.py` | tap voltages, feedthrough at the middle tap (section 6.1, eq. 11 to 16) and along the ladder, ladder power (eq. 18) |
+| `folders.py` | each folder as nine tanh pairs with pair offsets, tail and load errors, and each pair's tail-node current |
+| `interp.py` | the ring's weights and node delays, ECF (section 4, eq. 6 to 9) |
+| `comparator.py` | averaging ring, preamp and latch offsets, noise per decision, metastability (eq. 30 to 33), timing uncertainty (eq. 24, 27, 28) |
+| `encoder.py` | bit-true to `rtl/encoder.sv`, for one word or for arrays |
+| `converter.py` | instances, static transitions and missing codes, a sine in periodic steady state, SNDR |
+| `ideal.py` | a parameter set with every pair on its tap, for tests and work without simulations |
+
+The yield counts the instances that show every code on a grid of 128 points a code
+from VREFN - 0.5 LSB to VREFP + 0.5 LSB. Each comparator's static transitions pass
+the bit-true encoder, and each transition is moved by one draw of the comparator
+noise over its slope, as a slow ramp crosses it once. SNDR is the median over the
+instances of a coherent sine at -0.5 dBFS in bins 1229 and 2007 of 4,096 samples
+(30.0 and 49.0 MHz at 100 MS/s), with offsets, noise, jitter and metastability.
+The comparator noise and the clock jitter come from .noise and are estimates.
+sigma_scale_97 is the factor on every drawn offset and error at which the same
+instances reach 97% yield.
+
+You can rerun the model on a saved parameter set without the simulations:
+`python3 benches/model.py --parameters FILE` (and the same for `model_nominal`).
+Each bench leaves the parameters of its run in its folder as `parameters.json`.
 
 ## Using it
 
