@@ -17,6 +17,8 @@ BENCHES = ROOT / "benches"
 sys.path[:] = [str(ROOT)] + [path for path in sys.path
                              if pathlib.Path(path or ".").resolve() != BENCHES] + [str(BENCHES)]
 
+import numpy as np  # noqa: E402
+
 from model import converter  # noqa: E402
 from model_parameters import load, progress  # noqa: E402
 
@@ -24,6 +26,7 @@ INSTANCES = 1000
 SEED = 20261220
 YIELD_TARGET_PERCENT = 97.0
 OFFSET_TRANSITION = 28
+OFFSET_BRACKET_LSB = 8.0
 
 
 def monte_carlo(parameters):
@@ -47,10 +50,16 @@ def monte_carlo(parameters):
         progress(f"median {figures[f'sndr_{name}_db']:.2f} dB, least {values.min():.2f} dB")
 
     # Spread of one transition, to set beside the transistor offset row
+    # Where comparator 12 does not cross within the offset bench's bracket of +-8 LSB, that
+    # bench gives no figure, so such instances are counted and left out here as well.
     progress(f"transition {OFFSET_TRANSITION} of every instance, without noise")
-    positions = converter.transition(batch, OFFSET_TRANSITION)
-    figures["offset_n28_mv"] = converter.sigma(positions) * 1e3
-    progress(f"sigma {figures['offset_n28_mv']:.2f} mV")
+    positions = converter.transition(batch, OFFSET_TRANSITION, OFFSET_BRACKET_LSB)
+    found = np.isfinite(positions)
+    if not found.all():
+        progress(f"{INSTANCES - found.sum()} instances have no crossing within "
+                 f"{OFFSET_BRACKET_LSB:.0f} LSB of it and are left out")
+    figures["offset_n28_mv"] = converter.sigma(positions[found]) * 1e3
+    progress(f"sigma {figures['offset_n28_mv']:.2f} mV over {found.sum()} instances")
 
     # Scale the same draws until the yield holds
     progress(f"factor on every offset and error for {YIELD_TARGET_PERCENT:.0f}% yield")

@@ -416,21 +416,19 @@ def complete(batch, points_per_code=POINTS_PER_CODE, noise=True):
     return present.all(axis=1)
 
 
-def transition(batch, n):
-    """Return transition n (comparator n mod 16's static zero crossing near n), V, no noise."""
+def transition(batch, n, reach_lsb=8.0):
+    """Return transition n, V, no noise: comparator n mod 16's static zero crossing nearest
+    n, or NaN where it has none within reach_lsb of n (the offset bench's bracket)."""
     corner = batch.chain.corner
     target = corner.vrefn + n * corner.lsb
     instance, signal, position, _, _ = fine_transitions(batch)
-    keep = (signal == n % SIGNALS) & (np.abs(position - target) < 8 * corner.lsb)
+    keep = (signal == n % SIGNALS) & (np.abs(position - target) < reach_lsb * corner.lsb)
     found = np.full(batch.count, np.nan)
     distance = np.full(batch.count, np.inf)
     for i, p in zip(instance[keep], position[keep]):
         if abs(p - target) < distance[i]:
             distance[i] = abs(p - target)
             found[i] = p
-    if np.isnan(found).any():
-        missing = int(np.isnan(found).sum())
-        raise ModelError(f"transition {n} not found within 8 LSB in {missing} instances")
     return found
 
 

@@ -245,6 +245,18 @@ def test_transition_is_comparator_12():
     assert all(np.any(np.isclose(all_positions[signal == 12], p)) for p in positions)
 
 
+def test_transition_outside_the_bracket_is_not_a_number():
+    print("model converter: comparator 12 lifted clear of zero")
+    parameters = ideal.parameters()
+    instance = converter.nominal_instance(parameters)
+    instance.latch_offset_v[12] = 1.0
+    positions = converter.transition(converter.stack([instance]), 28)
+    assert np.isnan(positions).all()
+    narrow = converter.transition(converter.stack([converter.nominal_instance(parameters)]), 28,
+                                  reach_lsb=1e-5)
+    assert np.isnan(narrow).all()
+
+
 # Helpers
 @pytest.mark.parametrize("values", ([1.0, 2.0, 4.0, 7.0], [7.0, 4.0, 2.0, 1.0]))
 def test_sigma_helper(values):
