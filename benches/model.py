@@ -25,6 +25,7 @@ from model_parameters import load, progress  # noqa: E402
 INSTANCES = 1000
 SEED = 20261220
 YIELD_TARGET_PERCENT = 97.0
+SCALE_RESOLUTION = 0.01
 OFFSET_TRANSITION = 28
 OFFSET_BRACKET_LSB = 8.0
 
@@ -63,7 +64,8 @@ def monte_carlo(parameters):
 
     # Scale the same draws until the yield holds
     progress(f"factor on every offset and error for {YIELD_TARGET_PERCENT:.0f}% yield")
-    figures["sigma_scale_97"] = converter.sigma_scale(instances, YIELD_TARGET_PERCENT, chain=chain)
+    scale = converter.sigma_scale(instances, YIELD_TARGET_PERCENT, SCALE_RESOLUTION, chain)
+    figures["sigma_scale_97"] = round(scale, 2)
     if figures["sigma_scale_97"] == 0:
         progress("the instances without mismatch already miss that yield")
     return figures
