@@ -48,7 +48,7 @@ def test_nominal_bench_prints_both_figures(saved):
     assert result.stderr.strip() and " = " not in result.stderr
 
 
-@pytest.mark.parametrize("script", ("model.py", "model_nominal.py"))
+@pytest.mark.parametrize("script", ("model_monte_carlo.py", "model_nominal.py"))
 def test_bench_without_the_corner_fails(script):
     print(f"model benches: {script} outside signoff")
     result = run(script)
@@ -57,7 +57,7 @@ def test_bench_without_the_corner_fails(script):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("script", ("model.py", "model_nominal.py"))
+@pytest.mark.parametrize("script", ("model_monte_carlo.py", "model_nominal.py"))
 def test_bench_fails_when_the_blocks_cannot_be_simulated(script, tmp_path):
     print(f"model benches: {script} with missing header and netlist")
     environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "no.lib"),
@@ -67,7 +67,7 @@ def test_bench_fails_when_the_blocks_cannot_be_simulated(script, tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("script", ("model.py", "model_nominal.py"))
+@pytest.mark.parametrize("script", ("model_monte_carlo.py", "model_nominal.py"))
 def test_bench_fails_on_a_garbled_parameter_file(script, tmp_path):
     print(f"model benches: {script} with a garbled parameter file")
     path = tmp_path / "garbled.json"
@@ -83,14 +83,14 @@ def test_monte_carlo_bench_needs_the_mismatch_sigmas(tmp_path):
     print("model benches: model without mismatch sigmas")
     path = tmp_path / "nominal.json"
     path.write_text(ideal.parameters(mismatch=False).to_json())
-    result = run("model.py", "--parameters", str(path))
+    result = run("model_monte_carlo.py", "--parameters", str(path))
     assert result.returncode != 0
     assert "mismatch" in result.stderr
 
 
 def test_monte_carlo_figures_on_few_instances(monkeypatch):
     print("model benches: model's figures on 40 instances")
-    specification = importlib.util.spec_from_file_location("model_bench", BENCHES / "model.py")
+    specification = importlib.util.spec_from_file_location("model_bench", BENCHES / "model_monte_carlo.py")
     bench = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(bench)
     monkeypatch.setattr(bench, "INSTANCES", 40)

@@ -11,11 +11,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-
-# Put the project root ahead of this folder, whose model.py would hide the model package
-sys.path[:] = [str(ROOT)] + [path for path in sys.path
-                             if pathlib.Path(path or ".").resolve() != BENCHES] + [str(BENCHES)]
+sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 

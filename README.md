@@ -158,7 +158,8 @@ sigma_scale_97 is the factor on every drawn offset and error at which the same
 instances reach 97% yield.
 
 You can rerun the model on a saved parameter set without the simulations:
-`python3 benches/model.py --parameters FILE` (and the same for `model_nominal`).
+`python3 benches/model_monte_carlo.py --parameters FILE` (and the same with
+`benches/model_nominal.py`).
 Each bench leaves the parameters of its run in its folder as `parameters.json`.
 
 ## Using it
