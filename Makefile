@@ -51,9 +51,12 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole converter at typical and plot its codes
+# The plot needs the ramp alone, so it is drawn even when the bench fails later (on the
+# model's side, say); make still fails with the bench.
 conversion: deps all extracted
-	signoff sim signoff/ditvane.toml conversion --corner tt
-	$(PYTHON) benches/plot_conversion.py build/signoff/ditvane.sim.conversion/spec/conversion/tt doc/conversion_tt.png
+	signoff sim signoff/ditvane.toml conversion --corner tt; status=$$?; \
+	$(PYTHON) benches/plot_conversion.py build/signoff/ditvane.sim.conversion/spec/conversion/tt \
+		doc/conversion_tt.png --corner tt && exit $$status
 
 # Sweep the folder devices' saturation voltages for the headroom bench
 # sizing/vdsat.csv is committed; run this after the folders' sizes change.

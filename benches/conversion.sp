@@ -2,7 +2,10 @@ Conversion of a full-scale ramp
 * A continuous ramp from VREFN to VREFP over 128 clock periods drives VIN through
 * 75 ohm. The clock comes through 50 ohm with 50 ps edges. The first sampling
 * edge is half a period after the ramp starts, so sample k is ideally code k // 2.
-* The encoder runs in Verilator through d_cosim.
+* The encoder runs in Verilator through d_cosim. Besides the codes and the supply
+* currents the deck writes VIN, the buffered clock and the sixteen fine latch inputs
+* (POP - PON after the averaging ring), from which the agreement bench locates the
+* transitions; benches/conversion.py runs it with the corner's header and netlist.
 
 .include $ROOT/spice/core.spice
 
@@ -49,6 +52,10 @@ aout [ovrbit unrbit codebit5 codebit4 codebit3 codebit2 codebit1 codebit0] [ovr 
 .control
 set num_threads=1
 save ovr unr code5 code4 code3 code2 code1 code0 vdd#branch vrefp#branch vbiassupply#branch
++ vin clk xcore.p0 xcore.n0 xcore.p1 xcore.n1 xcore.p2 xcore.n2 xcore.p3 xcore.n3
++ xcore.p4 xcore.n4 xcore.p5 xcore.n5 xcore.p6 xcore.n6 xcore.p7 xcore.n7
++ xcore.p8 xcore.n8 xcore.p9 xcore.n9 xcore.p10 xcore.n10 xcore.p11 xcore.n11
++ xcore.p12 xcore.n12 xcore.p13 xcore.n13 xcore.p14 xcore.n14 xcore.p15 xcore.n15
 tran 500p 1315n
 set wr_singlescale
 set wr_vecnames
@@ -56,8 +63,28 @@ let ivdd = -vdd#branch
 let ivrefp = -vrefp#branch
 let iibias = -vbiassupply#branch
 wrdata supply.txt ivdd ivrefp iibias
+
+* Write the fine latch inputs with VIN and the buffered clock
+let latch0 = v(xcore.p0) - v(xcore.n0)
+let latch1 = v(xcore.p1) - v(xcore.n1)
+let latch2 = v(xcore.p2) - v(xcore.n2)
+let latch3 = v(xcore.p3) - v(xcore.n3)
+let latch4 = v(xcore.p4) - v(xcore.n4)
+let latch5 = v(xcore.p5) - v(xcore.n5)
+let latch6 = v(xcore.p6) - v(xcore.n6)
+let latch7 = v(xcore.p7) - v(xcore.n7)
+let latch8 = v(xcore.p8) - v(xcore.n8)
+let latch9 = v(xcore.p9) - v(xcore.n9)
+let latch10 = v(xcore.p10) - v(xcore.n10)
+let latch11 = v(xcore.p11) - v(xcore.n11)
+let latch12 = v(xcore.p12) - v(xcore.n12)
+let latch13 = v(xcore.p13) - v(xcore.n13)
+let latch14 = v(xcore.p14) - v(xcore.n14)
+let latch15 = v(xcore.p15) - v(xcore.n15)
+wrdata latch.txt vin clk latch0 latch1 latch2 latch3 latch4 latch5 latch6 latch7
++ latch8 latch9 latch10 latch11 latch12 latch13 latch14 latch15
 linearize ovr unr code5 code4 code3 code2 code1 code0
 wrdata codes.txt ovr unr code5 code4 code3 code2 code1 code0
-echo "conversion: wrote codes.txt and supply.txt"
+echo "conversion: wrote codes.txt, supply.txt and latch.txt"
 .endc
 .end

@@ -21,8 +21,11 @@ def main():
     parser.add_argument("run", type=pathlib.Path, help="run folder holding codes.txt")
     parser.add_argument("png", type=pathlib.Path)
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--title", default="Conversion ramp, schematic, tt 1.2 V 27 C")
+    parser.add_argument("--bench", default="conversion", help="bench that made the run")
+    parser.add_argument("--corner", required=True, help="corner of the run, as signoff names it")
     arguments = parser.parse_args()
+    title = (f"Conversion ramp, bench {arguments.bench} at {arguments.corner}\n"
+             "folders extracted from layout, every other block its schematic")
 
     # Read sample k after edge k + 1
     codes = measure.read_codes(arguments.run / "codes.txt", first_edge=FIRST_EDGE, vdd=arguments.vdd)
@@ -39,7 +42,7 @@ def main():
     axis.plot(vin, samples, ".", markersize=4, label="transistors")
     axis.set_xlabel("VIN at the sampling edge (V)")
     axis.set_ylabel("output code")
-    axis.set_title(arguments.title, fontsize=10)
+    axis.set_title(title, fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(loc="upper left")
     figure.tight_layout()

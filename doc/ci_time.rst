@@ -29,6 +29,23 @@ every core is busy, so the load beside each run is given.
      - 16.9 minutes of wall time, one core
      - ``time`` around ``signoff sim``, commit 555797b, before the fingers were
        merged and before the Sparse solver
+   * - 215 ns of the ``conversion`` deck at tt, with and without the saved
+       latch inputs, VIN and clock of the agreement
+     - 165.7 and 165.4 CPU s
+     - ``/usr/bin/time`` around plain ngspice on the two decks side by side
+       (the deck of commit 69dcafd and the deck with the agreement's saves),
+       with other jobs on the machine, which takes 1.9 times the 87.8 CPU s
+       of the first row
+   * - One whole ``conversion`` run at tt, the agreement's deck, model side
+       not in the tree
+     - 966.7 CPU s (964.2 user, 2.5 system), 16.1 CPU minutes; 965 s of
+       wall time. The model's side stopped at once, its modules absent
+     - ``/usr/bin/time`` around ``signoff sim ... conversion --corner tt``,
+       the same machine, with no other job of this branch beside it
+   * - One ``sine_crossings`` run, transistors alone (107 ns, 50 ps steps)
+     - 92.0 CPU s at ss_hot, 88.5 CPU s at ss_cold
+     - ``/usr/bin/time`` around ``signoff sim ... sine_crossings``, the same
+       machine; the model's block simulations are not counted
    * - One ``offset`` sample, ss_hot
      - about 85 CPU seconds
      - ``/usr/bin/time`` around ``signoff sim ... offset --samples 0`` at

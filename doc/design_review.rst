@@ -96,7 +96,10 @@ Findings of the first review
      - Taking the first code at or above n quantises a transition to 0.5 LSB.
      - major
      - Locate each transition by interpolation of the sampled comparator input.
-     - Not built yet (agreement bench).
+     - ``benches/agreement.py``, read by the ``conversion`` bench:
+       ``tests/test_agreement.py`` reads transitions shifted by 0.04 and
+       0.24 LSB within 0.01 LSB. The model's side is not in the tree yet;
+       listed.
    * - DR10
      - Ring nodes lag their folder by 1.5 to 2 RC, 0.64 LSB rms at 30 MHz.
      - major
@@ -163,13 +166,17 @@ Cases of the second reading
      - major
      - The model carries each pair's tail-node capacitance at the corner, and a
        short transistor transient at 30 MHz, ss_hot, checks its crossings.
-     - Not built yet (model); listed.
+     - ``sine_crossings`` (row ``sine_agreement``, both slow corners): the
+       transistor side labels 264 ring crossings at ss_hot. The model is not
+       built yet; listed.
    * - R3
      - The agreement row compares comparator inputs, so a latch memory of
        4 mV at ss_cold (0.64 LSB on every code transition) passes.
      - major
-     - rms_lsb is the larger of the code-based and the input-based RMS.
-     - Not built yet (agreement bench); the rule is in its pending entry.
+     - Replaced: a code-based RMS cannot judge 0.3 LSB. The ``conversion``
+       bench prints code_mismatches, the samples whose code differs from the
+       code that the transistors' own interpolated transitions imply.
+     - ``tests/test_agreement.py``: a planted code counts 1, a clean set 0.
 
 Findings of the review of the first cut
 ---------------------------------------

@@ -43,7 +43,8 @@ marked estimates in `spice/core.spice`. Corners are tt (1.2 V, 27 C), ss_hot
 | Folder crossing shift (LSB), project row | 0.5 | 0.27 | 0.31 | 0.23 | 0.21 | 0.28 | met |
 | Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | 0.018 | met |
 | Least VDS - VDSAT in the folders (mV), project row | 0 | | 46 | | | 6.2 at 1.08 V | met |
-| Yield, SNDR, model agreement, encoder bench and flow | | | | | | | not built yet |
+| Yield, SNDR, encoder bench and flow | | | | | | | not built yet |
+| Model agreement, ramp and sine (LSB) | 0.3 | | | | | | transistor side built; the model not yet |
 
 The drawn folders pass the kit's DRC with no error and match their schematic in
 LVS (`signoff/folders.toml`, SIGNOFF PASS in the same CI run); the core is
@@ -72,7 +73,12 @@ Other figures of the same run:
 ![Codes against input at typical](doc/conversion_tt.png)
 
 The plot is the `conversion` bench at tt (folders extracted), drawn by
-`benches/plot_conversion.py` (`make conversion`) from that run's tt folder.
+`benches/plot_conversion.py` (`make conversion`) from a `signoff sim` run of
+the bench's agreement deck, which read the same missing_codes, max_error_lsb
+and power_mw as the table. On that run the transistors' own transitions, found
+by interpolating the sampled latch inputs, lie -0.007 to +0.28 LSB from their
+ideal places, and every code agrees with them (code_mismatches 0, recomputed
+from that run's records with the 0.01 LSB band of `benches/agreement.py`).
 
 ## Ports
 
@@ -115,7 +121,8 @@ reason is written beside it.
 
 | Bench | Prints | What it does |
 |---|---|---|
-| `conversion` | missing_codes, max_error_lsb, power_mw | the whole converter on a 128-sample ramp, encoder in d_cosim |
+| `conversion` | missing_codes, max_error_lsb, power_mw, code_mismatches, rms_lsb | the whole converter on a 128-sample ramp, encoder in d_cosim; then the model without mismatch on the same samples. Both sides locate each transition by interpolating the sampled latch inputs in VIN; code_mismatches counts the codes that differ from the code their own transitions imply |
+| `sine_crossings` | rms_lsb | ladder, folders, ring and comparators in tracking, a 30 MHz sine of 31.5 LSB amplitude; every ring crossing labelled by its transition and direction against the model's, the time difference times the sine's slope |
 | `folder_ac` | bw_mhz, gain_db, input_bw_mhz, feedthrough_lsb | AC from VIN to folder 3 with the ring and all comparators in tracking |
 | `offset` | vos_mv | transition n = 28 by a bench-side successive approximation over +-8 LSB, one mismatch sample a run |
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
@@ -137,7 +144,7 @@ the rest on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make conversion` | installs the Python packages, builds the encoder for d_cosim, draws and extracts the folders, runs the conversion bench at typical and writes `doc/conversion_tt.png` (codes against input) |
+| `make conversion` | installs the Python packages, builds the encoder for d_cosim, draws and extracts the folders, runs the conversion bench at typical and writes `doc/conversion_tt.png` (codes against input), also when the bench fails after the ramp |
 | `make test` | installs the Python packages, builds everything and runs the unit tests; `.ci/run` calls it before `signoff run` |
 
 Other targets:
