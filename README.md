@@ -72,7 +72,12 @@ Other figures of the same run:
 ![Codes against input at typical](doc/conversion_tt.png)
 
 The plot is the `conversion` bench at tt (folders extracted), drawn by
-`benches/plot_conversion.py` (`make conversion`) from that run's tt folder.
+`benches/plot_conversion.py` (`make conversion`) from a `signoff sim` run of
+the bench's agreement deck, which read the same missing_codes, max_error_lsb
+and power_mw as the table. On that run the transistors' own transitions, found
+by interpolating the sampled latch inputs, lie -0.007 to +0.28 LSB from their
+ideal places, and every code agrees with them (code_mismatches 0, recomputed
+from that run's records with the 0.01 LSB band of `benches/agreement.py`).
 
 ## Ports
 
@@ -115,7 +120,8 @@ reason is written beside it.
 
 | Bench | Prints | What it does |
 |---|---|---|
-| `conversion` | missing_codes, max_error_lsb, power_mw | the whole converter on a 128-sample ramp, encoder in d_cosim |
+| `conversion` | missing_codes, max_error_lsb, power_mw, code_mismatches, rms_lsb | the whole converter on a 128-sample ramp, encoder in d_cosim; then the model without mismatch on the same samples. Both sides locate each transition by interpolating the sampled latch inputs in VIN; code_mismatches counts the codes that differ from the code their own transitions imply |
+| `sine_crossings` | rms_lsb | ladder, folders, ring and comparators in tracking, a 30 MHz sine of 31.5 LSB amplitude; every ring crossing labelled by its transition and direction against the model's, the time difference times the sine's slope |
 | `folder_ac` | bw_mhz, gain_db, input_bw_mhz, feedthrough_lsb | AC from VIN to folder 3 with the ring and all comparators in tracking |
 | `offset` | vos_mv | transition n = 28 by a bench-side successive approximation over +-8 LSB, one mismatch sample a run |
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
@@ -172,7 +178,7 @@ the rest on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make conversion` | installs the Python packages, builds the encoder for d_cosim, draws and extracts the folders, runs the conversion bench at typical and writes `doc/conversion_tt.png` (codes against input) |
+| `make conversion` | installs the Python packages, builds the encoder for d_cosim, draws and extracts the folders, runs the conversion bench at typical and writes `doc/conversion_tt.png` (codes against input), also when the bench fails after the ramp |
 | `make test` | installs the Python packages, builds everything and runs the unit tests; `.ci/run` calls it before `signoff run` |
 
 Other targets:
