@@ -13,7 +13,7 @@ OFFSET_DECK = os.path.join(ROOT, "benches", "offset.sp")
 GROUPS = [
     ("vos_folders_mv", ["folders"]),
     ("vos_comparators_mv", ["comparator", "avgring"]),
-    ("vos_rest_mv", ["ladder", "interp", "bias", "clkbuf"]),
+    ("vos_rest_mv", ["ladder", "compensation", "interp", "bias", "clkbuf"]),
 ]
 
 # Kit devices that carry a mismatch switch

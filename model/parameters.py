@@ -47,10 +47,19 @@ class Folders:
     output_offset_v: list   # [4] V
     tail_current_a: float   # one pair's tail, A
     load_ohm: float         # one load, ohm
-    pole_hz: float          # folder output, one pole (AC, folder 3 at n = 28, ring and comparators attached)
+    pole_hz: float          # folder output node, one pole: F3's differential impedance with the
+                            # ring and comparators attached, from a current into the node
     input_pole_hz: float    # VIN node behind the 75 ohm source
-    tail_capacitance_f: float  # one pair's common-source node
     fit_rms_v: list         # [4] RMS residual of each folder's fit over the sweep
+    # Capacitive part of each folder's output current against VIN: with F_jP and F_jN held at
+    # their DC voltages, I_jP and I_jN are the currents the folder draws from them (a
+    # capacitor from VIN into a node draws a negative current), so that F_j = R_L (I_jN - I_jP)
+    # at DC. feedforward_f[j][i] is Im(d(I_jN - I_jP)/dVIN) / omega at 30 MHz with VIN at
+    # feedforward_vin_v[i]; the model adds R_L feedforward_f dVIN/dt to F_j before the node pole.
+    # It holds the pairs' tail-node charge, their gate capacitance and any capacitor between
+    # VIN and the outputs.
+    feedforward_vin_v: list  # [N] V, rising
+    feedforward_f: list      # [4][N] F
 
 
 @dataclasses.dataclass
@@ -131,6 +140,13 @@ class Parameters:
         _shape(ring.weights, (SIGNALS, FOLDERS), "ring.weights")
         _shape(ring.delays_s, (SIGNALS, FOLDERS), "ring.delays_s")
         _shape(comparator.averaging_response, (SIGNALS,), "comparator.averaging_response")
+        points = len(folders.feedforward_vin_v) if isinstance(folders.feedforward_vin_v, list) else 0
+        if points < 2:
+            raise ParameterError("folders.feedforward_vin_v must hold two or more inputs")
+        _shape(folders.feedforward_vin_v, (points,), "folders.feedforward_vin_v")
+        _shape(folders.feedforward_f, (FOLDERS, points), "folders.feedforward_f")
+        if any(b <= a for a, b in zip(folders.feedforward_vin_v, folders.feedforward_vin_v[1:])):
+            raise ParameterError("folders.feedforward_vin_v must rise")
         if any(sign not in (-1, 1) for row in folders.signs for sign in row):
             raise ParameterError("folders.signs must be +1 or -1")
         if not 1 <= len(comparator.preamp_poles_hz) <= 2:
@@ -147,7 +163,6 @@ class Parameters:
             "folders.load_ohm": folders.load_ohm,
             "folders.pole_hz": folders.pole_hz,
             "folders.input_pole_hz": folders.input_pole_hz,
-            "folders.tail_capacitance_f": folders.tail_capacitance_f,
             "comparator.preamp_gain": comparator.preamp_gain,
             "comparator.input_noise_v": comparator.input_noise_v,
             "comparator.gm_over_c": comparator.gm_over_c,

@@ -11,6 +11,9 @@ xladder VREFP VREFN VREFN T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 
 xfolders VIN VREFN T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 VREFP
 + B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS folders
 
+* Tail-charge compensation of the folders
+xcompensation VIN F0P F0N F1P F1N F2P F2N F3P F3N compensation
+
 * Route loads of the folder outputs and the VIN trunk
 * Wire load estimates until the top level is drawn
 cwirevin VIN VSS 50f
