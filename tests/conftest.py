@@ -3,8 +3,11 @@
 import pathlib
 import sys
 
-# Put the project root on the path for model and benches
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+# Put the project root on the path for model and benches, and benches/ itself after it
+# for the bench scripts' own imports (measure, wrdata)
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
 
 def replace_line(path, index, text):
