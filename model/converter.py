@@ -195,11 +195,8 @@ def _fold(batch, vin, slope=None, derivative=False, rows=None):
     """Return the folder outputs of the batch (or of its rows) at inputs vin (B, P)."""
     chain = batch.chain
     pick = slice(None) if rows is None else rows
-    tap_shift = None
-    if slope is not None:
-        tap_shift = ladder.middle_ramp_shift(chain.parameters.ladder, slope)
     return folders.fold(chain.pairs, vin, batch.pair_offset_v[pick], batch.tail_error[pick],
-                        batch.load_error[pick], tap_shift_v=tap_shift, vin_slope=slope,
+                        batch.load_error[pick], vin_slope=slope,
                         derivative=derivative)
 
 
@@ -447,18 +444,16 @@ def _periodic(batch, frequency_hz, amplitude_v, offset_v, phase_rad, stage, shif
     omega = 2 * math.pi * frequency_hz
     theta = 2 * math.pi * np.arange(grid) / grid
 
-    # Pass the VIN node pole and couple into the ladder
+    # Pass the VIN node pole
     input_node = amplitude_v * folders.pole_response(parameters.folders.input_pole_hz,
                                                      frequency_hz) * np.exp(1j * phase_rad)
     rotation = np.exp(1j * theta)
     vin = offset_v + np.imag(input_node * rotation)
     slope = np.imag(1j * omega * input_node * rotation)
-    middle = ladder.tap_feedthrough(parameters.ladder, frequency_hz, ladder.RANGE_LSB // 2)
-    tap_shift = np.imag(middle * input_node * rotation)
 
     # Fold, then filter at the harmonics
     fold = folders.fold(chain.pairs, vin[None], batch.pair_offset_v, batch.tail_error,
-                        batch.load_error, tap_shift_v=tap_shift[None], vin_slope=slope[None])
+                        batch.load_error, vin_slope=slope[None])
     harmonics = np.arange(grid // 2 + 1)
     spectrum = np.fft.rfft(fold, axis=-1)
     transfer = chain.transfer(harmonics * frequency_hz, stage, shift_s)

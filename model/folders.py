@@ -22,7 +22,8 @@ class Geometry:
     tap_profile: np.ndarray         # ladder feedthrough at each pair's reference, middle tap = 1
     vin_factor: np.ndarray          # a gate offset's move in VIN
     tail_current_a: float
-    tail_capacitance_f: float
+    feedforward_vin_v: np.ndarray   # (N,)
+    feedforward_f: np.ndarray       # (4, N)
 
 
 def geometry(parameters):
@@ -53,7 +54,8 @@ def geometry(parameters):
                     output_offset_v=np.array(folders.output_offset_v, dtype=float),
                     tap_profile=profile, vin_factor=vin_factor,
                     tail_current_a=folders.tail_current_a,
-                    tail_capacitance_f=folders.tail_capacitance_f)
+                    feedforward_vin_v=np.array(folders.feedforward_vin_v, dtype=float),
+                    feedforward_f=np.array(folders.feedforward_f, dtype=float))
 
 
 def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
@@ -65,11 +67,13 @@ def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
     tail_error (B, 4, 9) scales each pair's current, and load_error (B, 4, 2) scales the
     P and N loads, so that a load error works on its side's whole current.
     tap_shift_v (B or 1, P) is the middle tap's feedthrough, spread over the pairs by
-    their tap profile. vin_slope (B or 1, P) drives each pair's tail-node capacitance: the
-    common source V_s follows the higher gate, dV_s/dVIN = (1 + tanh) / 2, and the current
-    C_tail dV_s/dt comes through the pair's devices into their loads. A weak-inversion
-    pair splits it as it splits its tail current, so it flows through the VIN-side device
-    once VIN is the higher gate and adds nothing to the difference at the crossing.
+    their tap profile. vin_slope (B or 1, P) adds the folder's capacitive current, the
+    measured feedforward capacitance at each input times dVIN/dt, through the same
+    transimpedance as the fold's own currents (the amplitude over the tail current). That
+    table holds each pair's common-source charge, which the pair's VIN device carries into
+    its output while it is on (review case R2), the pairs' gate capacitance, the taps'
+    motion and the capacitors between VIN and the outputs; it already holds the ladder's
+    feedthrough, so a caller passing vin_slope passes no tap_shift_v.
     With derivative, also return dF_j/dVIN (static part).
     """
     vin = np.atleast_2d(np.asarray(vin, dtype=float))
@@ -98,15 +102,12 @@ def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
     output = _weigh(signed, switched)
     output += (difference * (1 + tail).sum(axis=2))[..., None]
 
-    # Add the tail-node current, which a pair splits as its tail current
+    # Add the capacitive current from VIN
     if vin_slope is not None:
         vin_slope = np.atleast_2d(vin_slope)
-        charge = (pairs.tail_capacitance_f / pairs.tail_current_a
-                  * vin_slope[:, None, None, :] / pairs.vin_factor[None, :, :, None] / 2)
-        signed_charge = pairs.signs[None, :, :, None] * charge
-        through = (signed_charge * switched * (1 + switched)).sum(axis=2)
-        total = charge.sum(axis=2) + (charge * switched).sum(axis=2)
-        output += scale[..., None] * through + difference[..., None] * total
+        feedforward = np.stack([np.interp(vin, pairs.feedforward_vin_v, pairs.feedforward_f[j])
+                                for j in range(FOLDERS)], axis=1)
+        output += feedforward / pairs.tail_current_a * vin_slope[:, None, :]
     output *= pairs.amplitude_v
     output += pairs.output_offset_v[None, :, None]
 

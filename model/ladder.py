@@ -74,11 +74,3 @@ def tap_feedthrough(ladder, frequency_hz, n):
     middle = middle_feedthrough_exact(frequency_hz, ladder.resistance_ohm, ladder.coupling_f)
     return 1j * middle * tap_profile(n)
 
-
-def middle_ramp_shift(ladder, slope_v_per_s):
-    """Return the middle tap's shift while VIN moves at a constant slope.
-
-    This is the low-frequency limit of tap_feedthrough: eq. 14 gives omega R C / 8 at the
-    middle, so a slope moves the middle tap by R C slope / 8; tap_profile spreads it.
-    """
-    return ladder.resistance_ohm * ladder.coupling_f * np.asarray(slope_v_per_s) / 8

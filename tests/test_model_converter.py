@@ -17,7 +17,6 @@ BIN = 1229
 def quiet(parameters):
     """Return the parameters with the dynamic and random terms made negligible."""
     parameters = copy.deepcopy(parameters)
-    parameters.folders.tail_capacitance_f = 1e-21
     parameters.ladder.coupling_f = 1e-21
     parameters.comparator.input_noise_v = 1e-9
     parameters.comparator.jitter_s = 1e-18
@@ -63,12 +62,30 @@ def test_ideal_chain_is_an_ideal_quantizer():
     assert value == pytest.approx(37.2, abs=0.3)
 
 
-def test_tail_capacitance_costs_sndr_at_speed():
-    print("model converter: tail-node current against input frequency")
+def feedforward_following(parameters, delay_s, constant_f=0.0):
+    """Return the parameters with each folder's feedforward table set to delay_s times its
+    fold's slope over the transimpedance, plus constant_f."""
+    parameters = copy.deepcopy(parameters)
+    pairs = converter.folders.geometry(parameters)
+    vin = np.linspace(0.58, 1.12, 541)
+    _, slope = converter.folders.fold(pairs, vin[None], derivative=True)
+    resistance = parameters.folders.amplitude_v / parameters.folders.tail_current_a
+    parameters.folders.feedforward_vin_v = vin.tolist()
+    parameters.folders.feedforward_f = (-delay_s * slope[0] / resistance + constant_f).tolist()
+    return parameters
+
+
+def test_feedforward_that_follows_the_slope_is_a_delay():
+    print("model converter: feedforward as a pure delay against a constant one")
     parameters = quiet(ideal.parameters())
-    parameters.folders.tail_capacitance_f = 200e-15
-    assert nominal_sndr(parameters, 41) > 36.5
-    assert nominal_sndr(parameters, 2007) < 30.0
+    clean = nominal_sndr(parameters, 2007)
+    # A current of -tau dF/dt delays every fold alike, so every crossing moves alike
+    delayed = nominal_sndr(feedforward_following(parameters, 0.3e-9), 2007)
+    assert delayed == pytest.approx(clean, abs=0.5)
+    # A constant 200 fF leads where a fold rises and lags where it falls
+    constant = nominal_sndr(feedforward_following(parameters, 0.0, 200e-15), 2007)
+    assert constant < clean - 6
+    assert nominal_sndr(feedforward_following(parameters, 0.0, 200e-15), 41) > clean - 1
 
 
 def test_pair_moved_by_four_lsb_costs_the_nominal_sndr():
@@ -397,8 +414,7 @@ def test_code_grid_spans_the_range():
 
 def test_sine_codes_against_the_latch_inputs_read_at_each_sample():
     print("model converter: coherent codes against sine_response at the sample times")
-    parameters = quiet(ideal.parameters())
-    parameters.folders.tail_capacitance_f = 100e-15
+    parameters = feedforward_following(quiet(ideal.parameters()), 0.0, 100e-15)
     instance = converter.draw_instances(parameters, 1, 29)[0]
     codes = converter.convert_sine(converter.stack([instance]), BIN)[0]
 

@@ -140,7 +140,8 @@ def test_preamp_poles():
 
 
 def reference_fold(pairs, vin, offset, tail, load, tap, slope):
-    """Sum the load currents pair by pair, each pair's tail current split by its gates."""
+    """Sum the load currents pair by pair, each pair's tail current split by its gates,
+    and add the folder's capacitive current from the feedforward table."""
     resistance = pairs.amplitude_v / pairs.tail_current_a
     result = np.zeros((offset.shape[0], 4, vin.size))
     for b in range(offset.shape[0]):
@@ -150,23 +151,26 @@ def reference_fold(pairs, vin, offset, tail, load, tap, slope):
             for k in range(9):
                 centre = pairs.centres_v[j, k] + offset[b, j, k] + pairs.tap_profile[j, k] * tap
                 share = 1 / (1 + np.exp(-2 * (vin - centre) / pairs.widths_v[j, k]))
-                source_slope = share * slope / pairs.vin_factor[j, k]
-                total = (pairs.tail_current_a * (1 + tail[b, j, k])
-                         + pairs.tail_capacitance_f * source_slope)
+                total = pairs.tail_current_a * (1 + tail[b, j, k])
                 if pairs.signs[j, k] > 0:
                     current_n += total * share
                     current_p += total * (1 - share)
                 else:
                     current_p += total * share
                     current_n += total * (1 - share)
+            capacitive = np.interp(vin, pairs.feedforward_vin_v, pairs.feedforward_f[j]) * slope
             result[b, j] = resistance * ((1 + load[b, j, 1]) * current_n
-                                         - (1 + load[b, j, 0]) * current_p)
+                                         - (1 + load[b, j, 0]) * current_p + capacitive)
     return result
 
 
 def test_fold_against_pair_by_pair_currents():
     print("model paper: folder currents pair by pair")
-    pairs = folders.geometry(ideal.parameters())
+    parameters = ideal.parameters()
+    parameters.folders.feedforward_vin_v = [0.6, 0.8, 1.1]
+    parameters.folders.feedforward_f = [[-100e-15, 50e-15, 150e-15], [0.0, 0.0, 0.0],
+                                        [120e-15, -120e-15, 0.0], [30e-15, 30e-15, 30e-15]]
+    pairs = folders.geometry(parameters)
     generator = np.random.default_rng(3)
     vin = np.linspace(0.55, 1.15, 61)
     offset = generator.normal(0, 3e-3, (2, 4, 9))
@@ -178,6 +182,13 @@ def test_fold_against_pair_by_pair_currents():
                         vin_slope=slope[None])
     expected = reference_fold(pairs, vin, offset, tail, load, tap, slope)
     assert np.abs(fold - expected).max() < 1e-12
+
+    # Check the capacitive term alone: 150 fF at 1.1 V and 3e7 V/s through A / I_t
+    still = folders.fold(pairs, np.array([[1.1]]))
+    moving = folders.fold(pairs, np.array([[1.1]]), vin_slope=np.array([[3e7]]))
+    resistance = pairs.amplitude_v / pairs.tail_current_a
+    assert (moving - still)[0, :, 0] == pytest.approx(
+        [resistance * 150e-15 * 3e7, 0.0, 0.0, resistance * 30e-15 * 3e7], abs=1e-15)
 
 
 def test_fold_slope_is_its_derivative():
