@@ -342,6 +342,12 @@ def label_crossings(time, ring, window, offset, amplitude, frequency, phase, vre
     return labels
 
 
+def keep_transitions(labels):
+    """Return (the labels of transitions 1 to 63 with their instants, the other labels)."""
+    kept = {label: instant for label, instant in labels.items() if 1 <= label[0] <= 63}
+    return kept, sorted(label for label in labels if label not in kept)
+
+
 def compare_crossings(model, transistors, offset, amplitude, frequency, phase, lsb):
     """Return the RMS over crossings of the time difference times the sine's slope, in LSB.
 

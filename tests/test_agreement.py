@@ -552,3 +552,12 @@ def test_sine_analysis_rejects_garbled_records(tmp_path, garble):
         replace_line(path, 100, " ".join(fields) + "\n")
     with pytest.raises(agreement.measure.MeasurementError):
         sine_crossings.analyse(tmp_path, VREFN, VREFP, lambda *arguments: None)
+
+
+def test_keep_transitions_leaves_out_the_range_ends():
+    print("agreement: crossings at n = 0, 64 and 65 are no transitions")
+    labels = {(0, "down", 1, 0): 1.0, (1, "up", 0, 0): 2.0, (63, "up", 0, 0): 3.0,
+              (64, "up", 0, 0): 4.0, (65, "down", 1, 0): 5.0, (-3, "up", 2, 0): 6.0}
+    kept, beyond = agreement.keep_transitions(labels)
+    assert kept == {(1, "up", 0, 0): 2.0, (63, "up", 0, 0): 3.0}
+    assert beyond == [(-3, "up", 2, 0), (0, "down", 1, 0), (64, "up", 0, 0), (65, "down", 1, 0)]
