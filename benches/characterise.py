@@ -62,8 +62,21 @@ CHECK_TARGET_LSB = 0.05
 CHECK_LIMIT_LSB = 0.1
 MATCH_LSB = 1.0
 
-# Tail-node capacitance frequency
-TAIL_FREQUENCY = 100e6
+# Feedforward table: VIN grid, frequency and the outputs' holding point
+FEEDFORWARD_START_V = 0.60
+FEEDFORWARD_STOP_V = 1.10
+FEEDFORWARD_STEP_V = 5e-3
+FEEDFORWARD_FREQUENCY = 30e6
+HOLD_AT_LSB = 32
+
+# Slope check of the table: its real part through the folder nodes' DC impedance matrix
+# against the fitted fold's slope, relative to the fold's peak slope. R_L alone is not
+# enough: the ring takes about a third of each folder's current at ss_hot. Above 48 LSB the
+# attenuator's RC lowers the 30 MHz transconductance of the pairs above the range.
+SLOPE_CHECK_BAND_LSB = (0.0, 48.0)
+SLOPE_CHECK_LIMIT = 0.10
+FEEDFORWARD_NAMES = ["frequency", "vin_dc"] + [
+    f"output{j}_{part}" for j in range(FOLDERS) for part in ("real", "imag")]
 
 # Folder AC sweep and the paper's feedthrough frequency
 AC_START = 1e7
@@ -231,7 +244,8 @@ def device_sizes(text, names):
 def check_netlist(text):
     """Raise unless the netlist defines the cells and keeps the pair's common-source net"""
     defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.I)}
-    needed = {"ladder", "folders", "interp", "comparator", "avgring", "clkbuf", "bias"}
+    needed = {"ladder", "folders", "compensation", "interp", "comparator", "avgring", "clkbuf",
+              "bias"}
     missing = needed - defined
     if missing:
         raise CharacteriseError(f"cells {sorted(missing)} are not in the netlist")
@@ -628,7 +642,8 @@ def at_point(columns, position, point):
 
 
 def simulate_folders(simulator, corner, sizes):
-    """DC sweep of the folders: the sweep, the operating values at n = 28 and the tail node"""
+    """DC sweep of the folders: the sweep, its positions in LSB, the values at n = 28 and
+    the folder nodes' impedance matrix at mid-range"""
     lsb = corner.lsb
     names = folder_columns()
     values = {
@@ -642,7 +657,7 @@ def simulate_folders(simulator, corner, sizes):
         "SWEEP_STOP": f"{corner.vrefn + SWEEP_HIGH_LSB * lsb:.6g}",
         "SWEEP_STEP": f"{SWEEP_STEP_V:g}",
         "COLUMNS": " ".join(names),
-        "TAIL_FREQUENCY": f"{TAIL_FREQUENCY:g}",
+        "VIN_HOLD": f"{corner.vrefn + HOLD_AT_LSB * lsb:.6g}",
     }
     simulator.run("folders_dc", values)
     table = simulator.table("folders_dc.txt", 1 + len(names))
@@ -653,14 +668,28 @@ def simulate_folders(simulator, corner, sizes):
 
     # Take the single-pair figures at n = 28
     point = at_point(columns, position, BIAS_LSB)
-    node = simulator.table("tail_node.txt", 3)
-    if node.shape[0] != 3 or abs(node[-1, 0] - TAIL_FREQUENCY) > 1.0:
-        raise CharacteriseError(f"tail node AC ends at {node[-1, 0]:.4g} Hz")
-    voltage = complex(node[-1, 1], node[-1, 2])
-    if voltage == 0:
-        raise CharacteriseError("tail node AC voltage is zero")
-    capacitance = (1 / voltage).imag / (2 * math.pi * TAIL_FREQUENCY)
-    return columns, position, point, capacitance
+    impedance = impedance_matrix([simulator.table(f"impedance{j}.txt", 1 + FOLDERS)
+                                  for j in range(FOLDERS)])
+    return columns, position, point, impedance
+
+
+def impedance_matrix(tables):
+    """Folder nodes' DC impedance against d(I_jN - I_jP), [4][4] ohm.
+
+    tables[j] holds the four F_k for a unit current into F_jP out of F_jN, first row at
+    0 Hz. That current lowers I_jP and raises I_jN, so it is 2 A of I_jN - I_jP.
+    """
+    if len(tables) != FOLDERS:
+        raise CharacteriseError(f"impedance matrix needs {FOLDERS} driven folders")
+    columns = []
+    for j, table in enumerate(tables):
+        if table.shape[0] != 3 or table[0, 0] != 0:
+            raise CharacteriseError(f"impedance of folder {j} does not start at 0 Hz")
+        columns.append(table[0, 1:] / 2)
+    matrix = np.array(columns).T
+    if np.any(np.diag(matrix) <= 0) or np.any(np.abs(matrix) > np.diag(matrix)[:, None]):
+        raise CharacteriseError("folder impedance matrix is not led by its positive diagonal")
+    return matrix
 
 
 def fold_starts(columns, position, corner):
@@ -819,25 +848,165 @@ def simulate_ring(simulator, common, preamp_common):
     return weights, delays
 
 
+def node_pole(frequency, real, imag):
+    """-3 dB frequency of an impedance against its lowest-frequency value.
+
+    The impedance must start real and positive, which a current into the wrong output
+    would turn negative.
+    """
+    impedance = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    if impedance.size < 2 or not np.all(np.isfinite(impedance)):
+        raise CharacteriseError("node impedance: too few or unfinished points")
+    if not impedance[0].real > 0 or abs(np.angle(impedance[0])) > math.radians(10):
+        raise CharacteriseError(f"node impedance starts at {impedance[0]:.4g} ohm, not real "
+                                "and positive")
+    try:
+        return bandwidth.corner_frequency(frequency, np.abs(impedance))
+    except bandwidth.BandwidthError as error:
+        raise CharacteriseError(f"node impedance: {error}") from None
+
+
 def simulate_folder_ac(simulator, corner, ladder_ohm):
-    """Folder pole from the VIN node, input pole, bandwidth from the source and coupling"""
+    """Folder node pole and impedance, input pole, ladder coupling and feedthrough"""
     values = {"ROOT": ROOT, "VIN_MID": f"{corner.vrefn + BIAS_LSB * corner.lsb:.6g}",
               "START": f"{AC_START:g}", "STOP": f"{AC_STOP:g}"}
     simulator.run("folder_ac", values)
-    table = simulator.table("folder_ac.txt", 5)
+    table = simulator.table("folder_ac.txt", 3)
     frequency = table[:, 0]
     try:
-        folder_pole = bandwidth.corner_frequency(frequency, table[:, 1])
-        source_bandwidth = bandwidth.corner_frequency(frequency, table[:, 2])
-        input_pole = bandwidth.corner_frequency(frequency, table[:, 3])
-        ratio = bandwidth.value_at(frequency, table[:, 4], FEED_FREQUENCY)
+        input_pole = bandwidth.corner_frequency(frequency, table[:, 1])
+        ratio = bandwidth.value_at(frequency, table[:, 2], FEED_FREQUENCY)
     except bandwidth.BandwidthError as error:
         raise CharacteriseError(f"folder AC: {error}") from None
 
     # Coupling from the ladder model of Low Power Folding A/D Converters, section 6.1,
     # eq. 14: Vmid / Vin = (pi / 4) f R C
     coupling = 4 * ratio / (math.pi * FEED_FREQUENCY * ladder_ohm)
-    return folder_pole, input_pole, source_bandwidth, coupling, ratio
+    impedance = simulator.table("node_impedance.txt", 3)
+    if (impedance.shape[0] != frequency.size
+            or np.any(np.abs(impedance[:, 0] / frequency - 1) > 1e-6)):
+        raise CharacteriseError("node impedance and folder AC sweeps differ")
+    pole = node_pole(impedance[:, 0], impedance[:, 1], impedance[:, 2])
+    return {"pole": pole, "node_ohm": float(abs(impedance[0, 1] + 1j * impedance[0, 2])),
+            "input": input_pole, "coupling": coupling, "feedthrough": ratio}
+
+
+def feedforward_grid(start=FEEDFORWARD_START_V, stop=FEEDFORWARD_STOP_V,
+                     step=FEEDFORWARD_STEP_V):
+    """VIN values of the feedforward table, start to stop inclusive"""
+    if not step > 0 or not stop > start:
+        raise CharacteriseError(f"feedforward grid {start:g} to {stop:g} V in {step:g} V "
+                                "does not rise")
+    count = int(round((stop - start) / step))
+    if abs(start + count * step - stop) > 1e-6 * step:
+        raise CharacteriseError(f"feedforward grid: {step:g} V does not divide "
+                                f"{start:g} to {stop:g} V")
+    return np.round(start + step * np.arange(count + 1), 9)
+
+
+def check_rising(vin, name):
+    """Raise unless vin holds two or more finite values, each above the last"""
+    vin = np.asarray(vin, dtype=float)
+    if vin.ndim != 1 or vin.size < 2 or not np.all(np.isfinite(vin)):
+        raise CharacteriseError(f"{name}: VIN grid holds fewer than two finite values")
+    if np.any(np.diff(vin) <= 0):
+        raise CharacteriseError(f"{name}: VIN grid does not rise")
+
+
+def read_feedforward(path, vin, frequency):
+    """Return the real part (A/V) and capacitance (F), both [4][len(vin)], of a record.
+
+    The record holds one row of FEEDFORWARD_NAMES for each VIN, each under its own line of
+    names, output j being d(I_jN - I_jP)/dVIN. Every row must sit at frequency and the rows'
+    VIN must be the grid vin, in its order.
+    """
+    check_rising(vin, "feedforward table")
+    vin = np.asarray(vin, dtype=float)
+    if not os.path.isfile(path):
+        raise CharacteriseError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if fields == FEEDFORWARD_NAMES:
+                continue
+            if len(fields) != len(FEEDFORWARD_NAMES):
+                raise CharacteriseError(f"{path}:{number}: garbled, {len(fields)} columns, "
+                                        f"expected {len(FEEDFORWARD_NAMES)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise CharacteriseError(f"{path}:{number}: garbled, not a number in "
+                                        f"'{line.strip()}'") from None
+            if not all(math.isfinite(value) for value in values):
+                raise CharacteriseError(f"{path}:{number}: value is not finite")
+            rows.append(values)
+    if len(rows) != vin.size:
+        raise CharacteriseError(f"{path}: {len(rows)} rows for {vin.size} VIN values")
+    table = np.array(rows)
+    if np.any(np.abs(table[:, 0] / frequency - 1) > 1e-6):
+        raise CharacteriseError(f"{path}: a row is not at {frequency:.4g} Hz")
+    if np.any(np.abs(table[:, 1] - vin) > 1e-6):
+        raise CharacteriseError(f"{path}: the rows' VIN is not the grid's")
+    response = table[:, 2::2] + 1j * table[:, 3::2]
+    omega = 2 * math.pi * frequency
+    return response.real.T.copy(), (response.imag / omega).T.copy()
+
+
+def fold_slope(vin, centers, widths, signs, amplitude):
+    """dF_j/dVIN of the tanh sums, shape (4, len(vin))"""
+    argument = (np.asarray(vin)[None, None, :] - centers[:, :, None]) / widths[:, :, None]
+    slope = signs[:, :, None] / widths[:, :, None] / np.cosh(argument) ** 2
+    return amplitude * np.sum(slope, axis=1)
+
+
+def slope_mismatch(position, table_slope, fitted_slope, band):
+    """Worst |table - fitted| inside band over each folder's largest fitted slope there"""
+    position = np.asarray(position, dtype=float)
+    chosen = (position >= band[0]) & (position <= band[1])
+    if chosen.sum() < 2:
+        raise CharacteriseError("slope check: too few table points inside the band")
+    worst = []
+    for table_row, fitted_row in zip(table_slope, fitted_slope):
+        scale = np.max(np.abs(fitted_row[chosen]))
+        if not scale > 0:
+            raise CharacteriseError("slope check: the fitted fold is flat inside the band")
+        worst.append(float(np.max(np.abs(table_row[chosen] - fitted_row[chosen]))) / scale)
+    return worst_of(worst)
+
+
+def simulate_feedforward(simulator, corner, columns, position):
+    """Feedforward table: VIN grid [N], real part [4][N] (A/V) and capacitance [4][N] (F)"""
+    vin = feedforward_grid()
+    hold = at_point(columns, position, HOLD_AT_LSB)
+    holds = [f"vhold{j}{side} F{j}{side.upper()} 0 {hold[f'f{j}{side}']:.6g}"
+             for j in range(FOLDERS) for side in "pn"]
+    differences = []
+    for j in range(FOLDERS):
+        difference = f"i(vhold{j}p) - i(vhold{j}n)"
+        differences += [f"let output{j}_real = real({difference})",
+                        f"let output{j}_imag = imag({difference})"]
+    values = {
+        "FREQUENCY": f"{FEEDFORWARD_FREQUENCY:g}",
+        "VIN_START": f"{vin[0]:.6g}",
+        "HOLDS": "\n".join(holds),
+        "NODESET": f"v(VBN)={hold['vbn']:.6g} v(xfolders.vbc)={hold['xfolders.vbc']:.6g}",
+        "SAVE": " ".join(f"vhold{j}{side}#branch" for j in range(FOLDERS) for side in "pn"),
+        "VIN_VALUES": "\n+ ".join(" ".join(f"{value:.6g}" for value in vin[index:index + 12])
+                                  for index in range(0, vin.size, 12)),
+        "DIFFERENCES": "\n".join(differences),
+        "COLUMNS": " ".join(FEEDFORWARD_NAMES[1:]),
+    }
+
+    # Remove an old record: each VIN appends its row
+    record = os.path.join(simulator.folder, "feedforward.txt")
+    if os.path.exists(record):
+        os.remove(record)
+    simulator.run("feedforward", values)
+    real, capacitance = read_feedforward(record, vin, FEEDFORWARD_FREQUENCY)
+    return vin, real, capacitance
 
 
 def simulate_clock(simulator, corner, common, preamp_common):
@@ -981,7 +1150,7 @@ def run_blocks(header_path, netlist_path, folder, mismatch=False):
     progress(f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, folder {folder}")
 
     # Folders at DC
-    columns, position, point, tail_capacitance = simulate_folders(simulator, corner, sizes)
+    columns, position, point, impedance = simulate_folders(simulator, corner, sizes)
     common = float(np.mean([point[f"f{j}{side}"] for j in range(FOLDERS) for side in "pn"]))
     tail_current = abs(point["etail#branch"])
     load_ohm = (corner.vdd - point["f3p"]) / abs(point["eload#branch"])
@@ -992,6 +1161,10 @@ def run_blocks(header_path, netlist_path, folder, mismatch=False):
                  "tail_node": point[f"xfolders.{TAIL_NODE}"], "load_end": point["f3p"]}
     progress(f"tail {tail_current * 1e6:.2f} uA, load {load_ohm:.1f} ohm, folder outputs at "
              f"{common:.4f} V, ladder {ladder_ohm:.1f} ohm")
+    node_ohm = float(np.mean(np.diag(impedance)))
+    neighbour_ohm = float(np.mean(np.abs(np.diag(np.roll(impedance, 1, axis=1)))))
+    progress(f"folder node impedance {node_ohm:.1f} ohm, {neighbour_ohm:.1f} ohm to each "
+             "neighbour, with the ring")
 
     # Comparator and ring blocks
     preamp = simulate_preamp(simulator, corner, common)
@@ -1027,9 +1200,25 @@ def run_blocks(header_path, netlist_path, folder, mismatch=False):
         progress(f"folder {j} pair at n {pair_map(j)[k][0]} sits {moved[j, k]:+.2f} LSB "
                  "from its tap")
 
+    # Feedforward table; its real part through the folder nodes must give the fold's slope
+    vin, table_real, capacitance = simulate_feedforward(simulator, corner, columns, position)
+    fitted_slope = fold_slope(vin, fit["centers"], fit["widths"], signs, fit["amplitude"])
+    slope_worst = slope_mismatch((vin - corner.vrefn) / corner.lsb, impedance @ table_real,
+                                 fitted_slope, SLOPE_CHECK_BAND_LSB)
+    for j in range(FOLDERS):
+        progress(f"folder {j} feedforward {np.min(capacitance[j]) * 1e15:+.1f} to "
+                 f"{np.max(capacitance[j]) * 1e15:+.1f} fF")
+    progress(f"table slope against the fitted fold: worst {slope_worst * 100:.2f} % of the "
+             f"peak slope (limit {SLOPE_CHECK_LIMIT * 100:.0f} %)")
+    if slope_worst > SLOPE_CHECK_LIMIT:
+        raise CharacteriseError(f"the feedforward table's real part misses the fitted fold's "
+                                f"slope by {slope_worst * 100:.1f} % of its peak, over "
+                                f"{SLOPE_CHECK_LIMIT * 100:.0f} %")
+
     # Folder dynamics and the clock
-    folder_pole, input_pole, source_bandwidth, coupling, feedthrough = simulate_folder_ac(
-        simulator, corner, ladder_ohm)
+    folder_ac = simulate_folder_ac(simulator, corner, ladder_ohm)
+    progress(f"folder 3 node {folder_ac['node_ohm']:.1f} ohm differential, pole "
+             f"{folder_ac['pole'] / 1e6:.1f} MHz")
     clock = simulate_clock(simulator, corner, common, preamp["common"])
     jitter = clock_noise / clock["slope"]
     input_noise = preamp["output_noise"] / preamp["gain"]
@@ -1040,14 +1229,16 @@ def run_blocks(header_path, netlist_path, folder, mismatch=False):
 
     parameters = Parameters(
         corner=corner,
-        ladder=Ladder(resistance_ohm=ladder_ohm, coupling_f=coupling,
+        ladder=Ladder(resistance_ohm=ladder_ohm, coupling_f=folder_ac["coupling"],
                       # Count the ladder's current at VDD, as the supply row counts it
                       power_w=corner.vdd * ladder_current),
         folders=Folders(centers_v=fit["centers"].tolist(), widths_v=fit["widths"].tolist(),
                         signs=signs.tolist(), amplitude_v=fit["amplitude"],
                         output_offset_v=fit["offsets"].tolist(), tail_current_a=tail_current,
-                        load_ohm=load_ohm, pole_hz=folder_pole, input_pole_hz=input_pole,
-                        tail_capacitance_f=tail_capacitance, fit_rms_v=fit["rms"].tolist()),
+                        load_ohm=load_ohm, pole_hz=folder_ac["pole"],
+                        input_pole_hz=folder_ac["input"], fit_rms_v=fit["rms"].tolist(),
+                        feedforward_vin_v=vin.tolist(),
+                        feedforward_f=capacitance.tolist()),
         ring=Ring(weights=weights.tolist(), delays_s=delays.tolist()),
         comparator=Comparator(averaging_response=averaging, preamp_gain=preamp["gain"],
                               preamp_poles_hz=preamp["poles"], input_noise_v=input_noise,
@@ -1062,12 +1253,14 @@ def run_blocks(header_path, netlist_path, folder, mismatch=False):
         ("load_ohm", load_ohm),
         ("ladder_ohm", ladder_ohm),
         ("ladder_power_mw", parameters.ladder.power_w * 1e3),
-        ("coupling_pf", coupling * 1e12),
-        ("feedthrough_lsb", feedthrough * 64),
-        ("folder_pole_mhz", folder_pole / 1e6),
-        ("folder_bw_source_mhz", source_bandwidth / 1e6),
-        ("input_pole_mhz", input_pole / 1e6),
-        ("tail_capacitance_ff", tail_capacitance * 1e15),
+        ("coupling_pf", folder_ac["coupling"] * 1e12),
+        ("feedthrough_lsb", folder_ac["feedthrough"] * 64),
+        ("node_pole_mhz", folder_ac["pole"] / 1e6),
+        ("input_pole_mhz", folder_ac["input"] / 1e6),
+        ("feedforward_min_ff", float(np.min(capacitance)) * 1e15),
+        ("feedforward_max_ff", float(np.max(capacitance)) * 1e15),
+        ("feedforward_slope_pct", slope_worst * 100),
+        ("folder_node_ohm", node_ohm),
         ("ring_delay_ps", float(np.max(delays)) * 1e12),
         ("preamp_gain", preamp["gain"]),
         ("preamp_pole_mhz", preamp["poles"][0] / 1e6),

@@ -12,6 +12,9 @@ AVERAGING_CENTRE = 0.46     # share of a preamp's own input at its latch
 AVERAGING_DECAY = 0.3       # ratio between neighbours along the averaging ring
 INTERPOLATED_DELAY_S = 20e-12
 
+# Feedforward table of zeros, 0.60 V to 1.10 V in 5 mV
+FEEDFORWARD_VIN_V = [round(0.60 + 0.005 * index, 3) for index in range(101)]
+
 
 def pair_positions(j):
     """Return the nine pair positions of folder j, in LSB above VREFN."""
@@ -43,6 +46,9 @@ def parameters(corner=None, mismatch=True):
         first = positions.index(4 * j)
         signs.append([1 if (k - first) % 2 == 0 else -1 for k in range(PAIRS)])
 
+    # Give no feedforward from VIN
+    feedforward = list(FEEDFORWARD_VIN_V)
+
     # Delay the interpolated nodes alone
     weights = interp.ideal_weights()
     delays = [[INTERPOLATED_DELAY_S if (s % 4 and weights[s][j]) else 0.0
@@ -56,7 +62,8 @@ def parameters(corner=None, mismatch=True):
                         signs=signs, amplitude_v=AMPLITUDE_V,
                         output_offset_v=[0.0] * FOLDERS, tail_current_a=87e-6,
                         load_ohm=500.0, pole_hz=600e6, input_pole_hz=1.09e9,
-                        tail_capacitance_f=100e-15, fit_rms_v=[0.0] * FOLDERS),
+                        fit_rms_v=[0.0] * FOLDERS, feedforward_vin_v=feedforward,
+                        feedforward_f=[[0.0] * len(feedforward) for _ in range(FOLDERS)]),
         ring=Ring(weights=weights.tolist(), delays_s=delays),
         comparator=Comparator(averaging_response=averaging_response(),
                               preamp_gain=PREAMP_GAIN, preamp_poles_hz=[1e9],

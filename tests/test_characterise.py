@@ -1,6 +1,7 @@
 """Model parameter measures against synthetic folds, responses and simulator outputs"""
 import math
 import os
+import shutil
 import stat
 import subprocess
 import sys
@@ -298,7 +299,7 @@ def test_fill_needs_every_value_and_no_more():
 def test_every_deck_template_is_filled_by_the_script():
     print("checking that every deck template has a title and placeholders")
     names = sorted(os.listdir(characterise.DECKS))
-    assert len(names) == 10
+    assert len(names) == 11
     for name in names:
         with open(os.path.join(characterise.DECKS, name)) as handle:
             text = handle.read()
@@ -328,6 +329,191 @@ def test_map_signs_match_the_schematic():
         characterise.check_signs(text, -signs)
 
 
+# Feedforward table and the folder node
+
+OMEGA = 2 * math.pi * 30e6
+
+
+def feedforward_record(path, vin, capacitance, real, names=None, frequency=30e6):
+    """Write an appended AC record as the feedforward deck does: names above every row"""
+    names = names or characterise.FEEDFORWARD_NAMES
+    lines = []
+    for index, value in enumerate(vin):
+        lines.append(" ".join(names))
+        row = [frequency, value]
+        for j in range(4):
+            row += [real[j][index], OMEGA * capacitance[j][index]]
+        lines.append(" ".join(f"{number:.10e}" for number in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_feedforward_record_gives_capacitance_and_sign(tmp_path):
+    print("reading +150, -220, 0 and +80 fF at two VIN values, and the real parts")
+    vin = [0.60, 0.605]
+    capacitance = [[150e-15, 140e-15], [-220e-15, -230e-15], [0.0, 0.0], [80e-15, -10e-15]]
+    real = [[1e-4, 2e-4], [-3e-4, -1e-4], [0.0, 5e-5], [2.5e-4, 0.0]]
+    feedforward_record(tmp_path / "feedforward.txt", vin, capacitance, real)
+    found_real, found = characterise.read_feedforward(tmp_path / "feedforward.txt", vin, 30e6)
+    assert found.shape == (4, 2)
+    assert found == pytest.approx(np.array(capacitance), abs=1e-18)
+    assert found_real == pytest.approx(np.array(real), abs=1e-12)
+
+
+def test_feedforward_record_missing_or_garbled_fails(tmp_path):
+    print("checking a missing record, a short row, a word, a missing VIN, a wrong frequency")
+    vin = [0.60, 0.605, 0.61]
+    capacitance = [[1e-13] * 3 for _ in range(4)]
+    real = [[1e-4] * 3 for _ in range(4)]
+    path = tmp_path / "feedforward.txt"
+    with pytest.raises(CharacteriseError, match="no such file"):
+        characterise.read_feedforward(path, vin, 30e6)
+    feedforward_record(path, vin, capacitance, real)
+    lines = path.read_text().splitlines()
+    for garbled, message in [
+        (lines[:3] + [lines[3].rsplit(" ", 1)[0]] + lines[4:], "columns"),
+        (lines[:3] + [lines[3].replace("e-", "x-", 1)] + lines[4:], "not a number"),
+        (lines[:4], "2 rows for 3"),
+        (lines[:1] + ["output0_real " + lines[0]] + lines[1:], "columns"),
+    ]:
+        path.write_text("\n".join(garbled) + "\n")
+        with pytest.raises(CharacteriseError, match=message):
+            characterise.read_feedforward(path, vin, 30e6)
+    feedforward_record(path, vin, capacitance, real, frequency=3e7 * 1.01)
+    with pytest.raises(CharacteriseError, match="not at"):
+        characterise.read_feedforward(path, vin, 30e6)
+    feedforward_record(path, [0.60, 0.61, 0.605], capacitance, real)
+    with pytest.raises(CharacteriseError, match="grid"):
+        characterise.read_feedforward(path, vin, 30e6)
+
+
+def test_vin_grid_must_rise(tmp_path):
+    print("checking that a grid that falls or stands still fails")
+    grid = characterise.feedforward_grid()
+    assert grid.size == 101 and grid[0] == 0.60 and grid[-1] == 1.10
+    with pytest.raises(CharacteriseError, match="does not rise"):
+        characterise.feedforward_grid(1.10, 0.60, 5e-3)
+    with pytest.raises(CharacteriseError, match="does not rise"):
+        characterise.feedforward_grid(0.60, 1.10, -5e-3)
+    capacitance = [[1e-13] * 3 for _ in range(4)]
+    real = [[1e-4] * 3 for _ in range(4)]
+    feedforward_record(tmp_path / "feedforward.txt", [0.60, 0.605, 0.605], capacitance, real)
+    with pytest.raises(CharacteriseError, match="does not rise"):
+        characterise.read_feedforward(tmp_path / "feedforward.txt", [0.60, 0.605, 0.605], 30e6)
+    with pytest.raises(CharacteriseError, match="does not rise"):
+        characterise.read_feedforward(tmp_path / "feedforward.txt", [0.61, 0.605, 0.60], 30e6)
+
+
+STANDIN_CELLS = """* stand-in cells with a known feedforward
+.subckt ladder VREFP VREFN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
++ B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 VSS
+rstring VREFP VREFN 400
+.ends
+.subckt folders VIN T0 T4 T8 T12 T16 T20 T24 T28 T32 T36 T40 T44 T48 T52 T56 T60 T64
++ B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS
+rcascode VBN vbc 1k
+rcascodeground vbc VSS 10k
+cinto1n VIN F1N 150f
+gdraw2p F2P VSS VIN VSS 1m
+rload3p VDD F3P 500
+rload3n VDD F3N 500
+.ends
+.subckt compensation VIN F0P F0N F1P F1N F2P F2N F3P F3N
+cinto0p VIN F0P 100f
+.ends
+.subckt bias IBIAS VBN VDD VSS
+rbias IBIAS VSS 10k
+rbiasout IBIAS VBN 1k
+.ends
+"""
+
+
+def test_feedforward_deck_signs_in_ngspice(tmp_path):
+    print("running the feedforward deck on stand-in cells: +100 fF into F0P, 150 fF into F1N, "
+          "1 mA/V drawn from F2P")
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    (tmp_path / "header.spice").write_text(".param vdd=1.2 vrefn=0.65 vrefp=1.05\n")
+    (tmp_path / "cells.spice").write_text(STANDIN_CELLS)
+    simulator = characterise.Simulator(tmp_path / "run", tmp_path / "header.spice",
+                                       tmp_path / "cells.spice")
+    position = np.array([0.0, 64.0])
+    columns = {f"f{j}{side}": np.array([0.86, 0.86]) for j in range(4) for side in "pn"}
+    columns.update({"vbn": np.array([0.2, 0.2]), "xfolders.vbc": np.array([0.18, 0.18])})
+    corner = characterise.Corner(name="test", vdd=1.2, temp=27, vrefn=0.65, vrefp=1.05)
+    vin, real, capacitance = characterise.simulate_feedforward(simulator, corner, columns,
+                                                                position)
+    assert vin.size == 101
+    assert capacitance[0] == pytest.approx(np.full(101, 100e-15), rel=1e-3)
+    assert capacitance[1] == pytest.approx(np.full(101, -150e-15), rel=1e-3)
+    assert np.all(np.abs(capacitance[2:]) < 1e-18)
+    assert real[2] == pytest.approx(np.full(101, -1e-3), rel=1e-6)
+    assert np.all(np.abs(real[[0, 1, 3]]) < 1e-9)
+
+
+def test_node_pole_of_one_pole():
+    print("reading a 533 MHz pole of a 767 ohm node; a negative impedance fails")
+    frequency = np.logspace(7, 10, 61)
+    impedance = 767.0 / (1 + 1j * frequency / 533e6)
+    assert characterise.node_pole(frequency, impedance.real, impedance.imag) == pytest.approx(
+        533e6, rel=0.01)
+    with pytest.raises(CharacteriseError, match="real and positive"):
+        characterise.node_pole(frequency, -impedance.real, -impedance.imag)
+    with pytest.raises(CharacteriseError):
+        characterise.node_pole(frequency[:10], impedance.real[:10], impedance.imag[:10])
+
+
+def test_impedance_matrix_halves_the_injected_current():
+    print("reading a ring-loaded impedance matrix from four unit-current runs")
+    expected = np.array([[383.0, 53.0, 0.0, -53.0], [53.0, 383.0, 53.0, 0.0],
+                         [0.0, 53.0, 383.0, 53.0], [-53.0, 0.0, 53.0, 383.0]])
+    tables = []
+    for j in range(4):
+        table = np.zeros((3, 5))
+        table[:, 0] = [0.0, 500.0, 1000.0]
+        table[:, 1:] = 2 * expected[:, j]
+        tables.append(table)
+    assert characterise.impedance_matrix(tables) == pytest.approx(expected)
+    tables[2][0, 3] = -tables[2][0, 3]
+    with pytest.raises(CharacteriseError, match="diagonal"):
+        characterise.impedance_matrix(tables)
+
+
+def test_slope_mismatch_picks_the_worst_in_both_orders():
+    print("checking the slope check: 3 % and 7 % errors in either order, and a factor of 2")
+    position = np.linspace(-8, 72, 101)
+    fitted = np.array([np.sin(2 * math.pi * (position - 4 * j) / 32) for j in range(4)])
+    small = fitted.copy()
+    small[1] += 0.03
+    large = fitted.copy()
+    large[2] += 0.07
+    both = fitted.copy()
+    both[1] += 0.03
+    both[2] += 0.07
+    reverse = fitted.copy()
+    reverse[1] += 0.07
+    reverse[2] += 0.03
+    band = (0.0, 48.0)
+    assert characterise.slope_mismatch(position, small, fitted, band) == pytest.approx(0.03)
+    assert characterise.slope_mismatch(position, both, fitted, band) == pytest.approx(0.07)
+    assert characterise.slope_mismatch(position, reverse, fitted, band) == pytest.approx(0.07)
+    assert characterise.slope_mismatch(position, 2 * fitted, fitted, band) == pytest.approx(
+        1.0, rel=1e-3)
+    assert characterise.slope_mismatch(position, -fitted, fitted, band) == pytest.approx(
+        2.0, rel=1e-3)
+
+
+def test_fold_slope_is_the_derivative_of_the_fold():
+    print("checking the fold's slope against a difference of the fold")
+    vin, _, starts, signs, _, _, centers = synthetic_folds()
+    widths = np.full((4, 9), WIDTH)
+    offsets = np.zeros(4)
+    step = 1e-6
+    difference = (characterise.fold_model(vin + step, centers, widths, signs, 0.034, offsets)
+                  - characterise.fold_model(vin - step, centers, widths, signs, 0.034,
+                                            offsets)) / (2 * step)
+    slope = characterise.fold_slope(vin, centers, widths, signs, 0.034)
+    assert slope == pytest.approx(difference, abs=1e-6)
+
+
 # Failed and garbled simulations
 
 FAKE_NGSPICE = """#!{python}
@@ -350,6 +536,8 @@ NETLIST = """* stand-in cells
 .ends
 .subckt folders A
 xn d g f3k1s 0 sg13_lv_nmos w=1u l=1u
+.ends
+.subckt compensation A
 .ends
 .subckt interp A
 .ends

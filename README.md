@@ -127,7 +127,7 @@ reason is written beside it.
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
 | `headroom` | min_margin_mv | least VDS - VDSAT of the folder devices at the top of the range, from nets labelled in the layout against the swept saturation voltages of `sizing/vdsat.csv` |
 | `offset_groups` | vos_folders_mv, vos_comparators_mv, vos_rest_mv | the offset deck with mismatch in one group of cells at a time, one mismatch sample a run; no row reads it |
-| `characterise` | fit_worst_lsb, folder_pole_mhz, preamp_gain, input_noise_uv, gm_over_c_per_ns, jitter_fs and more | the model's parameters from short block simulations at the corner (`benches/characterise/`); `--mismatch` adds the mismatch runs and `--json` writes the set; no row reads it |
+| `characterise` | fit_worst_lsb, node_pole_mhz, feedforward_slope_pct, preamp_gain, input_noise_uv, gm_over_c_per_ns, jitter_fs and more | the model's parameters from short block simulations at the corner (`benches/characterise/`); `--mismatch` adds the mismatch runs and `--json` writes the set; no row reads it |
 | `model` | yield_pct, sndr_30mhz_db, sndr_49mhz_db, offset_n28_mv, sigma_scale_97 | the model's 1,000 instances at the corner, from block simulations and mismatch runs there |
 | `model_nominal` | sndr_30mhz_nominal_db, sndr_49mhz_nominal_db | the model's instance without mismatch, from the nominal block simulations |
 | `comparator`, `comparator_offset`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
