@@ -24,6 +24,7 @@ class Geometry:
     tail_current_a: float
     feedforward_vin_v: np.ndarray   # (N,)
     feedforward_f: np.ndarray       # (4, N)
+    transimpedance_ohm: np.ndarray  # (4, 4)
 
 
 def geometry(parameters):
@@ -55,7 +56,8 @@ def geometry(parameters):
                     tap_profile=profile, vin_factor=vin_factor,
                     tail_current_a=folders.tail_current_a,
                     feedforward_vin_v=np.array(folders.feedforward_vin_v, dtype=float),
-                    feedforward_f=np.array(folders.feedforward_f, dtype=float))
+                    feedforward_f=np.array(folders.feedforward_f, dtype=float),
+                    transimpedance_ohm=np.array(folders.transimpedance_ohm, dtype=float))
 
 
 def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
@@ -67,9 +69,9 @@ def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
     tail_error (B, 4, 9) scales each pair's current, and load_error (B, 4, 2) scales the
     P and N loads, so that a load error works on its side's whole current.
     tap_shift_v (B or 1, P) is the middle tap's feedthrough, spread over the pairs by
-    their tap profile. vin_slope (B or 1, P) adds the folder's capacitive current, the
-    measured feedforward capacitance at each input times dVIN/dt, through the same
-    transimpedance as the fold's own currents (the amplitude over the tail current). That
+    their tap profile. vin_slope (B or 1, P) adds the folders' capacitive currents, the
+    measured feedforward capacitance at each input times dVIN/dt, through the folder
+    nodes' transimpedance, the ring's coupling between folders included. That
     table holds each pair's common-source charge, which the pair's VIN device carries into
     its output while it is on (review case R2), the pairs' gate capacitance, the taps'
     motion and the capacitors between VIN and the outputs; it already holds the ladder's
@@ -107,7 +109,9 @@ def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
         vin_slope = np.atleast_2d(vin_slope)
         feedforward = np.stack([np.interp(vin, pairs.feedforward_vin_v, pairs.feedforward_f[j])
                                 for j in range(FOLDERS)], axis=1)
-        output += feedforward / pairs.tail_current_a * vin_slope[:, None, :]
+        volts = np.einsum("ij,bjp->bip", pairs.transimpedance_ohm,
+                          feedforward * vin_slope[:, None, :])
+        output += volts / pairs.amplitude_v
     output *= pairs.amplitude_v
     output += pairs.output_offset_v[None, :, None]
 

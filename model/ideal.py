@@ -7,6 +7,7 @@ from model.parameters import (FOLDERS, PAIRS, SIGNALS, Comparator, Corner, Folde
 # Round values near the design's, for tests and for work without block simulations
 PAIR_WIDTH_V = 0.075
 AMPLITUDE_V = 0.044
+TAIL_CURRENT_A = 87e-6
 PREAMP_GAIN = 14.5
 AVERAGING_CENTRE = 0.46     # share of a preamp's own input at its latch
 AVERAGING_DECAY = 0.3       # ratio between neighbours along the averaging ring
@@ -60,10 +61,12 @@ def parameters(corner=None, mismatch=True):
         folders=Folders(centers_v=centres,
                         widths_v=[[PAIR_WIDTH_V] * PAIRS for _ in range(FOLDERS)],
                         signs=signs, amplitude_v=AMPLITUDE_V,
-                        output_offset_v=[0.0] * FOLDERS, tail_current_a=87e-6,
+                        output_offset_v=[0.0] * FOLDERS, tail_current_a=TAIL_CURRENT_A,
                         load_ohm=500.0, pole_hz=600e6, input_pole_hz=1.09e9,
                         fit_rms_v=[0.0] * FOLDERS, feedforward_vin_v=feedforward,
-                        feedforward_f=[[0.0] * len(feedforward) for _ in range(FOLDERS)]),
+                        feedforward_f=[[0.0] * len(feedforward) for _ in range(FOLDERS)],
+                        transimpedance_ohm=[[AMPLITUDE_V / TAIL_CURRENT_A if i == j else 0.0
+                                             for j in range(FOLDERS)] for i in range(FOLDERS)]),
         ring=Ring(weights=weights.tolist(), delays_s=delays),
         comparator=Comparator(averaging_response=averaging_response(),
                               preamp_gain=PREAMP_GAIN, preamp_poles_hz=[1e9],

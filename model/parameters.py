@@ -55,11 +55,14 @@ class Folders:
     # their DC voltages, I_jP and I_jN are the currents the folder draws from them (a
     # capacitor from VIN into a node draws a negative current), so that F_j = R_L (I_jN - I_jP)
     # at DC. feedforward_f[j][i] is Im(d(I_jN - I_jP)/dVIN) / omega at 30 MHz with VIN at
-    # feedforward_vin_v[i]; the model adds R_L feedforward_f dVIN/dt to F_j before the node pole.
+    # feedforward_vin_v[i]; the model adds transimpedance_ohm times feedforward_f dVIN/dt to
+    # the folds before the node pole.
     # It holds the pairs' tail-node charge, their gate capacitance and any capacitor between
     # VIN and the outputs.
     feedforward_vin_v: list  # [N] V, rising
     feedforward_f: list      # [4][N] F
+    # DC change of F_i per unit of (I_jN - I_jP) drawn at folder j, the ring attached
+    transimpedance_ohm: list  # [4][4] ohm
 
 
 @dataclasses.dataclass
@@ -145,6 +148,9 @@ class Parameters:
             raise ParameterError("folders.feedforward_vin_v must hold two or more inputs")
         _shape(folders.feedforward_vin_v, (points,), "folders.feedforward_vin_v")
         _shape(folders.feedforward_f, (FOLDERS, points), "folders.feedforward_f")
+        _shape(folders.transimpedance_ohm, (FOLDERS, FOLDERS), "folders.transimpedance_ohm")
+        if any(folders.transimpedance_ohm[j][j] <= 0 for j in range(FOLDERS)):
+            raise ParameterError("folders.transimpedance_ohm must have a positive diagonal")
         if any(b <= a for a, b in zip(folders.feedforward_vin_v, folders.feedforward_vin_v[1:])):
             raise ParameterError("folders.feedforward_vin_v must rise")
         if any(sign not in (-1, 1) for row in folders.signs for sign in row):

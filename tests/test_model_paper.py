@@ -190,6 +190,16 @@ def test_fold_against_pair_by_pair_currents():
     assert (moving - still)[0, :, 0] == pytest.approx(
         [resistance * 150e-15 * 3e7, 0.0, 0.0, resistance * 30e-15 * 3e7], abs=1e-15)
 
+    # Spread it to the neighbouring folders through the ring's transimpedance
+    parameters.folders.transimpedance_ohm = [[380.0, 50.0, 0.0, -50.0], [50.0, 380.0, 50.0, 0.0],
+                                             [0.0, 50.0, 380.0, 50.0], [-50.0, 0.0, 50.0, 380.0]]
+    pairs = folders.geometry(parameters)
+    moving = folders.fold(pairs, np.array([[1.1]]), vin_slope=np.array([[3e7]]))
+    current = np.array([150e-15, 0.0, 0.0, 30e-15]) * 3e7
+    assert (moving - still)[0, :, 0] == pytest.approx(
+        [380 * current[0] - 50 * current[3], 50 * current[0], 50 * current[3],
+         -50 * current[0] + 380 * current[3]], abs=1e-15)
+
 
 def test_fold_slope_is_its_derivative():
     print("model paper: fold slope")
