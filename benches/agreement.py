@@ -43,6 +43,9 @@ CODE_BAND_LSB = 0.01
 # direction lie 32 LSB apart, so the nearest of them is never in doubt.
 SINE_WINDOW_LSB = 12.0
 
+# A crossing this close to the sine's extremes may be a signal grazing zero at its peak
+EXTREME_LSB = 1.0
+
 # Estimate the ring's lag from the crossings with the sine's input this far inside
 # the range, where the sine's direction at the crossing is never in doubt
 LAG_INTERIOR_LSB = (8.0, 56.0)
@@ -308,7 +311,10 @@ def label_crossings(time, ring, window, offset, amplitude, frequency, phase, vre
     turn counts its half periods from the start of window. n is the transition of
     S_s nearest the sine's input among those that S_s crosses in its direction
     there, beyond the range included; occurrence counts the crossings of one
-    label. A crossing with no such transition within SINE_WINDOW_LSB raises.
+    label. A crossing with no such transition within SINE_WINDOW_LSB raises, unless
+    it lies within EXTREME_LSB of the sine's extremes: there a signal that peaks near
+    zero can graze it, and such a crossing is labelled n = -1 below the range or 65
+    above it, beyond every transition.
     """
     time = np.asarray(time, dtype=float)
     crossings = zero_crossings(time, ring)
@@ -330,7 +336,12 @@ def label_crossings(time, ring, window, offset, amplitude, frequency, phase, vre
         up = slope > 0
         position = (level - vrefn) / lsb
         n = nearest_transition(signal, rising, up, position)
-        if abs(n - position) > SINE_WINDOW_LSB:
+        lowest, highest = (offset - amplitude - vrefn) / lsb, (offset + amplitude - vrefn) / lsb
+        if abs(n - position) > SINE_WINDOW_LSB and position < lowest + EXTREME_LSB:
+            n = -1
+        elif abs(n - position) > SINE_WINDOW_LSB and position > highest - EXTREME_LSB:
+            n = 65
+        elif abs(n - position) > SINE_WINDOW_LSB:
             raise AgreementError(f"S{signal} crosses zero {'rising' if rising else 'falling'} "
                                  f"at {instant:.4g} s, {position:.2f} LSB after the ring's lag, "
                                  "far from its transitions")

@@ -472,7 +472,7 @@ def test_sine_rms_of_a_delay():
     assert 0.15 < rms < 0.3
 
 
-def test_sine_fails_when_s0_grazes_an_extreme():
+def test_sine_leaves_out_s0_grazing_an_extreme():
     print("sine_crossings: S_0 crosses at the bottom extreme on one side only")
     times = uneven_times()
     transistors = agreement.label_crossings(times, ring_record(times), sine_crossings.window(),
@@ -482,6 +482,33 @@ def test_sine_fails_when_s0_grazes_an_extreme():
     assert (0, "down", 1, 0) in model
     with pytest.raises(agreement.AgreementError, match="crossings differ"):
         agreement.compare_crossings(model, transistors, OFFSET, AMPLITUDE, FREQUENCY, PHASE, LSB)
+
+    # Compare transitions 1 to 63 alone, as the bench does
+    model, beyond = agreement.keep_transitions(model)
+    transistors, _ = agreement.keep_transitions(transistors)
+    assert (0, "down", 1, 0) in beyond
+    rms = agreement.compare_crossings(model, transistors, OFFSET, AMPLITUDE, FREQUENCY, PHASE, LSB)
+    assert rms < 0.01
+
+
+def test_label_crossings_places_a_graze_at_the_top_beyond_the_range():
+    print("sine_crossings: a signal grazing zero at the top extreme in the wrong direction")
+    times = uneven_times()
+    ring = ring_record(times)
+    level, slope = agreement.sine_input(times, OFFSET, AMPLITUDE, FREQUENCY, PHASE)
+    position = (level - VREFN) / LSB
+    # Lift S_0 through zero and back while the sine rises its last 0.1 LSB to the top, so
+    # that it falls once with VIN still rising, as no transition of S_0 does up there
+    top = (OFFSET + AMPLITUDE - VREFN) / LSB
+    bump = np.sin(math.pi * np.clip(1 - (top - position) / 0.1, 0, 1)) * (slope > 0)
+    ring[0] = ring[0] + 3e-3 * bump
+    labels = agreement.label_crossings(times, ring, sine_crossings.window(), OFFSET, AMPLITUDE,
+                                       FREQUENCY, PHASE, VREFN, LSB)
+    grazes = [label for label in labels if label[0] == 65]
+    assert grazes
+    kept, beyond = agreement.keep_transitions(labels)
+    assert set(grazes) <= set(beyond)
+    assert {n for n, _, _, _ in kept} == set(range(1, 64))
 
 
 def test_sine_fails_on_a_missing_crossing():
