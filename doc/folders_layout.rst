@@ -58,25 +58,29 @@ Every MOS half keeps the finger width of its schematic device where it can
 LVS merges the two halves back into the schematic device. Dummies have every
 terminal on their bulk; LVS drops them.
 
-**Attenuator.** Its sixteen segments are rppd bodies of one width (0.5 um)
-lying across the row, stacked 1.32 um apart (the least SalBlock space) and
-centred on one axis, so that every segment's centroid lies on the same line and
-a gradient across the stack moves the segments in order. Segments join end to
-end, at the right and the left end in turn (a serpentine), in the string's
-order from VIN at the bottom to VSS at the top. A dummy like the end segment
-lies below and above the stack with both heads on VSS. The tap ratios set the
-transitions above the range, and the drawing keeps them: every segment has the
-schematic's w and l, with no bend and no split. Each tap leaves down a Metal1
-lane beside the stack, outside every shape below its joint, into the channel
-below the row; from there it runs like any other net to the gates of its pair.
-VIN reaches the first segment from the tree root in Metal5, so the attenuator
-loads every tree leaf alike.
+**Attenuator.** Its nineteen segments are rppd bodies of one width (2 um)
+standing side by side across the row, 2.82 um apart (0.42 um of SalBlock
+between their cells) and centred on one horizontal axis, so that every
+segment's centroid lies on the same line and a gradient along the row moves the
+segments in order. Segments join end to end, below and above the axis in turn
+(a serpentine), in the string's order from VIN at the left to VSS at the right:
+the eight short tap segments first, then the eleven long ones. A dummy like the
+end segment stands at each end, both heads on VSS through a strip beyond it.
+The tap ratios set the transitions above the range, and the drawing keeps them:
+every segment has the schematic's w and l, with no bend and no split. Each tap
+drops in Metal1 from its joint down the gap between the two bodies it joins,
+which no other shape crosses, into the channel below the row; from there it
+runs like any other net to the gates of its pair. The stack stands on the
+loads' floor and is no taller than a load, so it adds no height to the row.
+VIN reaches the first segment's upper head from the tree root in Metal5, so the
+attenuator loads every tree leaf alike.
 
 .. figure:: folders_attenuator.png
 
-   The attenuator as drawn by this commit (``make layout-picture``): the eight
-   long segments of 41.09 um on top, the eight short ones below with their tap
-   lanes at the sides, VIN entering the lowest segment from below.
+   The attenuator as drawn by this commit (``make layout-picture``): the
+   eight short tap segments at the left, the eleven long segments of 14.36 um
+   at the right, a dummy at each end; each tap drops from its joint into the
+   channel below.
 
 **Wiring.** Each drain runs up in Metal1 into the channel above its row, each
 source and gate strap down into the channel below; in the channel every net
@@ -238,29 +242,30 @@ their command; "extracted" is the drawn core through Magic with capacitance,
      - Result
      - Source
    * - Size
-     - 501.1 x 127.5 um, 63,476 um2
+     - 501.1 x 122.8 um, 61,116 um2
      - ``signoff run signoff/folders.toml``, folders.area_um2
    * - Cells
-     - 567 (173 schematic devices)
+     - 567 (176 schematic devices)
      - ``make layout``
    * - DRC
      - 0 errors
      - ``signoff run signoff/folders.toml --only drc,lvs -j 2``
    * - LVS
-     - 173 devices and 40 ports match
+     - 176 devices and 40 ports match
      - same run
    * - Wiring capacitance
-     - 4,127 fF in all
+     - 4,217 fF in all
      - ``signoff run``, folders.wiring_fF
    * - Folder outputs F0P ... F3N
-     - 54.4 to 59.9 fF each, 4.2 fF of it between P and N
-     - extracted netlist
+     - 64.5 to 70.4 fF each, 4.2 fF of it between P and N
+     - extracted netlist, every capacitor on the net
    * - VIN
-     - 176 fF
-     - extracted netlist
+     - 191 fF
+     - same
    * - Attenuator taps A4 ... A32
-     - 10.5 to 33.3 fF each
-     - extracted netlist
+     - 9.5 to 37.9 fF each: A4 9.5 fF, A20 9.6 fF, A8 17.0 fF, A24 13.0 fF;
+       the taps of folders 0 and 3 (A12, A16, A28, A32) 31.3 to 37.9 fF
+     - same
    * - Extracted MOS
      - 769 (every finger one device), 45 of them dummies
      - extracted netlist
@@ -276,23 +281,28 @@ Rows on the folders at their corners:
      - Schematic
      - Run
    * - folder_bw at ss_hot (row: at least 600 MHz)
-     - 1245.1 MHz
-     - 1329.5 MHz
+     - 699.4 MHz
+     - 921.6 MHz
      - extracted: ``signoff run signoff/folders.toml -j 2``; schematic:
        ``signoff sim signoff/ditvane.toml folder_ac --corner ss_hot
        --schematic``
    * - folder_ac bw_60_mhz, input_bw_mhz at ss_hot
-     - 1592.3, 1255.5 MHz
-     - 1901.5, 1448.6 MHz
+     - 1068.5, 831.5 MHz
+     - 1287.3, 932.1 MHz
      - same runs
+   * - attenuator_ac a4_bw_mhz ... a32_bw_mhz at ss_hot
+     - 935.6, 210.2, 159.1, 140.6, 136.9, 130.9, 128.1, 127.4 MHz
+     - 1250.5, 248.3, 190.0, 170.3, 166.9, 162.5, 161.8, 161.7 MHz
+     - ``signoff sim signoff/ditvane.toml attenuator_ac --corner ss_hot``,
+       with and without ``--schematic``
    * - headroom at ss_hot (row: at least 0 mV)
-     - 33.2 mV, xf0k4ref at VIN = 1.05 V
-     - 32.8 mV, xf0k4ref at VIN = 1.05 V
+     - 46.3 mV, xf1b3tb at VIN = 1.025 V
+     - 46.3 mV, xf1b3tb at VIN = 1.025 V
      - ``signoff sim signoff/ditvane.toml headroom --corner ss_hot``, with and
        without ``--schematic``
    * - folders_dc folder and ring shift at tt
-     - 0.294, 0.383 LSB
-     - 0.294, 0.383 LSB
+     - 0.272, 0.272 LSB
+     - 0.272, 0.272 LSB
      - ``signoff sim signoff/ditvane.toml folders_dc --corner tt``, with and
        without ``--schematic``
 

@@ -23,22 +23,25 @@ xcasmirror       pmos      4u      1u  1  pref     pref  VDD
 xcassource       pmos      4u      1u  1  VBC      pref  VDD
 xcasdiode        nmos      1u      2u  1  VBC      VBC   VSS
 xcasfilter       nmos     10u     10u  1  VSS      VBC   VSS
-xdivide4         rppd    0.5u   8.00u  -  VIN      -     A4
-xdivide8         rppd    0.5u   9.56u  -  A4       -     A8
-xdivide12        rppd    0.5u   8.40u  -  A8       -     A12
-xdivide16        rppd    0.5u   7.58u  -  A12      -     A16
-xdivide20        rppd    0.5u   7.10u  -  A16      -     A20
-xdivide24        rppd    0.5u   6.85u  -  A20      -     A24
-xdivide28        rppd    0.5u   6.95u  -  A24      -     A28
-xdivide32        rppd    0.5u   6.29u  -  A28      -     A32
-xdivide_bottom0  rppd    0.5u  41.09u  -  A32      -     divide0
-xdivide_bottom1  rppd    0.5u  41.09u  -  divide0  -     divide1
-xdivide_bottom2  rppd    0.5u  41.09u  -  divide1  -     divide2
-xdivide_bottom3  rppd    0.5u  41.09u  -  divide2  -     divide3
-xdivide_bottom4  rppd    0.5u  41.09u  -  divide3  -     divide4
-xdivide_bottom5  rppd    0.5u  41.09u  -  divide4  -     divide5
-xdivide_bottom6  rppd    0.5u  41.09u  -  divide5  -     divide6
-xdivide_bottom7  rppd    0.5u  41.09u  -  divide6  -     VSS
+xdivide4         rppd      2u   3.70u  -  VIN      -     A4
+xdivide8         rppd      2u   5.26u  -  A4       -     A8
+xdivide12        rppd      2u   3.89u  -  A8       -     A12
+xdivide16        rppd      2u   4.22u  -  A12      -     A16
+xdivide20        rppd      2u   1.60u  -  A16      -     A20
+xdivide24        rppd      2u   4.67u  -  A20      -     A24
+xdivide28        rppd      2u   4.06u  -  A24      -     A28
+xdivide32        rppd      2u   2.90u  -  A28      -     A32
+xdivide_bottom0  rppd      2u  14.36u  -  A32      -     divide0
+xdivide_bottom1  rppd      2u  14.36u  -  divide0  -     divide1
+xdivide_bottom2  rppd      2u  14.36u  -  divide1  -     divide2
+xdivide_bottom3  rppd      2u  14.36u  -  divide2  -     divide3
+xdivide_bottom4  rppd      2u  14.36u  -  divide3  -     divide4
+xdivide_bottom5  rppd      2u  14.36u  -  divide4  -     divide5
+xdivide_bottom6  rppd      2u  14.36u  -  divide5  -     divide6
+xdivide_bottom7  rppd      2u  14.36u  -  divide6  -     divide7
+xdivide_bottom8  rppd      2u  14.36u  -  divide7  -     divide8
+xdivide_bottom9  rppd      2u  14.36u  -  divide8  -     divide9
+xdivide_bottom10 rppd      2u  14.36u  -  divide9  -     VSS
 xload0p          rppd      8u   15.0u  -  VDD      -     F0P
 xload0n          rppd      8u   15.0u  -  VDD      -     F0N
 xf0b2in          nmos     60u    0.2u  4  F0N      VIN   f0b2s
@@ -226,7 +229,7 @@ OUTPUT_SPACE = 1500   # around the tracks of folder outputs
 VIA_SIZE = 190
 VIA_PITCH = 410
 RISER = 160           # Metal1 from a terminal into its channel
-ATTENUATOR_PITCH = 1320  # between attenuator bodies: 0.42 um of SalBlock between them
+ATTENUATOR_GAP = 420  # between attenuator bodies: 0.42 um of SalBlock between them
 LOAD_RISER = 300      # Metal1 from an rppd head
 CHANNEL_GAP = 600     # between a row's cells and its first track, and between channels
 TREE_STEP = 1000      # between the levels of the tree
@@ -634,89 +637,97 @@ class Unit:
         return [(self.cell, self.origin, 0, math.pi if flip else 0, flip)]
 
 
-def quarter_turn(rect, x, y):
-    """A cell's rectangle turned a quarter counter-clockwise about its origin, moved to (x, y)"""
+def moved(rect, x, y):
+    """A cell's rectangle moved by (x, y)"""
     x0, y0, x1, y1 = rect
-    return x - y1, y + x0, x - y0, y + x1
+    return x0 + x, y0 + y, x1 + x, y1 + y
 
 
 class Attenuator(Unit):
-    """The attenuator: equal-width rppd bodies lying across the row, stacked and joined end to end
+    """The attenuator: equal-width rppd bodies standing side by side in the row, joined end to end
 
-    Every body is centred on x = 0, so the segments share one centroid axis. Segment s runs
-    from its first net to its second, left to right when s is even, so neighbours meet at
-    the right and the left end in turn (a serpentine). A dummy like the end segment lies
-    below and above the stack, both heads on VSS. Each net that leaves the stack runs down
-    a Metal1 lane beside it, further out than every shape below its joint.
+    Every body is centred on y = 0, so the segments share one centroid axis. Segment s runs
+    from its first net to its second, top to bottom when s is odd, so neighbours meet below
+    and above the row's axis in turn (a serpentine). A dummy like the end segment stands at
+    the left and the right end, both heads on VSS through a strip beyond it. A tap drops in
+    Metal1 from its joint down the gap between the two bodies it joins: below a joint the
+    gap is free, since the joints on that side lie one gap to either side.
     """
 
     def __init__(self, block, cells, exported):
         self.instance = Instance("attenuator", 0)
         self.parts, self.shapes, self.pins, self.labels = [], [], [], []
         bodies = [block["dummies"][0]] + block["segments"] + [block["dummies"][1]]
+        widths = [cells[b.cell].bounding_box()[1][0] - cells[b.cell].bounding_box()[0][0] for b in bodies]
+        pitch = snap(max(widths) * 1000) + ATTENUATOR_GAP
         heads, outlines = [], []
         for index, body in enumerate(bodies):
             cell = cells[body.cell]
             metal1 = sorted((rect_of(p) for p in cell.polygons if on(p, METAL[1])), key=lambda r: r[1])
             (x0, y0), (x1, y1) = cell.bounding_box()
-            x, y = snap(body.l / 2), index * ATTENUATOR_PITCH
-            self.parts.append((cell, x, y, math.pi / 2))
-            # Turn the cell's lower head to the right end and its upper head to the left
-            heads.append({"right": quarter_turn(metal1[0], x, y), "left": quarter_turn(metal1[-1], x, y)})
-            outlines.append(quarter_turn((snap(x0 * 1000, 1), snap(y0 * 1000, 1),
-                                          snap(x1 * 1000, 1), snap(y1 * 1000, 1)), x, y))
+            x = snap(index * pitch - (x0 + x1) * 500)
+            y = snap(-(y0 + y1) * 500)
+            self.parts.append((cell, x, y, 0))
+            heads.append({"bottom": moved(metal1[0], x, y), "top": moved(metal1[-1], x, y)})
+            outline = (snap(x0 * 1000, 1), snap(y0 * 1000, 1), snap(x1 * 1000, 1), snap(y1 * 1000, 1))
+            outlines.append(moved(outline, x, y))
         metal1 = [h for pair in heads for h in pair.values()]
 
-        # Join neighbours at alternate ends, the last segment to the top dummy
-        joints = []
-        for joint, segment in enumerate(block["segments"], start=1):
-            side = "right" if joint % 2 else "left"
-            lower, upper = heads[joint][side], heads[joint + 1][side]
-            if side == "right":
-                edge = max(lower[2], upper[2])
-                bar = (edge - WIRE, lower[1], edge, upper[3])
-                stubs = [(h[0], h[1], edge, h[3]) for h in (lower, upper) if h[2] < edge]
-            else:
-                edge = min(lower[0], upper[0])
-                bar = (edge, lower[1], edge + WIRE, upper[3])
-                stubs = [(edge, h[1], h[2], h[3]) for h in (lower, upper) if h[0] > edge]
-            metal1 += [bar] + stubs
-            joints.append((segment.nets["b"], side, bar, upper))
-
-        # Tie each dummy's heads by a strip beyond it
-        bottom, top = outlines[0], outlines[-1]
-        low = (heads[0]["left"][0], bottom[1] - SPACE - WIRE, heads[0]["right"][2], bottom[1] - SPACE)
-        high = (heads[-1]["left"][0], top[3] + SPACE, heads[-1]["right"][2], top[3] + SPACE + WIRE)
-        for strip, pair in ((low, heads[0]), (high, heads[-1])):
+        # Tie each dummy's heads by a strip beyond it, with a VSS riser from its foot
+        for index, outward in ((0, -1), (len(bodies) - 1, 1)):
+            outline, pair = outlines[index], heads[index]
+            edge = outline[0] - SPACE if outward < 0 else outline[2] + SPACE
+            x0, x1 = (edge - WIRE, edge) if outward < 0 else (edge, edge + WIRE)
+            strip = (x0, pair["bottom"][1], x1, pair["top"][3])
             metal1.append(strip)
             for head in pair.values():
-                metal1.append((head[0], min(head[1], strip[1]), head[2], max(head[3], strip[3])))
-        self.pins.append((GROUND, 0, low[3], "down", WIRE))
+                metal1.append((min(head[0], x0), head[1], max(head[2], x1), head[3]))
+            self.pins.append((GROUND, (x0 + x1) // 2, strip[1], "down", WIRE))
 
-        # Run every net that leaves the stack down a lane of its own
-        lanes = []
-        for net, side, bar, upper in joints:
-            if net not in exported:
-                self.labels.append((net, (bar[0] + bar[2]) // 2, (bar[1] + bar[3]) // 2))
-                continue
-            below = [r for r in metal1 + lanes if r[1] <= upper[3]]
-            if side == "right":
-                x0 = max(r[2] for r in below if r[0] + r[2] > 0) + SPACE
-                stub = (bar[0], upper[1], x0 + WIRE, upper[3])
+        # Join neighbours below and above in turn, the last segment to the right dummy
+        joints = []
+        for joint, segment in enumerate(block["segments"], start=1):
+            side = "bottom" if joint % 2 else "top"
+            left, right = heads[joint][side], heads[joint + 1][side]
+            # Reach from each head's inner end, one wire wide, to a bar across the gap
+            inner = [(left[2] - WIRE, left[2]), (right[0], right[0] + WIRE)]
+            if side == "bottom":
+                level = min(left[1], right[1])
+                bar = (left[2] - WIRE, level - WIRE, right[0] + WIRE, level)
+                reach = [(x0, bar[1], x1, h[3]) for (x0, x1), h in zip(inner, (left, right))]
             else:
-                x0 = min(r[0] for r in below if r[0] + r[2] < 0) - SPACE - WIRE
-                stub = (x0, upper[1], bar[2], upper[3])
-            metal1.append(stub)
-            lanes.append((x0, low[1], x0 + WIRE, upper[3]))
-            self.pins.append((net, x0 + WIRE // 2, upper[3], "down", WIRE))
+                level = max(left[3], right[3])
+                bar = (left[2] - WIRE, level, right[0] + WIRE, level + WIRE)
+                reach = [(x0, h[1], x1, bar[3]) for (x0, x1), h in zip(inner, (left, right))]
+            metal1 += [bar] + reach
+            joints.append((segment.nets["b"], bar))
+
+        # Drop every tap down the gap at its joint, which no other shape crosses; label inner nets
+        for net, bar in joints:
+            if net == GROUND:
+                continue
+            if net in exported:
+                self.pins.append((net, (bar[0] + bar[2]) // 2, bar[3], "down", WIRE))
+            else:
+                self.labels.append((net, (bar[0] + bar[2]) // 2, (bar[1] + bar[3]) // 2))
 
         # Keep the first segment's free head for the feed from the tree root
-        self.feed = (block["segments"][0].nets["a"], heads[1]["left"])
+        self.feed = (block["segments"][0].nets["a"], heads[1]["top"])
         self.shapes = [(METAL[1], r) for r in metal1]
-        every = metal1 + lanes + outlines
+        every = metal1 + outlines
         self.box = (min(r[0] for r in every), min(r[1] for r in every),
                     max(r[2] for r in every), max(r[3] for r in every))
         self.origin = 0
+
+    def lift(self, dy):
+        """Move the whole attenuator up by dy"""
+        up = lambda r: (r[0], r[1] + dy, r[2], r[3] + dy)
+        self.parts = [(cell, x, y + dy, rotation) for cell, x, y, rotation in self.parts]
+        self.shapes = [(layer, up(r)) for layer, r in self.shapes]
+        self.pins = [(net, x, attach + dy, side, riser) for net, x, attach, side, riser in self.pins]
+        self.labels = [(net, x, y + dy) for net, x, y in self.labels]
+        self.feed = (self.feed[0], up(self.feed[1]))
+        self.box = up(self.box)
 
     def references(self):
         return [(cell, self.origin + x, y, rotation, False) for cell, x, y, rotation in self.parts]
@@ -984,6 +995,8 @@ def place_core(blocks, rows, slots, make, make_attenuator):
         if block["kind"] == "attenuator":
             attenuator = make_attenuator(block)
             attenuator.place_left(edges[len(folders) // 2] - attenuator.width // 2)
+            # Stand it on the loads' floor, so that it adds no height to the row
+            attenuator.lift(min(u.box[1] for u in placed["loads"]) - attenuator.box[1])
             x0, x1 = attenuator.left(), attenuator.left() + attenuator.width
             for unit in placed["loads"]:
                 if unit.left() < x1 + UNIT_GAP and x0 < unit.left() + unit.width + UNIT_GAP:

@@ -38,26 +38,51 @@ xcasfilter VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 * A pair that compares alpha VIN with T64 crosses at VIN = T64 / alpha, so tap Am of this
 * string stands in for the missing tap m LSB above VREFP: alpha = VREFP / (VREFP + m LSB),
 * set by resistor ratios alone. Its transition is 1/alpha wider, 2 to 19% for m = 4 to 32.
-* 200 kohm in all draws 5 uA from VIN, which moves every transition by only 0.06 LSB in the
-* 75 ohm source. Segments are w = 0.5u rppd: R = 507.8 ohm/um l + 140 ohm.
-* Fitted tap positions m of A4 ... A32 (sizing/top_taps.py): 3.608 8.100 12.262 16.203
-* 20.067 23.952 28.062 31.952
-xdivide4 VIN A4 VSS rppd w=0.5u l=8.00u
-xdivide8 A4 A8 VSS rppd w=0.5u l=9.56u
-xdivide12 A8 A12 VSS rppd w=0.5u l=8.40u
-xdivide16 A12 A16 VSS rppd w=0.5u l=7.58u
-xdivide20 A16 A20 VSS rppd w=0.5u l=7.10u
-xdivide24 A20 A24 VSS rppd w=0.5u l=6.85u
-xdivide28 A24 A28 VSS rppd w=0.5u l=6.95u
-xdivide32 A28 A32 VSS rppd w=0.5u l=6.29u
-xdivide_bottom0 A32 divide0 VSS rppd w=0.5u l=41.09u
-xdivide_bottom1 divide0 divide1 VSS rppd w=0.5u l=41.09u
-xdivide_bottom2 divide1 divide2 VSS rppd w=0.5u l=41.09u
-xdivide_bottom3 divide2 divide3 VSS rppd w=0.5u l=41.09u
-xdivide_bottom4 divide3 divide4 VSS rppd w=0.5u l=41.09u
-xdivide_bottom5 divide4 divide5 VSS rppd w=0.5u l=41.09u
-xdivide_bottom6 divide5 divide6 VSS rppd w=0.5u l=41.09u
-xdivide_bottom7 divide6 VSS VSS rppd w=0.5u l=41.09u
+* Each tap drives a 60u x 0.2u gate and its route, so the string is an RC line. At 200 kohm
+* the taps lagged VIN with -3 dB points of 139 MHz (A4) to 16.3 MHz (A32), and a 30 MHz sine
+* moved the ring crossings n = 56 to 63 by 2.6 LSB RMS against 1.0 LSB for the rest
+* (attenuator_ac and sine_crossings, ss_hot, extracted).
+* 25 kohm in all: 936 MHz (A4) to 127 MHz (A32) at ss_hot, and the crossings n = 56 to 63
+* at 1.0 LSB RMS against 0.9 LSB for the rest. Faster taps need more charge from VIN: the
+* string draws 36 to 44 uA at 1.0 V (ss_hot to ff_cold), which in the 75 ohm source moves
+* every transition up, by 0.29 to 0.36 LSB at VREFN and 0.46 to 0.56 LSB at VREFP over the
+* corners (folders_dc), and the tap gates now load VIN: folder_bw fell from 773 to 699 MHz.
+* A tenth of the resistance, 20 kohm, reached 1024 MHz to 166 MHz but lost code 63 on the
+* conversion ramp at tt: transition 63 lay 0.87 LSB above its place against the source, and
+* the ramp's last sample lies 0.75 LSB above it. Holding it down by the tap fit at 20 or
+* 22 kohm would leave 0.42 LSB or more of ring shift at the VIN node (the fit's linear
+* model); at 25 kohm the fit holds it within 0.5 LSB at every corner, and folders_dc reads
+* at most 0.32 LSB.
+* Segments are w = 2u rppd, the kit's least width for precision. At one resistance a body's
+* own capacitance grows with w squared: about 50 fF for this string, about 200 fF for
+* w = 5u segments of the old lengths. On the routes of the 200 kohm drawing, at 20 kohm,
+* 5u segments reached 985 MHz to 137 MHz and 2u segments 1045 MHz to 168 MHz.
+* A4 gains least: its first segment carries the charge of every gate below it. A string of
+* its own at the same total current speeds A4 and A8 but slows the other taps as much
+* (Elmore sums of the tap loads), so only more current would speed it further.
+* R = 129.22 ohm/um l + 35.0 ohm. The bottom is eleven segments, so that no body stands
+* taller than a load in the layout.
+* Fitted tap positions m of A4 ... A32 (sizing/top_taps.py, transition 63 at most 0.5 LSB
+* above its place against the source): 3.522 8.682 12.771 17.400 19.400 24.896 29.989 33.892
+xdivide4 VIN A4 VSS rppd w=2u l=3.70u
+xdivide8 A4 A8 VSS rppd w=2u l=5.26u
+xdivide12 A8 A12 VSS rppd w=2u l=3.89u
+xdivide16 A12 A16 VSS rppd w=2u l=4.22u
+xdivide20 A16 A20 VSS rppd w=2u l=1.60u
+xdivide24 A20 A24 VSS rppd w=2u l=4.67u
+xdivide28 A24 A28 VSS rppd w=2u l=4.06u
+xdivide32 A28 A32 VSS rppd w=2u l=2.90u
+xdivide_bottom0 A32 divide0 VSS rppd w=2u l=14.36u
+xdivide_bottom1 divide0 divide1 VSS rppd w=2u l=14.36u
+xdivide_bottom2 divide1 divide2 VSS rppd w=2u l=14.36u
+xdivide_bottom3 divide2 divide3 VSS rppd w=2u l=14.36u
+xdivide_bottom4 divide3 divide4 VSS rppd w=2u l=14.36u
+xdivide_bottom5 divide4 divide5 VSS rppd w=2u l=14.36u
+xdivide_bottom6 divide5 divide6 VSS rppd w=2u l=14.36u
+xdivide_bottom7 divide6 divide7 VSS rppd w=2u l=14.36u
+xdivide_bottom8 divide7 divide8 VSS rppd w=2u l=14.36u
+xdivide_bottom9 divide8 divide9 VSS rppd w=2u l=14.36u
+xdivide_bottom10 divide9 VSS VSS rppd w=2u l=14.36u
 
 * Folder 0
 xload0p VDD F0P VSS rppd w=8u l=15.0u

@@ -125,6 +125,7 @@ reason is written beside it.
 | `folder_ac` | bw_mhz, gain_db, input_bw_mhz, feedthrough_lsb | AC from VIN to folder 3 with the ring and all comparators in tracking |
 | `offset` | vos_mv | transition n = 28 by a bench-side successive approximation over +-8 LSB, one mismatch sample a run |
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
+| `attenuator_ac` | a4_bw_mhz ... a32_bw_mhz, a4_ratio ... a32_ratio, input_current_ua | AC from the VIN node to each tap of the folders' attenuator with VIN at 1.0 V, ring and comparators in tracking: each tap's -3 dB point against its own low-frequency ratio; no row reads it |
 | `headroom` | min_margin_mv | least VDS - VDSAT of the folder devices at the top of the range, from nets labelled in the layout against the swept saturation voltages of `sizing/vdsat.csv` |
 | `offset_groups` | vos_folders_mv, vos_comparators_mv, vos_rest_mv | the offset deck with mismatch in one group of cells at a time, one mismatch sample a run; no row reads it |
 | `characterise` | fit_worst_lsb, folder_pole_mhz, preamp_gain, input_noise_uv, gm_over_c_per_ns, jitter_fs and more | the model's parameters from short block simulations at the corner (`benches/characterise/`); `--mismatch` adds the mismatch runs and `--json` writes the set; no row reads it |
