@@ -46,6 +46,13 @@ SINE_WINDOW_LSB = 12.0
 # A crossing this close to the sine's extremes may be a signal grazing zero at its peak
 EXTREME_LSB = 1.0
 
+# Transitions the sine bench compares. The sine's extremes lie 0.5 LSB beyond transitions 1
+# and 63 at the source; the input's own drop in the 75 ohm source (0.3 to 0.5 LSB) and the
+# static crossing shifts (up to 0.3 LSB) put those two, and the range ends 0 and 64, within
+# a few tenths of an LSB of an extreme, where a fraction of a millivolt decides whether the
+# sine crosses them at all.
+COMPARED = (2, 62)
+
 # Estimate the ring's lag from the crossings with the sine's input this far inside
 # the range, where the sine's direction at the crossing is never in doubt
 LAG_INTERIOR_LSB = (8.0, 56.0)
@@ -353,9 +360,10 @@ def label_crossings(time, ring, window, offset, amplitude, frequency, phase, vre
     return labels
 
 
-def keep_transitions(labels):
-    """Return (the labels of transitions 1 to 63 with their instants, the other labels)."""
-    kept = {label: instant for label, instant in labels.items() if 1 <= label[0] <= 63}
+def keep_transitions(labels, lowest=COMPARED[0], highest=COMPARED[1]):
+    """Return (the labels of transitions lowest to highest with their instants, the others)."""
+    kept = {label: instant for label, instant in labels.items()
+            if lowest <= label[0] <= highest}
     return kept, sorted(label for label in labels if label not in kept)
 
 

@@ -67,6 +67,7 @@ FEEDFORWARD_START_V = 0.60
 FEEDFORWARD_STOP_V = 1.10
 FEEDFORWARD_STEP_V = 5e-3
 FEEDFORWARD_FREQUENCY = 30e6
+FEEDFORWARD_LOW_FREQUENCY = 1e6
 HOLD_AT_LSB = 32
 
 # Slope check of the table: its real part through the folder nodes' DC impedance matrix
@@ -873,6 +874,10 @@ def simulate_folder_ac(simulator, corner, ladder_ohm):
     simulator.run("folder_ac", values)
     table = simulator.table("folder_ac.txt", 3)
     frequency = table[:, 0]
+    input_gain = float(table[0, 1])
+    if not 0.9 < input_gain <= 1:
+        raise CharacteriseError(f"folder AC: VIN over the source reads {input_gain:.4f} at "
+                                f"{frequency[0]:g} Hz")
     try:
         input_pole = bandwidth.corner_frequency(frequency, table[:, 1])
         ratio = bandwidth.value_at(frequency, table[:, 2], FEED_FREQUENCY)
@@ -888,7 +893,8 @@ def simulate_folder_ac(simulator, corner, ladder_ohm):
         raise CharacteriseError("node impedance and folder AC sweeps differ")
     pole = node_pole(impedance[:, 0], impedance[:, 1], impedance[:, 2])
     return {"pole": pole, "node_ohm": float(abs(impedance[0, 1] + 1j * impedance[0, 2])),
-            "input": input_pole, "coupling": coupling, "feedthrough": ratio}
+            "input": input_pole, "input_gain": input_gain, "coupling": coupling,
+            "feedthrough": ratio}
 
 
 def feedforward_grid(start=FEEDFORWARD_START_V, stop=FEEDFORWARD_STOP_V,
@@ -978,7 +984,14 @@ def slope_mismatch(position, table_slope, fitted_slope, band):
 
 
 def simulate_feedforward(simulator, corner, columns, position):
-    """Feedforward table: VIN grid [N], real part [4][N] (A/V) and capacitance [4][N] (F)"""
+    """Feedforward tables: VIN grid [N], real part [4][N] (A/V), capacitance [4][N] (F) and
+    second-order term [4][N] (F s)
+
+    The second-order term C2 is the fall of the real part from the low frequency to the
+    table's, over the difference of omega squared: a current C2 d2VIN/dt2 reads -omega^2 C2 in
+    the real part of the admittance. It carries, among others, the RC lag of the attenuator's
+    taps beyond its first order.
+    """
     vin = feedforward_grid()
     hold = at_point(columns, position, HOLD_AT_LSB)
     holds = [f"vhold{j}{side} F{j}{side.upper()} 0 {hold[f'f{j}{side}']:.6g}"
@@ -990,6 +1003,7 @@ def simulate_feedforward(simulator, corner, columns, position):
                         f"let output{j}_imag = imag({difference})"]
     values = {
         "FREQUENCY": f"{FEEDFORWARD_FREQUENCY:g}",
+        "LOW_FREQUENCY": f"{FEEDFORWARD_LOW_FREQUENCY:g}",
         "VIN_START": f"{vin[0]:.6g}",
         "HOLDS": "\n".join(holds),
         "NODESET": f"v(VBN)={hold['vbn']:.6g} v(xfolders.vbc)={hold['xfolders.vbc']:.6g}",
@@ -1000,13 +1014,26 @@ def simulate_feedforward(simulator, corner, columns, position):
         "COLUMNS": " ".join(FEEDFORWARD_NAMES[1:]),
     }
 
-    # Remove an old record: each VIN appends its row
+    # Remove old records: each VIN appends its rows
     record = os.path.join(simulator.folder, "feedforward.txt")
-    if os.path.exists(record):
-        os.remove(record)
+    low_record = os.path.join(simulator.folder, "feedforward_low.txt")
+    for path in (record, low_record):
+        if os.path.exists(path):
+            os.remove(path)
     simulator.run("feedforward", values)
     real, capacitance = read_feedforward(record, vin, FEEDFORWARD_FREQUENCY)
-    return vin, real, capacitance
+    low_real, _ = read_feedforward(low_record, vin, FEEDFORWARD_LOW_FREQUENCY)
+    second = second_order(low_real, real, FEEDFORWARD_LOW_FREQUENCY, FEEDFORWARD_FREQUENCY)
+    return vin, real, capacitance, second
+
+
+def second_order(low_real, real, low_frequency, frequency):
+    """Return C2 = (Re Y(low) - Re Y(f)) / (omega^2 - omega_low^2), [4][N] in F s"""
+    if not 0 < low_frequency < frequency:
+        raise CharacteriseError(f"second-order term needs 0 < {low_frequency:g} Hz < "
+                                f"{frequency:g} Hz")
+    span = (2 * math.pi * frequency) ** 2 - (2 * math.pi * low_frequency) ** 2
+    return (np.asarray(low_real) - np.asarray(real)) / span
 
 
 def simulate_clock(simulator, corner, common, preamp_common):
@@ -1201,7 +1228,8 @@ def run_blocks(header_path, netlist_path, folder, mismatch=False):
                  "from its tap")
 
     # Feedforward table; its real part through the folder nodes must give the fold's slope
-    vin, table_real, capacitance = simulate_feedforward(simulator, corner, columns, position)
+    vin, table_real, capacitance, second = simulate_feedforward(simulator, corner, columns,
+                                                                position)
     fitted_slope = fold_slope(vin, fit["centers"], fit["widths"], signs, fit["amplitude"])
     slope_worst = slope_mismatch((vin - corner.vrefn) / corner.lsb, impedance @ table_real,
                                  fitted_slope, SLOPE_CHECK_BAND_LSB)
@@ -1236,9 +1264,11 @@ def run_blocks(header_path, netlist_path, folder, mismatch=False):
                         signs=signs.tolist(), amplitude_v=fit["amplitude"],
                         output_offset_v=fit["offsets"].tolist(), tail_current_a=tail_current,
                         load_ohm=load_ohm, pole_hz=folder_ac["pole"],
-                        input_pole_hz=folder_ac["input"], fit_rms_v=fit["rms"].tolist(),
+                        input_pole_hz=folder_ac["input"], input_gain=folder_ac["input_gain"],
+                        fit_rms_v=fit["rms"].tolist(),
                         feedforward_vin_v=vin.tolist(),
                         feedforward_f=capacitance.tolist(),
+                        feedforward2_fs=second.tolist(),
                         transimpedance_ohm=impedance.tolist()),
         ring=Ring(weights=weights.tolist(), delays_s=delays.tolist()),
         comparator=Comparator(averaging_response=averaging, preamp_gain=preamp["gain"],
@@ -1258,6 +1288,7 @@ def run_blocks(header_path, netlist_path, folder, mismatch=False):
         ("feedthrough_lsb", folder_ac["feedthrough"] * 64),
         ("node_pole_mhz", folder_ac["pole"] / 1e6),
         ("input_pole_mhz", folder_ac["input"] / 1e6),
+        ("input_gain", folder_ac["input_gain"]),
         ("feedforward_min_ff", float(np.min(capacitance)) * 1e15),
         ("feedforward_max_ff", float(np.max(capacitance)) * 1e15),
         ("feedforward_slope_pct", slope_worst * 100),

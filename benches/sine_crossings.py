@@ -96,16 +96,14 @@ def analyse(folder, vrefn, vrefp, model):
                                                 FREQUENCY, PHASE, vrefn, lsb)
     progress(f"{len(model_crossings)} crossings on the model")
 
-    # Compare the converter's transitions alone
-    # S_0 also crosses at the range ends, n = 0 and 64, whose pairs sit a few tenths of an LSB
-    # inside the range at the hot corners, so the sine's extremes graze them; such grazing
-    # crossings come and go with fractions of a millivolt and are no transition of a code.
+    # Compare the transitions that the sine passes at speed
+    # Near its extremes the sine grazes transitions 1 and 63 and the range ends (agreement.COMPARED).
     transistors, beyond_transistors = agreement.keep_transitions(transistors)
     model_crossings, beyond_model = agreement.keep_transitions(model_crossings)
     for name, beyond in (("transistors", beyond_transistors), ("model", beyond_model)):
         if beyond:
-            progress(f"{len(beyond)} crossings beyond transitions 1 to 63 left out on the "
-                     f"{name}: {beyond[:8]}")
+            progress(f"{len(beyond)} crossings beyond transitions {agreement.COMPARED[0]} to "
+                     f"{agreement.COMPARED[1]} left out on the {name}: {beyond[:8]}")
     for label in sorted(set(transistors) & set(model_crossings)):
         n, direction, turn, occurrence = label
         difference = model_crossings[label] - transistors[label]

@@ -444,16 +444,19 @@ def _periodic(batch, frequency_hz, amplitude_v, offset_v, phase_rad, stage, shif
     omega = 2 * math.pi * frequency_hz
     theta = 2 * math.pi * np.arange(grid) / grid
 
-    # Pass the VIN node pole
-    input_node = amplitude_v * folders.pole_response(parameters.folders.input_pole_hz,
-                                                     frequency_hz) * np.exp(1j * phase_rad)
+    # Pass the source's divider and the VIN node pole
+    gain = parameters.folders.input_gain
+    input_node = gain * amplitude_v * folders.pole_response(parameters.folders.input_pole_hz,
+                                                            frequency_hz) * np.exp(1j * phase_rad)
     rotation = np.exp(1j * theta)
-    vin = offset_v + np.imag(input_node * rotation)
+    vin = gain * offset_v + np.imag(input_node * rotation)
     slope = np.imag(1j * omega * input_node * rotation)
+    acceleration = np.imag(-omega ** 2 * input_node * rotation)
 
     # Fold, then filter at the harmonics
     fold = folders.fold(chain.pairs, vin[None], batch.pair_offset_v, batch.tail_error,
-                        batch.load_error, vin_slope=slope[None])
+                        batch.load_error, vin_slope=slope[None],
+                        vin_acceleration=acceleration[None])
     harmonics = np.arange(grid // 2 + 1)
     spectrum = np.fft.rfft(fold, axis=-1)
     transfer = chain.transfer(harmonics * frequency_hz, stage, shift_s)
@@ -558,14 +561,15 @@ def convert_sine(batch, sine_bin, record=RECORD, level_dbfs=LEVEL_DBFS):
                                 + averaging @ generator.standard_normal((SIGNALS, columns.size)))
 
     # Sample the coarse latch inputs, a sine through the same poles
-    node = amplitude * folders.pole_response(parameters.folders.input_pole_hz, frequency)
+    gain = parameters.folders.input_gain
+    node = gain * amplitude * folders.pole_response(parameters.folders.input_pole_hz, frequency)
     middle = ladder.tap_feedthrough(parameters.ladder, frequency, ladder.RANGE_LSB // 2)
     preamp = comparator.preamp_response(parameters, frequency)
     moving = node * (1 - middle * chain.coarse_profile) * preamp
     angle = 2 * math.pi * (np.arange(record)[None, :] / record + frequency * (jitter + aperture))
     swing = np.abs(moving)[None, :, None] * np.sin(angle[:, None, :]
                                                    + np.angle(moving)[None, :, None])
-    coarse = (chain.gain * (offset - chain.coarse_taps[None, :, None] + swing
+    coarse = (chain.gain * (gain * offset - chain.coarse_taps[None, :, None] + swing
                             + batch.preamp_offset_v[:, SIGNALS:, None])
               + batch.latch_offset_v[:, SIGNALS:, None])
     coarse_sigma = comparators.input_noise_v * chain.gain

@@ -24,6 +24,7 @@ class Geometry:
     tail_current_a: float
     feedforward_vin_v: np.ndarray   # (N,)
     feedforward_f: np.ndarray       # (4, N)
+    feedforward2_fs: np.ndarray     # (4, N)
     transimpedance_ohm: np.ndarray  # (4, 4)
 
 
@@ -57,11 +58,12 @@ def geometry(parameters):
                     tail_current_a=folders.tail_current_a,
                     feedforward_vin_v=np.array(folders.feedforward_vin_v, dtype=float),
                     feedforward_f=np.array(folders.feedforward_f, dtype=float),
+                    feedforward2_fs=np.array(folders.feedforward2_fs, dtype=float),
                     transimpedance_ohm=np.array(folders.transimpedance_ohm, dtype=float))
 
 
 def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
-         tap_shift_v=None, vin_slope=None, derivative=False):
+         tap_shift_v=None, vin_slope=None, vin_acceleration=None, derivative=False):
     """Return the folder outputs F_j, shape (B, 4, P), for inputs vin of shape (B, P).
 
     Each pair adds A s_k tanh((VIN - c_k) / w_k) (section 3, the currents of figure 6
@@ -75,7 +77,8 @@ def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
     table holds each pair's common-source charge, which the pair's VIN device carries into
     its output while it is on (review case R2), the pairs' gate capacitance, the taps'
     motion and the capacitors between VIN and the outputs; it already holds the ladder's
-    feedthrough, so a caller passing vin_slope passes no tap_shift_v.
+    feedthrough, so a caller passing vin_slope passes no tap_shift_v. vin_acceleration
+    (B or 1, P) adds the second-order term, feedforward2_fs times d2VIN/dt2, the same way.
     With derivative, also return dF_j/dVIN (static part).
     """
     vin = np.atleast_2d(np.asarray(vin, dtype=float))
@@ -109,8 +112,13 @@ def fold(pairs, vin, pair_offset_v=None, tail_error=None, load_error=None,
         vin_slope = np.atleast_2d(vin_slope)
         feedforward = np.stack([np.interp(vin, pairs.feedforward_vin_v, pairs.feedforward_f[j])
                                 for j in range(FOLDERS)], axis=1)
-        volts = np.einsum("ij,bjp->bip", pairs.transimpedance_ohm,
-                          feedforward * vin_slope[:, None, :])
+        current = feedforward * vin_slope[:, None, :]
+        if vin_acceleration is not None:
+            vin_acceleration = np.atleast_2d(vin_acceleration)
+            second = np.stack([np.interp(vin, pairs.feedforward_vin_v, pairs.feedforward2_fs[j])
+                               for j in range(FOLDERS)], axis=1)
+            current = current + second * vin_acceleration[:, None, :]
+        volts = np.einsum("ij,bjp->bip", pairs.transimpedance_ohm, current)
         output += volts / pairs.amplitude_v
     output *= pairs.amplitude_v
     output += pairs.output_offset_v[None, :, None]

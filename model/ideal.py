@@ -62,9 +62,10 @@ def parameters(corner=None, mismatch=True):
                         widths_v=[[PAIR_WIDTH_V] * PAIRS for _ in range(FOLDERS)],
                         signs=signs, amplitude_v=AMPLITUDE_V,
                         output_offset_v=[0.0] * FOLDERS, tail_current_a=TAIL_CURRENT_A,
-                        load_ohm=500.0, pole_hz=600e6, input_pole_hz=1.09e9,
+                        load_ohm=500.0, pole_hz=600e6, input_pole_hz=1.09e9, input_gain=1.0,
                         fit_rms_v=[0.0] * FOLDERS, feedforward_vin_v=feedforward,
                         feedforward_f=[[0.0] * len(feedforward) for _ in range(FOLDERS)],
+                        feedforward2_fs=[[0.0] * len(feedforward) for _ in range(FOLDERS)],
                         transimpedance_ohm=[[AMPLITUDE_V / TAIL_CURRENT_A if i == j else 0.0
                                              for j in range(FOLDERS)] for i in range(FOLDERS)]),
         ring=Ring(weights=weights.tolist(), delays_s=delays),

@@ -50,6 +50,8 @@ class Folders:
     pole_hz: float          # folder output node, one pole: F3's differential impedance with the
                             # ring and comparators attached, from a current into the node
     input_pole_hz: float    # VIN node behind the 75 ohm source
+    input_gain: float       # VIN node over that source at low frequency: the attenuator's
+                            # current drops a share of VIN across the 75 ohm
     fit_rms_v: list         # [4] RMS residual of each folder's fit over the sweep
     # Capacitive part of each folder's output current against VIN: with F_jP and F_jN held at
     # their DC voltages, I_jP and I_jN are the currents the folder draws from them (a
@@ -61,6 +63,9 @@ class Folders:
     # VIN and the outputs.
     feedforward_vin_v: list  # [N] V, rising
     feedforward_f: list      # [4][N] F
+    # Second-order term on the same grid: (Re Y(1 MHz) - Re Y(30 MHz)) / (omega^2 - omega_1^2)
+    # of the same admittance, so that the folder draws feedforward2_fs d2VIN/dt2 besides
+    feedforward2_fs: list    # [4][N] F s
     # DC change of F_i per unit of (I_jN - I_jP) drawn at folder j, the ring attached
     transimpedance_ohm: list  # [4][4] ohm
 
@@ -148,6 +153,7 @@ class Parameters:
             raise ParameterError("folders.feedforward_vin_v must hold two or more inputs")
         _shape(folders.feedforward_vin_v, (points,), "folders.feedforward_vin_v")
         _shape(folders.feedforward_f, (FOLDERS, points), "folders.feedforward_f")
+        _shape(folders.feedforward2_fs, (FOLDERS, points), "folders.feedforward2_fs")
         _shape(folders.transimpedance_ohm, (FOLDERS, FOLDERS), "folders.transimpedance_ohm")
         if any(folders.transimpedance_ohm[j][j] <= 0 for j in range(FOLDERS)):
             raise ParameterError("folders.transimpedance_ohm must have a positive diagonal")
@@ -184,6 +190,8 @@ class Parameters:
         for name, value in positive.items():
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ParameterError(f"{name} must be a positive number, not {value!r}")
+        if not 0.9 < folders.input_gain <= 1:
+            raise ParameterError(f"folders.input_gain must lie in (0.9, 1], not {folders.input_gain!r}")
         if not self.corner.vrefp > self.corner.vrefn > 0:
             raise ParameterError("corner references must satisfy vrefp > vrefn > 0")
 

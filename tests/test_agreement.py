@@ -508,7 +508,7 @@ def test_label_crossings_places_a_graze_at_the_top_beyond_the_range():
     assert grazes
     kept, beyond = agreement.keep_transitions(labels)
     assert set(grazes) <= set(beyond)
-    assert {n for n, _, _, _ in kept} == set(range(1, 64))
+    assert {n for n, _, _, _ in kept} == set(range(2, 63))
 
 
 def test_sine_fails_on_a_missing_crossing():
@@ -581,10 +581,12 @@ def test_sine_analysis_rejects_garbled_records(tmp_path, garble):
         sine_crossings.analyse(tmp_path, VREFN, VREFP, lambda *arguments: None)
 
 
-def test_keep_transitions_leaves_out_the_range_ends():
-    print("agreement: crossings at n = 0, 64 and 65 are no transitions")
-    labels = {(0, "down", 1, 0): 1.0, (1, "up", 0, 0): 2.0, (63, "up", 0, 0): 3.0,
-              (64, "up", 0, 0): 4.0, (65, "down", 1, 0): 5.0, (-3, "up", 2, 0): 6.0}
+def test_keep_transitions_leaves_out_those_next_to_the_extremes():
+    print("agreement: the sine bench compares transitions 2 to 62")
+    labels = {(0, "down", 1, 0): 1.0, (1, "up", 0, 0): 2.0, (2, "up", 0, 0): 2.5,
+              (62, "down", 1, 0): 2.7, (63, "up", 0, 0): 3.0, (64, "up", 0, 0): 4.0,
+              (65, "down", 1, 0): 5.0, (-1, "up", 2, 0): 6.0}
     kept, beyond = agreement.keep_transitions(labels)
-    assert kept == {(1, "up", 0, 0): 2.0, (63, "up", 0, 0): 3.0}
-    assert beyond == [(-3, "up", 2, 0), (0, "down", 1, 0), (64, "up", 0, 0), (65, "down", 1, 0)]
+    assert kept == {(2, "up", 0, 0): 2.5, (62, "down", 1, 0): 2.7}
+    assert beyond == [(-1, "up", 2, 0), (0, "down", 1, 0), (1, "up", 0, 0), (63, "up", 0, 0),
+                      (64, "up", 0, 0), (65, "down", 1, 0)]

@@ -414,6 +414,8 @@ rcascode VBN vbc 1k
 rcascodeground vbc VSS 10k
 cinto1n VIN F1N 150f
 gdraw2p F2P VSS VIN VSS 1m
+rlag VIN lag 10k
+clag lag F3P 100f
 rload3p VDD F3P 500
 rload3n VDD F3N 500
 .ends
@@ -429,7 +431,7 @@ rbiasout IBIAS VBN 1k
 
 def test_feedforward_deck_signs_in_ngspice(tmp_path):
     print("running the feedforward deck on stand-in cells: +100 fF into F0P, 150 fF into F1N, "
-          "1 mA/V drawn from F2P")
+          "1 mA/V drawn from F2P, 100 fF behind 10 kohm into F3P")
     assert shutil.which("ngspice"), "ngspice is not installed"
     (tmp_path / "header.spice").write_text(".param vdd=1.2 vrefn=0.65 vrefp=1.05\n")
     (tmp_path / "cells.spice").write_text(STANDIN_CELLS)
@@ -439,14 +441,23 @@ def test_feedforward_deck_signs_in_ngspice(tmp_path):
     columns = {f"f{j}{side}": np.array([0.86, 0.86]) for j in range(4) for side in "pn"}
     columns.update({"vbn": np.array([0.2, 0.2]), "xfolders.vbc": np.array([0.18, 0.18])})
     corner = characterise.Corner(name="test", vdd=1.2, temp=27, vrefn=0.65, vrefp=1.05)
-    vin, real, capacitance = characterise.simulate_feedforward(simulator, corner, columns,
-                                                                position)
+    vin, real, capacitance, second = characterise.simulate_feedforward(simulator, corner,
+                                                                        columns, position)
     assert vin.size == 101
     assert capacitance[0] == pytest.approx(np.full(101, 100e-15), rel=1e-3)
     assert capacitance[1] == pytest.approx(np.full(101, -150e-15), rel=1e-3)
-    assert np.all(np.abs(capacitance[2:]) < 1e-18)
+    assert np.all(np.abs(capacitance[2]) < 1e-18)
     assert real[2] == pytest.approx(np.full(101, -1e-3), rel=1e-6)
-    assert np.all(np.abs(real[[0, 1, 3]]) < 1e-9)
+    assert np.all(np.abs(real[[0, 1]]) < 1e-9)
+
+    # Check the lagging path: Y = j w C / (1 + j w R C), so C2 = -R C^2 / (1 + (w R C)^2)
+    omega = 2 * math.pi * 30e6
+    lag = 10e3 * 100e-15
+    assert capacitance[3] == pytest.approx(np.full(101, 100e-15 / (1 + (omega * lag) ** 2)),
+                                           rel=1e-3)
+    expected = -10e3 * (100e-15) ** 2 / (1 + (omega * lag) ** 2)
+    assert second[3] == pytest.approx(np.full(101, expected), rel=2e-3)
+    assert np.all(np.abs(second[:3]) < 1e-26)
 
 
 def test_node_pole_of_one_pole():

@@ -72,6 +72,7 @@ def feedforward_following(parameters, delay_s, constant_f=0.0):
     resistance = parameters.folders.amplitude_v / parameters.folders.tail_current_a
     parameters.folders.feedforward_vin_v = vin.tolist()
     parameters.folders.feedforward_f = (-delay_s * slope[0] / resistance + constant_f).tolist()
+    parameters.folders.feedforward2_fs = np.zeros_like(slope[0]).tolist()
     return parameters
 
 

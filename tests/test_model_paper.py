@@ -190,6 +190,14 @@ def test_fold_against_pair_by_pair_currents():
     assert (moving - still)[0, :, 0] == pytest.approx(
         [resistance * 150e-15 * 3e7, 0.0, 0.0, resistance * 30e-15 * 3e7], abs=1e-15)
 
+    # Add the second-order term: -2e-22 F s at 1.1 V for folder 0 and an acceleration of 1e16 V/s2
+    parameters.folders.feedforward2_fs = [[0.0, 0.0, -2e-22], [0.0] * 3, [0.0] * 3, [0.0] * 3]
+    pairs = folders.geometry(parameters)
+    accelerated = folders.fold(pairs, np.array([[1.1]]), vin_slope=np.array([[3e7]]),
+                               vin_acceleration=np.array([[1e16]]))
+    assert (accelerated - moving)[0, :, 0] == pytest.approx(
+        [resistance * -2e-22 * 1e16, 0.0, 0.0, 0.0], abs=1e-15)
+
     # Spread it to the neighbouring folders through the ring's transimpedance
     parameters.folders.transimpedance_ohm = [[380.0, 50.0, 0.0, -50.0], [50.0, 380.0, 50.0, 0.0],
                                              [0.0, 50.0, 380.0, 50.0], [-50.0, 0.0, 50.0, 380.0]]

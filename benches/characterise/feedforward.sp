@@ -53,6 +53,13 @@ let vin_dc = $vin_value
 @DIFFERENCES@
 wrdata feedforward.txt @COLUMNS@
 destroy
+
+* Repeat at a low frequency for the real part's fall
+ac lin 1 @LOW_FREQUENCY@ @LOW_FREQUENCY@
+let vin_dc = $vin_value
+@DIFFERENCES@
+wrdata feedforward_low.txt @COLUMNS@
+destroy
 end
 .endc
 .end

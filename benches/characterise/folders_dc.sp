@@ -6,12 +6,12 @@ Folders for the model: DC sweep, tail and load copies
 * mid-range, gives the DC impedance matrix of the folder nodes with their loads, pairs and
 * the ring.
 
-* Supplies and references through 2 ohm
+* Supplies and references
+* Drive the ladder's ends directly, as the converter's benches do: the fit takes the pairs'
+* centres in volts, and 2 ohm in series would pull the end taps 0.3 LSB towards the middle.
 vsupply vdd 0 {vdd}
-vrefp refp_source 0 {vrefp}
-vrefn refn_source 0 {vrefn}
-rrefp refp_source T64 2
-rrefn refn_source T0 2
+vrefp T64 0 {vrefp}
+vrefn T0 0 {vrefn}
 vbias_supply bias_supply 0 {vdd}
 ibias bias_supply ibias 20u
 
