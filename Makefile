@@ -7,7 +7,7 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
 PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout extracted layout-picture crossed clean
+.PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout extracted layout-picture compensation crossed clean
 
 all: cosim bench
 
@@ -92,6 +92,12 @@ layout-picture: layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/plot_folders.py \
 		-rd gds=$(LAYOUT_DIR)/folders.gds -rd png=doc/folders_attenuator.png -rd width=900 \
 		-rd window=$$(awk '$$1 == "attenuator" {print $$2}' $(LAYOUT_DIR)/folders_regions.txt)
+
+# Sweep the tail-charge compensation capacitors on the model at the five corners
+compensation: deps all extracted
+	signoff sim signoff/ditvane.toml model_nominal --corner tt,ss_hot,ss_cold,ff_cold,ff_hot \
+		-j $(JOBS) --out $(BUILD)/compensation > $(BUILD)/compensation.log 2>&1 || true
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) sizing/compensation.py $(BUILD)/compensation
 
 # Run each block's shortest bench once at the crossed corners, outside CI
 CROSSED := ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold,ff_low_hot,ss_high_cold
