@@ -41,6 +41,8 @@ rsource vset vin 75
 * Ideal place of the transition
 bideal videal 0 v = {vrefn} + 28*({vrefp} - {vrefn})/64
 
+* Let steps grow to 0.5 ns between edges, as the conversion deck does: six samples at
+* ss_hot found the same levels as with 0.2 ns in 5% less CPU time.
 * Use reltol 1e-3: at tt the nominal run found the same level as with 1e-4 (-1.5137 mV)
 * in 60% of the time. Use the Sparse solver, as the conversion deck does; trapezoidal steps
 * stopped one sample of 30 at ss_cold with 'timestep too small'
@@ -48,7 +50,7 @@ bideal videal 0 v = {vrefn} + 28*({vrefp} - {vrefn})/64
 .control
 set num_threads=1
 save vset videal aok adone v(vin) v(fine12) v(clk)
-tran 200p 85n
+tran 500p 85n
 meas tran vfinal find v(vset) at=84n
 meas tran okfinal find v(aok) at=84n
 meas tran donefinal find v(adone) at=84n

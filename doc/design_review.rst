@@ -88,34 +88,33 @@ Findings of the first review
      - With a narrow bracket every offset sample ends at the same edge and the
        sigma reads near zero.
      - major
-     - Bracket of +-8 LSB; no figure unless both ends decide oppositely.
+     - Bracket of +-8 LSB; eight decisions within it, and a result at either
+       end of the bracket gives no figure.
      - ``tests/test_offset_bench.py`` runs the offset deck on a stand-in core
-       (``tests/cases/offset_standin_core.spice``): shifts of 60 mV and -55 mV
-       print no figure; 0.7, -3.1 and 31 mV are found within 0.1 mV. Passes.
+       (``tests/cases/offset_standin_core.spice``): 0.7, -3.1, 31 and
+       -49.5 mV are found within 0.2 mV (a step is 0.39 mV); 49.9, 60 and
+       -55 mV print no figure. Passes.
    * - DR9
      - Taking the first code at or above n quantises a transition to 0.5 LSB.
      - major
      - Locate each transition by interpolation of the sampled comparator input.
      - ``benches/agreement.py``, read by the ``conversion`` bench:
        ``tests/test_agreement.py`` reads transitions shifted by 0.04 and
-       0.24 LSB within 0.01 LSB. The model's side is not in the tree yet;
-       listed.
+       0.24 LSB within 0.01 LSB. Row ``agreement`` met at every corner (DR26).
    * - DR10
      - Ring nodes lag their folder by 1.5 to 2 RC, 0.64 LSB rms at 30 MHz.
      - major
-     - The model carries the ring's capacitances. Offset attempt 2 raised the
-       segments to 600 ohm for slope, so the estimate of 1.5 R C from S_4j to
-       S_4j+3 is now about 40 ps with 45 fF nodes, over the 20 ps budget.
-     - Not built yet (model, and the AC run from VIN to S12 and S14 at
-       ss_hot); the estimate over budget is listed with the ring-skew item.
+     - The model takes the ring's weights and node delays from an AC run of
+       the interp cell with each node loaded by a comparator in tracking.
+     - The delays read 40 to 85 ps at ss_hot (``characterise``). The
+       ``sine_crossings`` bench holds the model's ring crossings at 30 MHz to
+       the transistors' (row ``sine_agreement``, DR28).
    * - DR11
      - The CI time was estimated at 150 to 350 core-minutes.
      - moderate
-     - One continuous offset transient per sample with a bench-side search of
-       12 periods; model mismatch runs at the slow corners only.
-     - Measured in the guide CI time: about 9 CPU minutes for a conversion
-       run of the extracted core, 19.8 minutes of wall time for ``.ci/run``
-       on 8 cores (commit ad9812e).
+     - One continuous offset transient per sample with a bench-side search;
+       short block simulations for the model (DR29).
+     - The guide CI time.
    * - DR12
      - Bridge thresholds left at their defaults read a 1.08 V high as unknown.
      - moderate
@@ -164,11 +163,12 @@ Cases of the second reading
        30 MHz full-scale input; a model with one pole per folder misses it,
        and the transistor ramp is too slow to show it.
      - major
-     - The model carries each pair's tail-node capacitance at the corner, and a
-       short transistor transient at 30 MHz, ss_hot, checks its crossings.
-     - ``sine_crossings`` (row ``sine_agreement``, both slow corners): the
-       transistor side labels 264 ring crossings at ss_hot. The model is not
-       built yet; listed.
+     - The model carries the folders' measured feedforward table (the
+       tail-node charge among it), and ``sine_crossings`` checks its ring
+       crossings against a transistor run at 30 MHz.
+     - Confirmed and partly fixed: the charge moved crossings by up to 3 LSB
+       (failure note tail_charge); compensation capacitors between VIN and
+       the folder outputs halved it. Row ``sine_agreement``: see DR28.
    * - R3
      - The agreement row compares comparator inputs, so a latch memory of
        4 mV at ss_cold (0.64 LSB on every code transition) passes.
@@ -278,3 +278,91 @@ schematic.
        saturation-voltage table (``sizing/vdsat.csv``); the route loads moved
        into ``spice/core.spice``.
      - ``headroom`` on the extracted folders: +46 mV at ss_hot, met.
+
+Findings of the review of the closed corners and the drawn folders
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR26
+     - A transition found from the codes moves in 0.5 LSB steps, so a
+       code-based agreement reads 0 below 0.25 LSB and 0.5 LSB above it.
+     - critical
+     - Both sides interpolate the sampled latch input (POP - PON after the
+       averaging ring) of comparator n mod 16 in VIN; rms_lsb is their RMS
+       difference over n = 1 to 63. code_mismatches counts the samples whose
+       code differs from the code their own transitions imply (row
+       ``code_consistency``).
+     - ``conversion`` at every corner: rms_lsb @AGREEMENT@ (row
+       ``agreement``, at most 0.3 LSB, met); code_mismatches 0 at every corner
+       (met). ``tests/test_agreement.py`` reads shifts of 0.04 and 0.24 LSB
+       within 0.01 LSB, fails on a missing or garbled record, and counts a
+       latch that keeps its last decision.
+   * - DR27
+     - A model that builds its ring from rppd never sees a ring segment ten
+       times too long.
+     - major
+     - The ring's weights and delays come from a simulation of the interp
+       cell; the model's fault is a folder-1 pair on T24 (with folder 2's on
+       T20, since the layout script refuses a tap that reaches no device),
+       aimed at ``sndr_nominal``; the ring slip is aimed at
+       ``ring_crossings``.
+     - ``long_ring_segment`` is caught (ring shift 1.43 LSB at ss_hot against
+       0.42 LSB, run by hand). ``swapped_folder_taps`` moves
+       ``sndr_nominal`` from 33.86 dB to 24.97 dB at tt by hand, but the row
+       misses at three corners without it, so signoff cannot count the catch;
+       listed.
+   * - DR28
+     - S_0's crossings at T0 and T64 lie at the very extremes of a full-scale
+       sine, so the two sides can list different crossings.
+     - major
+     - 31.5 LSB of amplitude; crossings labelled by transition and direction;
+       the bench fails when the sets differ.
+     - Confirmed and extended: the faster attenuator's current drops the
+       VIN node 0.3 to 0.5 LSB below the source, so the extremes also graze
+       transitions 1 and 63; the bench compares transitions 2 to 62, and a
+       signal grazing zero within 1 LSB of an extreme is labelled beyond the
+       range. ``sine_crossings``: @SINE@ (row ``sine_agreement``, at most
+       0.3 LSB).
+   * - DR29
+     - Five ramps for the agreement, five clocked mismatch runs and faults at
+       five corners would take CI past 120 minutes on two cores.
+     - major
+     - One ramp serves codes, power and agreement; ``sndr_nominal`` on a short
+       bench of its own; the model's mismatch runs are DC runs and one short
+       latch transient; faults on short rows; the offset search in eight
+       decisions within 85 ns.
+     - The guide CI time: @CITIME@.
+   * - DR31
+     - With 32 ramp points a code, a true yield of 97.6% reads 97.2%.
+     - moderate
+     - Missing codes from each instance's static transitions at 128 points a
+       code.
+     - ``tests/test_model_converter.py``: independent Gaussian transitions of
+       0.2 LSB read 98.70% at 128 points a code against 98.75% from the closed
+       form, and 98.09% at 16 points.
+   * - DR32
+     - folder_ac reads 486 MHz at ss_cold and 562 MHz at tt against 698 MHz at
+       ss_hot, cause untraced.
+     - moderate
+     - Traced (failure note folder_bandwidth_cold): the node's own pole is the
+       same at both slow corners; the folders' transconductance rises with
+       frequency when hot and falls when cold. The model takes each corner's
+       node pole.
+     - ``folder_impedance`` at the five corners: node pole 576 MHz at ss_hot
+       and 590 MHz at ss_cold before the compensation capacitors; the model's
+       SNDR rows run at every corner.
+   * - DR33
+     - The offset row is out of reach untrimmed.
+     - moderate
+     - Its three records stand in the lock as out_of_reach; the model gives
+       the same spread and the factor that yield would need.
+     - ``model``: transition 28 spreads by @OFFSET_MODEL@ against the offset
+       row's @OFFSET_ROW@; sigma_scale_97 @SCALE@ at ss_cold.
