@@ -1,71 +1,92 @@
 CI time
 =======
 
-The plan allows one full-converter transient of 1.3 us about 9 CPU minutes with
-the folders extracted, and the whole CI 30 minutes on 8 cores. These are the
-measured times. Each figure names its run; CPU times grow by up to a third when
+The whole of ``.ci/run`` (user plus system time of ``time .ci/run``) may use
+at most 12 times the CPU time of one ``conversion`` run at tt alone on the same
+machine. Machines differ in speed, so the budget is a ratio: on a two-core
+machine it finishes inside the 120 minutes of a CI run. These are the measured
+times; each figure names its run, and CPU times grow by up to a quarter when
 every core is busy, so the load beside each run is given.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 25 35
 
    * - Run
-     - Time
+     - CPU time
      - How it was measured
-   * - 215 ns of the ``conversion`` deck at tt, folders extracted and fingers
-       merged, gear steps and the Sparse solver
-     - 87.8 CPU s; a whole ramp is about 6.1 times as long, about 8.9 CPU
-       minutes
-     - ``/usr/bin/time`` around ``signoff sim`` with the deck's stop time cut,
-       commit d6de8b5, three jobs on eight cores; the same with KLU took
-       90.2 s, and with trtol 15, abstol 1e-10 and vntol 1e-5 81.0 s (not
-       adopted)
-   * - One whole ``conversion`` run at tt, the same settings
-     - 11.3 CPU minutes
-     - ``/usr/bin/time`` around ``signoff sim ... conversion --corner tt
-       -j 1``, commit d6de8b5, with eight other jobs on eight cores
-   * - One ``conversion`` run at tt, Magic's extraction with every finger a
-       device (769 MOS in the folders against 149 in their schematic)
-     - 16.9 minutes of wall time, one core
-     - ``time`` around ``signoff sim``, commit 555797b, before the fingers were
-       merged and before the Sparse solver
-   * - 215 ns of the ``conversion`` deck at tt, with and without the saved
-       latch inputs, VIN and clock of the agreement
-     - 165.7 and 165.4 CPU s
-     - ``/usr/bin/time`` around plain ngspice on the two decks side by side
-       (the deck of commit 69dcafd and the deck with the agreement's saves),
-       with other jobs on the machine, which takes 1.9 times the 87.8 CPU s
-       of the first row
-   * - One whole ``conversion`` run at tt, the agreement's deck, model side
-       not in the tree
-     - 966.7 CPU s (964.2 user, 2.5 system), 16.1 CPU minutes; 965 s of
-       wall time. The model's side stopped at once, its modules absent
-     - ``/usr/bin/time`` around ``signoff sim ... conversion --corner tt``,
-       the same machine, with no other job of this branch beside it
-   * - One ``sine_crossings`` run, transistors alone (107 ns, 50 ps steps)
-     - 92.0 CPU s at ss_hot, 88.5 CPU s at ss_cold
-     - ``/usr/bin/time`` around ``signoff sim ... sine_crossings``, the same
-       machine; the model's block simulations are not counted
-   * - One ``offset`` sample, ss_hot
-     - about 85 CPU seconds
-     - ``/usr/bin/time`` around ``signoff sim ... offset --samples 0`` at
-       ss_hot, commit 9a37d69 (87.4 s with gear and KLU)
-   * - ``make test``
-     - 25 s (731 tests)
-     - pytest's own count, inside ``.ci/run``
+   * - One ``conversion`` run at tt alone: the ramp, then the model's block
+       simulations and its instance without mismatch
+     - 13.1 minutes (781.2 s user, 2.8 s system)
+     - ``/usr/bin/time`` around ``signoff sim ... conversion --corner tt`` on a
+       clean clone of commit 586f5be, nothing else on the machine
    * - ``.ci/run`` as a whole
-     - 19.8 minutes of wall time, 144 CPU minutes
-     - ``time`` around ``.ci/run`` on a clean clone of commit ad9812e, with
-       no other job on the machine (22.8 minutes for commit 6f44e26 with one
-       conversion run beside it)
+     - 156.4 minutes (155.3 user, 1.1 system), 22.6 minutes of wall time
+     - ``time .ci/run`` on a clean clone of commit 586f5be with an empty HOME
+       and a copy of the shared folder beside it, nothing else on the machine
+   * - Ratio
+     - 11.97 of the 12 allowed
+     -
+   * - ``.ci/run`` of the final commit
+     - @FINAL@
+     - the same, on a clean clone of the final commit
 
-Three settings bring the conversion run to its budget. The extracted folders
-are simulated with their parallel fingers merged into ``m`` devices
-(``layout/merge_fingers.py``), which simulate exactly as the fingers do
-(``folder_ac`` reads 1354.2 MHz on both netlists). The long decks use the
-Sparse solver. reltol stays at 1e-3 and the largest step at 0.5 ns between
-edges, as in the first cut. Trapezoidal steps took 0.69 of gear's CPU time but
-stopped four offset runs with 'timestep too small', so they are not used.
+Where the time goes. The model's figures are its scripts' own CPU counts in the
+same CI run; the others were measured as each row says.
 
-On a machine of 2 cores the same CI would take about four times as long,
-inside the 120 minutes that a CI run may take but well over the 30-minute aim.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bench
+     - Runs
+     - CPU time a run
+   * - ``conversion``
+     - 5 corners
+     - 13.1 minutes alone (above); of it the model's nominal block
+       simulations 30 s and the model itself under a second
+   * - ``offset``
+     - 60 samples
+     - 64 s: six samples at ss_hot, three at a time, took 383 s (``signoff
+       sim ... offset --samples 6``); a run of 1 ns took 12 s, so about 9 s a
+       sample goes to reading the netlist with its mismatch sections before
+       the analysis starts
+   * - ``model``
+     - 5 corners
+     - about 100 s: nominal block simulations 26 s, mismatch runs 54 s (the
+       latch transient 39 s), the Monte Carlo 17 to 27 s
+   * - ``model_nominal``
+     - 5 corners
+     - about 30 s, nearly all block simulations
+   * - ``sine_crossings``
+     - 2 corners
+     - about 2 minutes: the transistor transient about 90 s (wall time of a
+       run alone), the model's block simulations 31 s
+   * - ``folders_dc``, ``headroom``, ``folder_ac``
+     - 5, 2 and 1
+     - about 30 s each (wall time of a run alone)
+   * - faults
+     - 96 s of wall time
+     - ``long_ring_segment`` reruns folders_dc at five corners;
+       ``swapped_folder_taps`` is not run while its row misses
+   * - ``signoff/folders.toml``
+     - DRC, LVS, PEX, folder_ac
+     - 73 s (wall time of the whole run)
+   * - ``make test``, ``make layout extracted``
+     - once
+     - 55 s of tests and 61 s of layout and extraction (wall time)
+
+Four settings keep the budget. One ramp serves the codes, the power and the
+agreement, so the agreement adds the model's short block simulations to each
+conversion run and no ramp of its own. The offset search takes eight decisions
+with its bracket check folded in, 85 ns against 123 ns, and lets its steps grow
+to 0.5 ns between clock edges, as the conversion deck does. The model's
+mismatch runs are DC runs of many instances and one short transient of the
+latches. The faults sit on the short benches folders_dc and model_nominal.
+The extracted folders are simulated with their parallel fingers merged into
+``m`` devices, and the long decks use gear steps, reltol 1e-3 and the Sparse
+solver; trapezoidal steps took 0.69 of gear's CPU time but stopped four offset
+runs with 'timestep too small'.
+
+On a machine of 2 cores the same CI would take about 80 minutes of wall time,
+inside the 120 minutes that a CI run may take.

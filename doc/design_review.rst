@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, and a second reading of
 the plan added three cases (R1 to R3). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it with its result. Figures
 are from ``signoff run`` inside ``.ci/run`` on a clean clone of commit
-6f44e26, with the folders extracted and every other block from its schematic,
+586f5be, with the folders extracted and every other block from its schematic,
 unless a row says otherwise. "Not built yet" means that the part that would
 carry the test does not exist, and the item is listed in ``signoff/pending``.
 
@@ -28,17 +28,17 @@ Findings of the first review
      - Pairs in weak inversion; the first cut's fitted edge pairs were
        replaced by real pairs beyond both ends (DR22).
      - ``folders_dc`` at every corner (project rows ``ring_crossings`` and
-       ``folder_crossings``, limit 0.5 LSB): worst 0.42 LSB (ss_hot) and
-       0.31 LSB (ss_hot), met. ``conversion`` at every corner: no code missing,
+       ``folder_crossings``, limit 0.5 LSB): worst 0.32 LSB (ff_hot) and
+       0.30 LSB (ss_hot), met. ``conversion`` at every corner: no code missing,
        largest error 1 LSB, met.
    * - DR2
      - The offset budget used one pair's slope, not the folded slope S_f.
      - critical
      - Every term is budgeted at the measured slope; averaging ring in the
        baseline.
-     - ``offset`` at ss_hot and ss_cold, 30 samples each: sigma 11.3 mV
-       and 5.44 mV against 1.3 mV, unmet and listed (first cut: 18.9 mV
-       and 7.0 mV). ``offset_groups`` gives the split by cell group; the
+     - ``offset`` at ss_hot and ss_cold, 30 samples each: sigma 8.10 mV
+       and 3.60 mV against 1.3 mV, unmet and listed (first cut: 18.9 mV
+       and 7.0 mV; commit 6f44e26: 11.3 mV and 5.44 mV). ``offset_groups`` gives the split by cell group; the
        split inside the folders is not built yet.
    * - DR3
      - Comparators sized for offset put about 1 pF on each folder node.
@@ -47,8 +47,10 @@ Findings of the first review
        bandwidth; the offset attempts traded this capacitance against the pair
        width.
      - ``folder_ac`` at ss_hot with the ring and all 19 comparators attached in
-       tracking (row ``folder_bw``): 698 MHz with the folders extracted, met in
-       both configurations.
+       tracking (row ``folder_bw``): 699 MHz with the folders extracted, met in
+       both configurations. The compensation capacitors feed VIN through to
+       the outputs, which lifts this figure while the node's own pole falls
+       to 533 MHz (``characterise``).
    * - DR4
      - A pair gated at 1.05 V falls into triode at ss_hot.
      - major
@@ -57,7 +59,7 @@ Findings of the first review
      - ``headroom`` at ss_hot, VIN at 1.025 V and 1.05 V (project row
        ``headroom``, least VDS - VDSAT above 0): +46 mV, met; at fast
        transistors, 1.08 V and 85 C (row ``headroom_low_supply``):
-       +6.2 mV, met. VDSAT comes from a swept table at each device's whole
+       +7.4 mV, met. VDSAT comes from a swept table at each device's whole
        tail current (DR25).
    * - DR5
      - A balance pair gated from VDD runs in triode and moves crossings with the
@@ -68,7 +70,7 @@ Findings of the first review
        or the attenuated VIN, never VDD.
      - ``folders_dc`` at ff_hot sweeps with VDD at 1.32 V and at 1.20 V
        (project row ``supply_crossings``): folder 1 to 3 crossings move by
-       0.018 LSB against 0.10 LSB, met.
+       0.035 LSB against 0.10 LSB, met.
    * - DR6
      - The encoder draws nothing in d_cosim, so the power row misses it.
      - major
@@ -210,8 +212,9 @@ schematic.
      - critical
      - Three recorded attempts (comparator area, ring ratio and averaging
        ring, pair area), each measured at both slow corners with the split.
-     - The guide Offset attempts: best 11.3 mV at ss_hot and 5.44 mV at
-       ss_cold. The row stays pending with its best figure.
+     - The guide Offset attempts: 11.3 mV at ss_hot and 5.44 mV at ss_cold
+       after them; this run reads 8.10 mV and 3.60 mV. The row stays pending
+       with its best figure.
    * - DR17
      - Codes 0 and 63 are lost at the cold corners.
      - critical
@@ -246,9 +249,10 @@ schematic.
      - CI time with the extracted folders and the agreement ramp.
      - moderate
      - Fingers of the extracted folders merged into ``m`` devices, and the
-       long transients run with trapezoidal steps and the Sparse solver.
-     - The guide CI time: one conversion run of the extracted core takes
-       about 9 CPU minutes.
+       long transients run with gear steps and the Sparse solver; one ramp
+       serves the agreement (DR29).
+     - The guide CI time: one conversion run of the extracted core with the
+       model's side takes 13.1 CPU minutes alone.
    * - DR22
      - Two edge pairs per end do not bring codes 0 and 63 back.
      - critical
@@ -256,15 +260,15 @@ schematic.
        below VREFN, two above VREFP on an attenuated VIN (an rppd divider from
        VIN to VSS) against T64, with the divider's taps fitted at the five
        corners (``sizing/top_taps.py``).
-     - ``folders_dc`` at every corner: worst ring shift 0.42 LSB (ss_hot), folder
-       shift 0.31 LSB (ss_hot) (rows met); ``headroom`` +46 mV at ss_hot.
+     - ``folders_dc`` at every corner: worst ring shift 0.32 LSB (ff_hot), folder
+       shift 0.30 LSB (ss_hot) (rows met); ``headroom`` +46 mV at ss_hot.
    * - DR23
      - Slope is capped by headroom, not bought with current.
      - major
      - Confirmed: the extra pairs halved I_t R_L. The ring ratio (600 ohm
        segments) and a lower pair current density (60 um pairs) recovered
        part of the slope; no bleed sources.
-     - ``folder_ac`` at ss_hot: -15.5 dB (0.17 V/V) at n = 28, bandwidth 698 MHz
+     - ``folder_ac`` at ss_hot: -15.5 dB (0.17 V/V) at n = 28, bandwidth 699 MHz
        (extracted).
    * - DR24
      - The fold-amplitude rule lets a zero-yield design through.
@@ -300,7 +304,7 @@ Findings of the review of the closed corners and the drawn folders
        difference over n = 1 to 63. code_mismatches counts the samples whose
        code differs from the code their own transitions imply (row
        ``code_consistency``).
-     - ``conversion`` at every corner: rms_lsb @AGREEMENT@ (row
+     - ``conversion`` at every corner: rms_lsb 0.004 to 0.018 LSB (row
        ``agreement``, at most 0.3 LSB, met); code_mismatches 0 at every corner
        (met). ``tests/test_agreement.py`` reads shifts of 0.04 and 0.24 LSB
        within 0.01 LSB, fails on a missing or garbled record, and counts a
@@ -314,8 +318,8 @@ Findings of the review of the closed corners and the drawn folders
        T20, since the layout script refuses a tap that reaches no device),
        aimed at ``sndr_nominal``; the ring slip is aimed at
        ``ring_crossings``.
-     - ``long_ring_segment`` is caught (ring shift 1.43 LSB at ss_hot against
-       0.42 LSB, run by hand). ``swapped_folder_taps`` moves
+     - ``long_ring_segment`` is caught: ring shift 1.22 to 1.31 LSB at the
+       five corners against 0.22 to 0.32 LSB. ``swapped_folder_taps`` moves
        ``sndr_nominal`` from 33.86 dB to 24.97 dB at tt by hand, but the row
        misses at three corners without it, so signoff cannot count the catch;
        listed.
@@ -329,7 +333,7 @@ Findings of the review of the closed corners and the drawn folders
        VIN node 0.3 to 0.5 LSB below the source, so the extremes also graze
        transitions 1 and 63; the bench compares transitions 2 to 62, and a
        signal grazing zero within 1 LSB of an extreme is labelled beyond the
-       range. ``sine_crossings``: @SINE@ (row ``sine_agreement``, at most
+       range. ``sine_crossings``: 0.307 LSB at ss_hot, missed and listed, and 0.211 LSB at ss_cold, met (failure note model_sine_agreement) (row ``sine_agreement``, at most
        0.3 LSB).
    * - DR29
      - Five ramps for the agreement, five clocked mismatch runs and faults at
@@ -339,7 +343,7 @@ Findings of the review of the closed corners and the drawn folders
        bench of its own; the model's mismatch runs are DC runs and one short
        latch transient; faults on short rows; the offset search in eight
        decisions within 85 ns.
-     - The guide CI time: @CITIME@.
+     - The guide CI time: 156.4 CPU minutes for ``.ci/run`` against 13.1 for one conversion run alone, 11.97 times.
    * - DR31
      - With 32 ramp points a code, a true yield of 97.6% reads 97.2%.
      - moderate
@@ -364,5 +368,8 @@ Findings of the review of the closed corners and the drawn folders
      - moderate
      - Its three records stand in the lock as out_of_reach; the model gives
        the same spread and the factor that yield would need.
-     - ``model``: transition 28 spreads by @OFFSET_MODEL@ against the offset
-       row's @OFFSET_ROW@; sigma_scale_97 @SCALE@ at ss_cold.
+     - ``model``: transition 28 spreads by 10.5 mV at ss_hot and 5.24 mV at ss_cold against the offset
+       row's 8.10 mV and 3.60 mV from 30 samples (11.3 mV and 5.44 mV in
+       the run of commit 6f44e26, before the attenuator and the compensation
+       changed the draws; a 30-sample sigma is good to about 13%);
+       sigma_scale_97 0.73 at ss_cold.

@@ -121,3 +121,73 @@ and BER 6.8e-10 for gm/C of 1.9e9 at 45 MHz (section 6.4, eq. 33). An ideal
 6-bit converter reads 37.2 dB at -0.5 dBFS. Two rows hold the model to the
 transistors: the agreement of the ramp's transitions and the sine's ring
 crossings (results below and in the README).
+
+Results
+-------
+
+From ``signoff run`` inside ``.ci/run`` on a clean clone of commit 586f5be,
+folders extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - yield_pct (row: at least 97 at ss_cold)
+     - 23.4
+     - 1.8
+     - 81.2
+     - 30.8
+     - 0
+   * - sndr_30mhz_db, median (row: at least 33)
+     - 25.0
+     - 20.8
+     - 26.3
+     - 26.2
+     - 20.4
+   * - sndr_30mhz_nominal_db (row: at least 33)
+     - 33.9
+     - 26.3
+     - 32.0
+     - 35.9
+     - 31.4
+   * - offset_n28_mv (transistors, 30 samples: 8.10 at ss_hot, 3.60 at
+       ss_cold)
+     - 7.20
+     - 10.5
+     - 5.24
+     - 6.53
+     - 14.7
+   * - sigma_scale_97
+     - 0.46
+     - 0.30
+     - 0.73
+     - 0.51
+     - 0.16
+   * - conversion.rms_lsb, model against transistors (row: at most 0.3)
+     - 0.005
+     - 0.018
+     - 0.013
+     - 0.004
+     - 0.006
+   * - sine_crossings.rms_lsb (row: at most 0.3 at the slow corners)
+     -
+     - 0.307
+     - 0.211
+     -
+     -
+
+The ramp's transitions agree to a hundredth of an LSB: at DC the model's fit
+holds every crossing within 0.02 LSB. The sine is harder: the model misses by
+0.307 LSB at ss_hot, where the folders' dynamic error is largest (failure note
+model_sine_agreement). Its offset spread lies 30% (ss_hot) and 46% (ss_cold) above the transistor
+row's 30 samples in this run, where the run of commit 6f44e26, with other
+draws, read 11.3 mV and 5.44 mV against the model's 10.8 mV and 5.17 mV; a
+30-sample sigma is good to about 13%. Yield and SNDR
+miss for the offsets, and the nominal SNDR misses at three corners for the
+folders' dynamic error on a slewing input (failure note tail_charge).

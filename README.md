@@ -24,60 +24,82 @@ IBIAS 20 uA --[bias]--VBN ------------------------------------------- folder tai
 ## Results
 
 Every figure below was made by `signoff run` inside `.ci/run` on a clean clone
-of commit 6f44e26 (22.8 minutes of wall time, exit 0). The folding amplifiers
+of commit 586f5be (22.6 minutes of wall time, exit 0). The folding amplifiers
 are simulated extracted from their layout (Magic's capacitance, fingers
-merged); every other block is
-its schematic with estimated wire loads, and the routes between blocks are
-marked estimates in `spice/core.spice`. Corners are tt (1.2 V, 27 C), ss_hot
-(1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C) and ff_hot
-(1.32 V, 85 C), with rppd at wcs on the slow corners and bcs on the fast ones.
+merged); every other block is its schematic with estimated wire loads, and the
+routes between blocks are marked estimates in `spice/core.spice`. Rows marked
+model come from the Python model, whose parameters come from block simulations
+of the same netlists at the same corner (the guide Model). Corners are tt
+(1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V,
+0 C) and ff_hot (1.32 V, 85 C), with rppd at wcs on the slow corners and bcs
+on the fast ones.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Missing codes on the ramp | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Largest code error (LSB) | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | Supply power (mW), ladder included | 8 | 6.81 | | | | | met; the encoder's share is not counted yet |
-| Folder 3 bandwidth (MHz) | 600 | | 698 | | | | met, here and in `signoff/folders.toml` |
-| Transition offset sigma (mV), 30 samples | 1.3 | | 11.3 | 5.44 | | | missed after three recorded attempts |
-| Ring crossing shift (LSB), project row | 0.5 | 0.35 | 0.42 | 0.31 | 0.27 | 0.30 | met |
-| Folder crossing shift (LSB), project row | 0.5 | 0.27 | 0.31 | 0.23 | 0.21 | 0.28 | met |
-| Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | 0.018 | met |
-| Least VDS - VDSAT in the folders (mV), project row | 0 | | 46 | | | 6.2 at 1.08 V | met |
-| Yield, SNDR, model agreement, encoder bench and flow | | | | | | | not measured yet: the model is built, its block simulations and the rest are not |
+| Folder 3 bandwidth (MHz) | 600 | | 699 | | | | met, here and in `signoff/folders.toml` |
+| Transition offset sigma (mV), 30 samples | 1.3 | | 8.10 | 3.60 | | | missed after three recorded attempts |
+| Yield, 1,000 instances (%), model | 97 | 23.4 | 1.8 | 81.2 | 30.8 | 0 | missed at ss_cold, the row's corner |
+| SNDR at 30 MHz, median (dB), model | 33 | 25.0 | 20.8 | 26.3 | 26.2 | 20.4 | missed |
+| Model against transistors, ramp transitions (LSB RMS) | 0.3 | 0.005 | 0.018 | 0.013 | 0.004 | 0.006 | met |
+| SNDR at 49 MHz, median (dB), model, stretch | 33 | 22.8 | 16.4 | 23.3 | 24.6 | 17.7 | missed, gates nothing |
+| Yield at 1.08 V (%), model, stretch | 99 | | 1.8 | 81.2 | | | missed, gates nothing |
+| Ring crossing shift (LSB), project row | 0.5 | 0.27 | 0.30 | 0.22 | 0.22 | 0.32 | met |
+| Folder crossing shift (LSB), project row | 0.5 | 0.27 | 0.30 | 0.22 | 0.22 | 0.26 | met |
+| Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | 0.035 | met |
+| Least VDS - VDSAT in the folders (mV), project row | 0 | | 46 | | | 7.4 at 1.08 V | met |
+| Codes against their own transitions (samples), project row | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Model against transistors, 30 MHz sine ring crossings (LSB RMS), project row | 0.3 | | 0.307 | 0.211 | | | missed at ss_hot |
+| SNDR at 30 MHz without mismatch (dB), model, project row | 33 | 33.9 | 26.3 | 32.0 | 35.9 | 31.4 | missed at three corners |
+| Encoder bench, reset test and flow | | | | | | | not built yet |
 
 The drawn folders pass the kit's DRC with no error and match their schematic in
 LVS (`signoff/folders.toml`, SIGNOFF PASS in the same CI run); the core is
-500 um by 130 um (64,976 um2) with 4,220 fF of extracted wiring capacitance.
+501 um by 123 um (61,116 um2).
 
-The offset is far from its limit. Headroom caps the slope of the fold at the
-comparators, and the pairs beyond the range ends, which bring every code back
-at the cold corners, put more current on each load and lowered it further. The
-first cut read 18.9 mV at ss_hot and 7.0 mV at ss_cold; three recorded
-attempts (the guide Offset attempts) leave 11.3 mV and 5.44 mV. The row stays
-listed in `signoff/pending` with its best figure, and offset trimming is the
-planned route to the limit. Every part not built yet is listed there too, and
-so are two findings at crossed corners (the guide Crossed corners).
+The offset, and with it yield and SNDR, is far from its limits. Headroom caps
+the slope of the fold at the comparators, and the pairs beyond the range ends,
+which bring every code back at the cold corners, put more current on each load
+and lowered it further. Three recorded attempts (the guide Offset attempts)
+left 11.3 mV and 5.44 mV; this run's 30 samples read 8.10 mV and 3.60 mV,
+where the model's 1,000 instances spread transition 28 by 10.5 mV and
+5.24 mV (a 30-sample sigma is good to about 13%). The yield would reach 97%
+at ss_cold with every offset and error at 0.73 of its drawn sigma
+(sigma_scale_97, model). Offset trimming is the planned route to the limit.
+
+SNDR misses even without mismatch at ss_hot, ss_cold and ff_hot. On a slewing
+input the charge of each pair's common-source node reaches the folder outputs
+and delays the crossings by region; compensation capacitors between VIN and the
+folder outputs (cell `compensation`) are worth 5.5 dB at ss_hot on the model
+(`make compensation`: 20.8 dB without them, 26.3 dB with them), a ten times
+faster attenuator for the pairs above the range took the lag out of the top of
+the range, and what is left needs the planned track-and-hold (failure notes
+tail_charge and attenuator_lag). Every
+unmet row is listed in `signoff/pending` with its best figure, and so is every
+part not built yet.
 
 Other figures of the same run:
 
 | Figure | Value | Bench and corner |
 |---|---|---|
 | Folder 3 gain from VIN, n = 28 | -15.5 dB | folder_ac, ss_hot |
-| Input bandwidth from the 75 ohm source | 1.09 GHz | folder_ac, ss_hot |
+| Input bandwidth from the 75 ohm source | 832 MHz | folder_ac, ss_hot |
 | Ladder feedthrough at T32, 30 MHz full scale | 0.13 LSB | folder_ac, ss_hot |
 | Coupling from VIN into the ladder | 0.20 pF | folder_ac, ss_hot |
 | Folder power, ladder power | 3.85 mW, 1.21 mW | folders_dc, tt |
 | Power at ss_hot, ss_cold, ff_cold, ff_hot | 5.93, 5.92, 7.78, 7.80 mW | conversion |
+| Transition 28 spread (mV), model, tt to ff_hot | 7.20, 10.5, 5.24, 6.53, 14.7 | model |
+| sigma_scale_97, tt to ff_hot | 0.46, 0.30, 0.73, 0.51, 0.16 | model |
+| SNDR at 49 MHz without mismatch (dB), tt to ff_hot | 30.3, 21.1, 27.5, 34.3, 27.2 | model_nominal |
 
 ![Codes against input at typical](doc/conversion_tt.png)
 
 The plot is the `conversion` bench at tt (folders extracted), drawn by
 `benches/plot_conversion.py` (`make conversion`) from a `signoff sim` run of
-the bench's agreement deck, which read the same missing_codes, max_error_lsb
-and power_mw as the table. On that run the transistors' own transitions, found
-by interpolating the sampled latch inputs, lie -0.007 to +0.28 LSB from their
-ideal places, and every code agrees with them (code_mismatches 0, recomputed
-from that run's records with the 0.01 LSB band of `benches/agreement.py`).
+the bench, which read the same missing_codes, max_error_lsb and power_mw as
+the table.
 
 ## Ports
 
@@ -101,7 +123,8 @@ code of the sample taken at rising edge k is valid after edge k + 1.
 | Cell | File | Function |
 |---|---|---|
 | ladder | `spice/ladder.spice` | 16 rppd segments of 4 LSB, 394 ohm in all, and a string of 26 equal segments from VREFN to VSS for the taps B4 to B44 below the range |
-| folders | `spice/folders.spice`, `layout/folders.py` | four folding amplifiers of nine equal weak-inversion pairs each: four (folder 0: five) on the ladder taps, two or three on the taps below VREFN, two above VREFP on an rppd attenuator of VIN; cascoded tails, rppd loads; drawn, as the guide Folding amplifiers layout describes |
+| folders | `spice/folders.spice`, `layout/folders.py` | four folding amplifiers of nine equal weak-inversion pairs each: four (folder 0: five) on the ladder taps, two or three on the taps below VREFN, two above VREFP on a 25 kohm rppd attenuator of VIN; cascoded tails, rppd loads; drawn, as the guide Folding amplifiers layout describes |
+| compensation | `spice/compensation.spice` | four cmim capacitors of about 100 fF from VIN into one output of each folder, against the charge of the pairs' common-source nodes |
 | interp | `spice/interp.spice` | ring of 32 rppd segments of 600 ohm, fourfold interpolation |
 | comparator | `spice/comparator.spice` | two-stage NMOS preamp with rppd loads and a neutralised input pair, StrongARM latch, SR output latch |
 | avgring | `spice/avgring.spice` | rppd averaging ring of 5 kohm segments on the 16 fine preamp outputs |
@@ -121,9 +144,9 @@ reason is written beside it.
 | Bench | Prints | What it does |
 |---|---|---|
 | `conversion` | missing_codes, max_error_lsb, power_mw, code_mismatches, rms_lsb | the whole converter on a 128-sample ramp, encoder in d_cosim; then the model without mismatch on the same samples. Both sides locate each transition by interpolating the sampled latch inputs in VIN; code_mismatches counts the codes that differ from the code their own transitions imply |
-| `sine_crossings` | rms_lsb | ladder, folders, ring and comparators in tracking, a 30 MHz sine of 31.5 LSB amplitude; every ring crossing labelled by its transition and direction against the model's, the time difference times the sine's slope |
+| `sine_crossings` | rms_lsb | ladder, folders, ring and comparators in tracking, a 30 MHz sine of 31.5 LSB amplitude; the ring crossings of transitions 2 to 62, labelled by transition and direction, against the model's; the time difference times the sine's slope |
 | `folder_ac` | bw_mhz, gain_db, input_bw_mhz, feedthrough_lsb | AC from VIN to folder 3 with the ring and all comparators in tracking |
-| `offset` | vos_mv | transition n = 28 by a bench-side successive approximation over +-8 LSB, one mismatch sample a run |
+| `offset` | vos_mv | transition n = 28 by a bench-side successive approximation of eight decisions over +-8 LSB, one mismatch sample a run; a result at either end gives no figure |
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
 | `attenuator_ac` | a4_bw_mhz ... a32_bw_mhz, a4_ratio ... a32_ratio, input_current_ua | AC from the VIN node to each tap of the folders' attenuator with VIN at 1.0 V, ring and comparators in tracking: each tap's -3 dB point against its own low-frequency ratio; no row reads it |
 | `headroom` | min_margin_mv | least VDS - VDSAT of the folder devices at the top of the range, from nets labelled in the layout against the swept saturation voltages of `sizing/vdsat.csv` |
@@ -131,6 +154,7 @@ reason is written beside it.
 | `characterise` | fit_worst_lsb, node_pole_mhz, feedforward_slope_pct, preamp_gain, input_noise_uv, gm_over_c_per_ns, jitter_fs and more | the model's parameters from short block simulations at the corner (`benches/characterise/`); `--mismatch` adds the mismatch runs and `--json` writes the set; no row reads it |
 | `model` | yield_pct, sndr_30mhz_db, sndr_49mhz_db, offset_n28_mv, sigma_scale_97 | the model's 1,000 instances at the corner, from block simulations and mismatch runs there |
 | `model_nominal` | sndr_30mhz_nominal_db, sndr_49mhz_nominal_db | the model's instance without mismatch, from the nominal block simulations |
+| `folder_impedance` | node_ohm, node_pole_hz, gm_dc_us, gm_300mhz, gm_600mhz | folder 3's node impedance and transconductance against frequency; no row reads it |
 | `comparator`, `comparator_offset`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
 
 The design review and its tests are in the guide Design review, and the design
@@ -141,34 +165,18 @@ recorded runs, are in the guide Offset attempts.
 ## Model
 
 The numpy and scipy model in `model/` follows Low Power Folding A/D Converters,
-one file a block. It takes every parameter of a corner from short block
-simulations at that corner (`model/parameters.py` defines them) and answers what
-the transistor runs are too long for: yield over 1,000 instances and SNDR.
-
-| File | Contents |
-|---|---|
-| `ladder.py` | tap voltages, feedthrough at the middle tap (section 6.1, eq. 11 to 16) and along the ladder, ladder power (eq. 18) |
-| `folders.py` | each folder as nine tanh pairs with pair offsets, tail and load errors, and each pair's tail-node current |
-| `interp.py` | the ring's weights and node delays, ECF (section 4, eq. 6 to 9) |
-| `comparator.py` | averaging ring, preamp and latch offsets, noise per decision, metastability (eq. 30 to 33), timing uncertainty (eq. 24, 27, 28) |
-| `encoder.py` | bit-true to `rtl/encoder.sv`, for one word or for arrays |
-| `converter.py` | instances, static transitions and missing codes, a sine in periodic steady state, SNDR |
-| `ideal.py` | a parameter set with every pair on its tap, for tests and work without simulations |
-
-The yield counts the instances that show every code on a grid of 128 points a code
-from VREFN - 0.5 LSB to VREFP + 0.5 LSB. Each comparator's static transitions pass
-the bit-true encoder, and each transition is moved by one draw of the comparator
-noise over its slope, as a slow ramp crosses it once. SNDR is the median over the
-instances of a coherent sine at -0.5 dBFS in bins 1229 and 2007 of 4,096 samples
-(30.0 and 49.0 MHz at 100 MS/s), with offsets, noise, jitter and metastability.
-The comparator noise and the clock jitter come from .noise and are estimates.
-sigma_scale_97 is the factor on every drawn offset and error at which the same
-instances reach 97% yield.
+one file a block (ladder, folders, interp, comparator, encoder, converter). It
+takes every parameter of a corner from short block simulations at that corner
+(`benches/characterise.py`; `model/parameters.py` defines the set) and answers
+what the transistor runs are too long for: yield over 1,000 instances and SNDR.
+The guide Model describes its chain, where each parameter comes from, its
+benches and its checks. The comparator noise and the clock jitter come from
+.noise and are estimates.
 
 You can rerun the model on a saved parameter set without the simulations:
 `python3 benches/model_monte_carlo.py --parameters FILE` (and the same with
-`benches/model_nominal.py`).
-Each bench leaves the parameters of its run in its folder as `parameters.json`.
+`benches/model_nominal.py`). Each model bench leaves the parameters of its run
+in its folder as `parameters.json`.
 
 ## Using it
 
@@ -189,6 +197,7 @@ Other targets:
 | `make layout` | draws the folders into `build/layout/folders.gds` from the IHP PCells (KLayout) and `layout/folders.py` (gdstk) |
 | `make extracted` | extracts the drawn folders (`signoff extract`) and merges their fingers into `build/extracted/folders_merged.spice`, the netlist that every row of `signoff/ditvane.toml` simulates |
 | `make vdsat-table` | sweeps the saturation voltages of the folder devices into `sizing/vdsat.csv` for the headroom bench; run it after any size change |
+| `make compensation` | runs `model_nominal` at the five corners and sweeps the compensation capacitors on the model (`sizing/compensation.py`) |
 | `make crossed` | runs each block's shortest bench at six crossed corners (the guide Crossed corners) |
 
 `.ci/run` builds everything, runs `make test`, draws and extracts the folders,
