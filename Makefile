@@ -14,7 +14,8 @@ all: cosim bench
 # Install the Python packages the scripts and tests import
 deps: $(BUILD)/.deps
 
-$(BUILD)/.deps:
+# Reinstall when the package list changes
+$(BUILD)/.deps: Makefile
 	mkdir -p $(BUILD)
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore $(PACKAGES)
 	touch $@

@@ -1,0 +1,347 @@
+Ditvane datasheet
+=================
+
+Ditvane is a 6-bit, 100 MS/s folding and interpolating ADC for video receivers
+in IHP SG13G2. A single-ended input from 0.65 V to 1.05 V (one LSB is
+6.25 mV) drives four folding amplifiers against an rppd reference ladder. A
+fourfold rppd interpolation ring turns their four folding signals into
+sixteen, sixteen fine comparators find the zero crossings, three coarse
+comparators find the segment, and a synthesised encoder merges them into the
+output code one clock cycle later. There is no track-and-hold: the comparators
+sample the continuous folding signals, so the input's slew reaches the
+comparators through the folders' own delay.
+
+You integrate it as an analog macro (the core, ``spice/core.spice``) beside
+the encoder's standard cells (``rtl/encoder.sv``), with a 75 ohm input driver,
+a 50 ohm clock driver, a 20 uA bias current and a reference for the ladder's
+two ends.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN
+     - in
+     - single-ended input, 0.65 V to 1.05 V, from a 75 ohm source
+   * - VREFP, VREFN
+     - in
+     - ladder ends, 1.05 V and 0.65 V; the ladder is 394 ohm (tt), so the
+       reference sources 1.0 mA
+   * - CLKIN
+     - in
+     - 100 MHz clock, 50 ohm source, 50 ps edges
+   * - IBIAS
+     - in
+     - 20 uA into a diode-connected NMOS
+   * - RST_N
+     - in
+     - asynchronous reset of the encoder, active low
+   * - D[5:0]
+     - out
+     - output code, one clock cycle after the sampling edge
+   * - OVR, UNR
+     - out
+     - input above VREFP (code 63) or below VREFN (code 0), up to half a
+       segment beyond the range
+   * - VDD, VSS
+     - supply
+     - 1.08 V to 1.32 V, 0 C to 85 C
+
+Timing
+------
+
+The comparators decide on the rising edge of the clock. The encoder registers
+their 19 bits on the falling edge and the code on the next rising edge, so the
+code of the sample taken at rising edge k is valid after edge k + 1. The
+comparators' sampling instant lies 114 ps after the clock at the core's input
+at tt (the model's aperture delay: clock buffer plus latch). The encoder's
+reset clears D, OVR and UNR whatever its inputs hold.
+
+Transfer and range
+------------------
+
+Transition n (n = 1 to 63) lies at VREFN + n LSB, and code k covers VREFN + k
+LSB up to VREFN + (k + 1) LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Input
+     - Code
+     - Flags
+   * - 0.65 V to 1.05 V
+     - 0 to 63
+     - low
+   * - 0.60 V to 0.65 V
+     - 0
+     - UNR high
+   * - 1.05 V to 1.10 V
+     - 63
+     - OVR high
+   * - below 0.60 V or above 1.10 V
+     - wraps
+     - low
+
+The fine comparators keep folding beyond the range, while the three coarse
+comparators can tell the segment only up to half a segment (50 mV) beyond
+either end. Further out the encoder picks the wrong segment, so the code wraps
+and both flags are low: @WRAP@. Keep the input inside 0.60 V to 1.10 V, or
+clamp it ahead of VIN, if your system must flag every overrange.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one ``.ci/run`` on a clean clone of commit
+@RUN@ (run A) unless its row names another run. Corners are tt (1.2 V, 27 C),
+ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C) and ff_hot
+(1.32 V, 85 C), with rppd at wcs on the slow corners and bcs on the fast ones.
+Min and max are over the five corners where the row ran at all five, typ is
+tt. The source column says what was simulated:
+
+- extracted: the folders from their layout (Magic's capacitances, fingers
+  merged), every other block from its schematic with estimated wire loads;
+- model: the Python model, whose parameters come from block simulations of
+  the extracted netlists at the same corner (the guide Model);
+- flow: the encoder after the stock OpenROAD flow on sg13g2_stdcell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 9 14 16
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Limit
+   * - Resolution
+     -
+     - 6
+     -
+     - bit
+     -
+     -
+   * - Sample rate
+     -
+     - 100
+     -
+     - MS/s
+     -
+     -
+   * - Missing codes on a 128-sample ramp
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - 0, met
+   * - Largest code error on the ramp
+     - 1
+     - 1
+     - 1
+     - LSB
+     - extracted
+     - 1, met
+   * - Supply power, ladder included
+     - 5.92
+     - 6.81
+     - 7.80
+     - mW
+     - extracted
+     - 8 at tt, met
+   * - Encoder power at the ramp's activity
+     -
+     - @ENC_POWER@
+     -
+     - mW
+     - flow, tt
+     - with the core, 8 at tt: @POWER_SUM@
+   * - Folder 3 bandwidth, ss_hot
+     -
+     - 699
+     -
+     - MHz
+     - extracted
+     - 600, met
+   * - Input bandwidth from the 75 ohm source, ss_hot
+     -
+     - 832
+     -
+     - MHz
+     - extracted
+     -
+   * - Ladder feedthrough at T32, 30 MHz full scale, ss_hot
+     -
+     - 0.13
+     -
+     - LSB
+     - extracted
+     -
+   * - Transition offset sigma, 30 samples, ss_hot and ss_cold
+     - 3.60
+     -
+     - 8.10
+     - mV
+     - extracted
+     - 1.3, missed
+   * - Yield, 1,000 instances, ss_cold
+     -
+     - 81.2
+     -
+     - %
+     - model
+     - 97, missed
+   * - SNDR at 30 MHz, median of 1,000 instances
+     - 20.4
+     - 25.0
+     - 26.3
+     - dB
+     - model
+     - 33, missed
+   * - SNDR at 49 MHz, median of 1,000 instances
+     - 16.4
+     - 22.8
+     - 24.6
+     - dB
+     - model
+     - 33, stretch, missed
+   * - SNDR at 30 MHz without mismatch
+     - 26.3
+     - 33.9
+     - 35.9
+     - dB
+     - model
+     - 33, missed at 3 corners
+   * - Model against transistors, ramp transitions (RMS)
+     - 0.004
+     - 0.005
+     - 0.018
+     - LSB
+     - model and extracted
+     - 0.3, met
+   * - Model against transistors, 30 MHz sine crossings (RMS), ss_hot and ss_cold
+     - 0.211
+     -
+     - 0.307
+     - LSB
+     - model and extracted
+     - 0.3, missed at ss_hot
+   * - Transition 28 spread, 1,000 instances
+     - 5.24
+     - 7.20
+     - 14.7
+     - mV
+     - model
+     -
+   * - Comparator input noise per decision
+     - 139
+     - 164
+     - 218
+     - uV rms
+     - .noise, estimate
+     -
+   * - Encoder setup and hold slack, slow and fast Liberty, 5% derate
+     - @ENC_SLACK_MIN@
+     -
+     -
+     - ns
+     - flow
+     - 0, @ENC_SLACK_STATUS@
+   * - Encoder area
+     -
+     - @ENC_AREA@
+     -
+     - um2
+     - flow
+     -
+   * - Folding core area (drawn folders)
+     -
+     - 61,116
+     -
+     - um2
+     - layout
+     -
+
+The model's mismatch sigmas come from short runs of many separate instances of
+one device group in one netlist, with the kit's mismatch sections of the same
+corner in place of the plain ones (40 to 100 instances a group, fixed seed).
+The comparator noise and the clock jitter come from .noise in the tracking
+state and are estimates: ngspice has no periodic noise analysis.
+
+Unmet rows
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 42
+
+   * - Row
+     - Limit
+     - Best figure (run A)
+     - Why
+   * - Transition offset sigma
+     - 1.3 mV
+     - 8.10 mV at ss_hot, 3.60 mV at ss_cold
+     - Headroom caps the slope of the fold at the comparators, so the pairs'
+       and the comparators' own offsets reach the transitions almost
+       undivided. Three recorded attempts (the guide Offset attempts) left it
+       far above the limit. Offset trimming is the planned route.
+   * - Yield at 1.08 V, ss_cold
+     - 97%
+     - 81.2%
+     - Follows the offset. The offsets would have to shrink to 0.73 of their
+       drawn sigmas for 97% (sigma_scale_97, model).
+   * - SNDR at 30 MHz
+     - 33 dB
+     - 26.3 dB at ss_cold, worst 20.4 dB at ff_hot
+     - Offsets cost 3 to 11 dB, and even the instance without mismatch
+       misses at three corners.
+   * - SNDR at 30 MHz without mismatch (project row)
+     - 33 dB
+     - 33.9 dB at tt, 35.9 dB at ff_cold; 26.3 dB at ss_hot
+     - On a slewing input the charge of each pair's common-source node
+       reaches the folder outputs and moves the crossings by region (failure
+       note tail_charge). The compensation capacitors are worth 5.5 dB at
+       ss_hot; the rest needs the planned track-and-hold.
+   * - Sine crossings, model against transistors (project row)
+     - 0.3 LSB
+     - 0.307 LSB at ss_hot, 0.211 LSB at ss_cold
+     - The model's small-signal feedforward table cannot hold a term in the
+       square of the input's slope (failure note model_sine_agreement).
+   * - Stretch rows: SNDR at 49 MHz, yield of 99%
+     - 33 dB, 99%
+     - 24.6 dB at ff_cold; 81.2% at ss_cold
+     - Follow the rows above; stretch rows gate nothing.
+
+Encoder
+-------
+
+@ENCODER@
+
+Plots
+-----
+
+@PLOTS@
+
+How the figures are made
+------------------------
+
+``signoff run signoff/ditvane.toml`` runs every bench at its corners and
+holds each figure to the specification. The conversion bench drives the whole
+converter, encoder included through d_cosim, with a ramp from VREFN to VREFP
+over 128 clock periods through 75 ohm, then runs the model's instance without
+mismatch on the same samples and compares the transitions that both sides
+interpolate from the comparators' latch inputs. The offset bench searches
+transition 28 by successive approximation on one mismatch sample a run. The
+model benches take their parameters from block simulations at the corner and
+run 1,000 instances. The README's results table lists every row with its
+figure at each corner, and ``signoff/pending`` every row not met with its
+best figure.
