@@ -92,8 +92,13 @@ LSB up to VREFN + (k + 1) LSB.
 The fine comparators keep folding beyond the range, while the three coarse
 comparators can tell the segment only up to half a segment (50 mV) beyond
 either end. Further out the encoder picks the wrong segment, so the code wraps
-and both flags are low: @WRAP@. Keep the input inside 0.60 V to 1.10 V, or
-clamp it ahead of VIN, if your system must flag every overrange.
+and both flags are low. The model with ideal block parameters reads 23 at
+0.597 V and 40 at 1.103 V, half an LSB beyond the band, and 20 at 0.578 V and
+44 at 1.128 V (``tests/test_overrange.py``). The band's ends are folded
+transitions themselves: in that model the UNR band ends 0.1 mV inside 0.60 V
+and the OVR band 1.4 mV beyond 1.10 V, and offsets move both ends as they move
+any transition. Keep the input inside 0.60 V to 1.10 V, or clamp it ahead of
+VIN, if your system must flag every overrange.
 
 Electrical characteristics
 --------------------------

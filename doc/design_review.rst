@@ -128,8 +128,11 @@ Findings of the first review
      - moderate
      - One cycle: inputs registered on the falling edge, the code on the next
        rising edge.
-     - ``tests/test_encoder_rtl.py`` checks the RTL against the Python encoder
-       with one cycle of latency; the decoder uses it as a constant. Passes.
+     - The ``encoder`` bench checks in 35 cases that the code appears after
+       the next rising edge and not earlier, and that inputs changed after
+       the falling edge do not get through (row ``encoder_bench``, 0
+       failures); ``tests/test_encoder_rtl.py`` checks the RTL against the
+       Python encoder with one cycle of latency. Both pass.
    * - DR14
      - rppd mismatch, the per-instance w and l mismatch and the tail area were
        missing from the offset budget.
@@ -344,6 +347,21 @@ Findings of the review of the closed corners and the drawn folders
        latch transient; faults on short rows; the offset search in eight
        decisions within 85 ns.
      - The guide CI time: 156.4 CPU minutes for ``.ci/run`` against 13.1 for one conversion run alone, 11.97 times.
+   * - DR30
+     - The fine signals fold from about n = -40 to 92, but the coarse
+       thermometer stops at c = 0 below T16 and c = 3 above T48, so 0.575 V
+       reads code 20 with UNR low.
+     - moderate
+     - The datasheet states that UNR and OVR hold from 0.60 V to 1.10 V and
+       that codes wrap beyond; comparators on T0 and T64 for full flags are
+       planned beyond the specification.
+     - ``tests/test_overrange.py`` on the model with ideal parameters: half an
+       LSB inside the band 0 with UNR and 63 with OVR, half an LSB beyond it
+       23 and 40 with both flags low, 0.578 V reads 20 and 1.128 V reads 44,
+       all pass. The four points the review named lie on folded transitions:
+       1.10 V gives 63 with OVR, while 0.60 V reads 23 (the model's S_8
+       crossing sits 0.015 LSB inside it), 0.575 V reads 19 and 1.125 V 43;
+       these three are listed misses.
    * - DR31
      - With 32 ramp points a code, a true yield of 97.6% reads 97.2%.
      - moderate
