@@ -7,7 +7,7 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
 PACKAGES := numpy scipy matplotlib pytest gdstk
 
-.PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout extracted layout-picture compensation crossed clean
+.PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout extracted layout-picture compensation crossed datasheet-plots clean
 
 all: cosim bench
 
@@ -110,6 +110,23 @@ crossed: deps all extracted
 			--out $(BUILD)/crossed/$$bench > $(BUILD)/crossed_$$bench.log 2>&1 || true; \
 		grep -E "^$$bench |^row " $(BUILD)/crossed_$$bench.log || { echo "crossed: $$bench printed nothing"; exit 1; }; \
 	done
+
+# Draw the datasheet's plots into doc/ from a finished run of signoff/ditvane.toml
+# RUN is the run folder and RUN_LABEL the commit it ran (by default the commit checked out
+# where the run folder lies). The model plots rerun the model on the parameters kept in
+# the run, so they need no simulation.
+RUN ?= $(BUILD)/signoff/ditvane
+RUN_LABEL ?= $(shell git -C $(RUN) rev-parse --short HEAD 2>/dev/null)
+PLOT := OPENBLAS_NUM_THREADS=1 $(PYTHON)
+
+datasheet-plots: deps
+	@test -d $(RUN)/spec || { echo "datasheet-plots: $(RUN) holds no finished run"; exit 1; }
+	@test -n "$(RUN_LABEL)" || { echo "datasheet-plots: give RUN_LABEL, the run's commit"; exit 1; }
+	$(PLOT) benches/plot_folding.py $(RUN) doc/folding_tt.png --corner tt --run-label $(RUN_LABEL)
+	$(PLOT) benches/plot_linearity.py $(RUN) doc/dnl_inl_tt.png --corner tt --run-label $(RUN_LABEL)
+	$(PLOT) benches/plot_linearity.py $(RUN) doc/dnl_inl_slow.png --corner worst-slow --run-label $(RUN_LABEL)
+	$(PLOT) benches/plot_sndr_frequency.py $(RUN) doc/sndr_frequency.png --run-label $(RUN_LABEL)
+	$(PLOT) benches/plot_yield_scale.py $(RUN) doc/yield_scale.png --run-label $(RUN_LABEL)
 
 clean:
 	rm -rf $(BUILD)
