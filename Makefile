@@ -5,7 +5,7 @@ PYTHON ?= python3
 BUILD := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv
-PACKAGES := numpy scipy matplotlib pytest gdstk cocotb
+PACKAGES := numpy scipy matplotlib pillow pytest gdstk cocotb
 
 .PHONY: all deps cosim bench cosim-smoke test conversion vdsat-table layout extracted layout-picture compensation crossed datasheet-plots clean
 
