@@ -114,7 +114,10 @@ GROWTH_HIGH = 0.1
 # Mismatch runs
 PAIR_INSTANCES = 100
 PREAMP_INSTANCES = 100
-LATCH_INSTANCES = 40
+# Twenty latches: the latch's offset reaches the input divided by the preamp's gain of
+# 14 to 17, under a quarter of the preamp's own, so a 16% sigma error on it moves the
+# comparator's offset by under 1%; forty took 52 CPU seconds a corner
+LATCH_INSTANCES = 20
 LATCH_LEVELS_V = (-45e-3, -27e-3, -15e-3, -5e-3, 5e-3, 15e-3, 27e-3, 45e-3)
 LATCH_PERIOD_S = 4e-9
 LATCH_HIGH_S = 1e-9

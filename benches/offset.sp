@@ -41,6 +41,9 @@ rsource vset vin 75
 * Ideal place of the transition
 bideal videal 0 v = {vrefn} + 28*({vrefp} - {vrefn})/64
 
+* Stop 0.8 ns after the last level is set (falling edge at 80 ns, 0.3 ns late copy,
+* 0.1 ns bridge). A first edge at 1 ns in place of 5 ns would save as much again but
+* moved one of six samples at ss_hot by 3/16 LSB, so the start stays.
 * Let steps grow to 0.5 ns between edges, as the conversion deck does: six samples at
 * ss_hot found the same levels as with 0.2 ns in 5% less CPU time.
 * Use reltol 1e-3: at tt the nominal run found the same level as with 1e-4 (-1.5137 mV)
@@ -50,11 +53,11 @@ bideal videal 0 v = {vrefn} + 28*({vrefp} - {vrefn})/64
 .control
 set num_threads=1
 save vset videal aok adone v(vin) v(fine12) v(clk)
-tran 500p 85n
-meas tran vfinal find v(vset) at=84n
-meas tran okfinal find v(aok) at=84n
-meas tran donefinal find v(adone) at=84n
-meas tran videalfinal find v(videal) at=84n
+tran 500p 81n
+meas tran vfinal find v(vset) at=80.8n
+meas tran okfinal find v(aok) at=80.8n
+meas tran donefinal find v(adone) at=80.8n
+meas tran videalfinal find v(videal) at=80.8n
 let vos = (vfinal - videalfinal)*1000
 if (okfinal > 0.5) & (donefinal > 0.5)
   echo "vos_mv = $&vos"

@@ -277,7 +277,7 @@ tt. The source column says what was simulated:
 
 The model's mismatch sigmas come from short runs of many separate instances of
 one device group in one netlist, with the kit's mismatch sections of the same
-corner in place of the plain ones (40 to 100 instances a group, fixed seed).
+corner in place of the plain ones (20 latches, 100 of every other group, fixed seed).
 The comparator noise and the clock jitter come from .noise in the tracking
 state and are estimates: ngspice has no periodic noise analysis.
 
@@ -334,7 +334,59 @@ Encoder
 Plots
 -----
 
-@PLOTS@
+Each plot is drawn by a committed script from the run folders of run A
+(``make datasheet-plots RUN=build/signoff/ditvane RUN_LABEL=commit``, about
+3.5 CPU minutes, outside CI); the model plots rerun the model on the
+parameters that each model bench kept in its folder. Titles name the source
+and the run.
+
+.. image:: conversion_tt.png
+   :width: 600
+
+Codes against input on the conversion ramp at tt, transistors with the folders
+extracted (``benches/plot_conversion.py``, ``make conversion``).
+
+.. image:: folding_tt.png
+   :width: 600
+
+The sixteen folding signals at the comparator inputs, DC sweep at tt,
+transistors with the folders extracted (``benches/plot_folding.py``). They
+peak at about 8 mV, and the worst ring crossing lies 0.27 LSB from its
+transition.
+
+.. image:: dnl_inl_tt.png
+   :width: 600
+
+.. image:: dnl_inl_slow.png
+   :width: 600
+
+DNL and INL of the median instance (by SNDR at 30 MHz) at tt and at the slow
+corner of lower yield, static, with one sigma of every transition over the
+1,000 instances as a band (model, ``benches/plot_linearity.py``). At tt the
+median instance has two missing codes, a worst INL of -2.4 LSB and
+transitions that spread by 1.0 to 1.2 LSB.
+
+.. image:: sndr_frequency.png
+   :width: 600
+
+SNDR against input frequency at the five corners, median instance and the
+instance without mismatch, coherent sines at -0.5 dBFS over 4,096 samples
+(model, ``benches/plot_sndr_frequency.py``).
+
+.. image:: yield_scale.png
+   :width: 600
+
+Yield of the 1,000 instances against a factor on every offset and error, with
+the 97% line (model, ``benches/plot_yield_scale.py``). The factor at which
+each corner reaches 97% is the model bench's sigma_scale_97: 0.73 at ss_cold,
+0.30 at ss_hot.
+
+.. image:: folders_layout.png
+   :width: 600
+
+The drawn folders, 501 um by 123 um (``layout/folders.py``, ``make
+layout-picture``), clean in DRC and matching their schematic in LVS
+(``signoff/folders.toml``, run A).
 
 How the figures are made
 ------------------------

@@ -45,5 +45,5 @@ export CTS_BUF_DISTANCE = 100
 # Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Limit the threads for the shared CI machine
-export NUM_CORES = 2
+# Run on one thread: two took 218 CPU seconds against 198 for the same result
+export NUM_CORES = 1
