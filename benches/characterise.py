@@ -114,10 +114,7 @@ GROWTH_HIGH = 0.1
 # Mismatch runs
 PAIR_INSTANCES = 100
 PREAMP_INSTANCES = 100
-# Twenty latches: the latch's offset reaches the input divided by the preamp's gain of
-# 14 to 17, under a quarter of the preamp's own, so a 16% sigma error on it moves the
-# comparator's offset by under 1%; forty took 52 CPU seconds a corner
-LATCH_INSTANCES = 20
+LATCH_INSTANCES = 40
 LATCH_LEVELS_V = (-45e-3, -27e-3, -15e-3, -5e-3, 5e-3, 15e-3, 27e-3, 45e-3)
 LATCH_PERIOD_S = 4e-9
 LATCH_HIGH_S = 1e-9
@@ -922,15 +919,8 @@ def check_rising(vin, name):
         raise CharacteriseError(f"{name}: VIN grid does not rise")
 
 
-def read_feedforward(path, vin, frequency):
-    """Return the real part (A/V) and capacitance (F), both [4][len(vin)], of a record.
-
-    The record holds one row of FEEDFORWARD_NAMES for each VIN, each under its own line of
-    names, output j being d(I_jN - I_jP)/dVIN. Every row must sit at frequency and the rows'
-    VIN must be the grid vin, in its order.
-    """
-    check_rising(vin, "feedforward table")
-    vin = np.asarray(vin, dtype=float)
+def read_feedforward_rows(path):
+    """Return the rows of a feedforward record, each a list of FEEDFORWARD_NAMES' values."""
     if not os.path.isfile(path):
         raise CharacteriseError(f"{path}: no such file")
     rows = []
@@ -952,6 +942,14 @@ def read_feedforward(path, vin, frequency):
             if not all(math.isfinite(value) for value in values):
                 raise CharacteriseError(f"{path}:{number}: value is not finite")
             rows.append(values)
+    return rows
+
+
+def feedforward_table(rows, path, vin, frequency):
+    """Return the real part (A/V) and capacitance (F), both [4][len(vin)], of rows at one
+    frequency, whose VIN must be the grid vin, in its order."""
+    check_rising(vin, "feedforward table")
+    vin = np.asarray(vin, dtype=float)
     if len(rows) != vin.size:
         raise CharacteriseError(f"{path}: {len(rows)} rows for {vin.size} VIN values")
     table = np.array(rows)
@@ -962,6 +960,28 @@ def read_feedforward(path, vin, frequency):
     response = table[:, 2::2] + 1j * table[:, 3::2]
     omega = 2 * math.pi * frequency
     return response.real.T.copy(), (response.imag / omega).T.copy()
+
+
+def read_feedforward(path, vin, frequency):
+    """Return the real part (A/V) and capacitance (F), both [4][len(vin)], of a record.
+
+    The record holds one row of FEEDFORWARD_NAMES for each VIN, each under its own line of
+    names, output j being d(I_jN - I_jP)/dVIN. Every row must sit at frequency and the rows'
+    VIN must be the grid vin, in its order.
+    """
+    return feedforward_table(read_feedforward_rows(path), path, vin, frequency)
+
+
+def read_feedforward_pair(path, vin, low_frequency, frequency):
+    """Return read_feedforward's two tables, at low_frequency and at frequency, of a record
+    that holds for each VIN three rows: at low_frequency, at their mean and at frequency."""
+    rows = read_feedforward_rows(path)
+    if len(rows) % 3:
+        raise CharacteriseError(f"{path}: {len(rows)} rows, not three for each VIN")
+    low = feedforward_table(rows[0::3], path, vin, low_frequency)
+    feedforward_table(rows[1::3], path, vin, (low_frequency + frequency) / 2)
+    high = feedforward_table(rows[2::3], path, vin, frequency)
+    return low, high
 
 
 def fold_slope(vin, centers, widths, signs, amplitude):
@@ -1017,15 +1037,13 @@ def simulate_feedforward(simulator, corner, columns, position):
         "COLUMNS": " ".join(FEEDFORWARD_NAMES[1:]),
     }
 
-    # Remove old records: each VIN appends its rows
+    # Remove the old record: each VIN appends its rows
     record = os.path.join(simulator.folder, "feedforward.txt")
-    low_record = os.path.join(simulator.folder, "feedforward_low.txt")
-    for path in (record, low_record):
-        if os.path.exists(path):
-            os.remove(path)
+    if os.path.exists(record):
+        os.remove(record)
     simulator.run("feedforward", values)
-    real, capacitance = read_feedforward(record, vin, FEEDFORWARD_FREQUENCY)
-    low_real, _ = read_feedforward(low_record, vin, FEEDFORWARD_LOW_FREQUENCY)
+    (low_real, _), (real, capacitance) = read_feedforward_pair(
+        record, vin, FEEDFORWARD_LOW_FREQUENCY, FEEDFORWARD_FREQUENCY)
     second = second_order(low_real, real, FEEDFORWARD_LOW_FREQUENCY, FEEDFORWARD_FREQUENCY)
     return vin, real, capacitance, second
 

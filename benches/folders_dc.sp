@@ -24,6 +24,8 @@ xinterp F0P F0N F1P F1N F2P F2N F3P F3N
 + F0P F0N S1P S1N S2P S2N S3P S3N F1P F1N S5P S5N S6P S6N S7P S7N
 + F2P F2N S9P S9N S10P S10N S11P S11N F3P F3N S13P S13N S14P S14N S15P S15N 0 interp
 
+* Use KLU: at tt and ff_hot it gave the same crossings as the Sparse solver in less time
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

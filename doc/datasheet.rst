@@ -277,7 +277,7 @@ tt. The source column says what was simulated:
 
 The model's mismatch sigmas come from short runs of many separate instances of
 one device group in one netlist, with the kit's mismatch sections of the same
-corner in place of the plain ones (20 latches, 100 of every other group, fixed seed).
+corner in place of the plain ones (40 latches, 100 of every other group, fixed seed).
 The comparator noise and the clock jitter come from .noise in the tracking
 state and are estimates: ngspice has no periodic noise analysis.
 
@@ -329,7 +329,65 @@ Unmet rows
 Encoder
 -------
 
-@ENCODER@
+The encoder (``rtl/encoder.sv``) is synthesised and placed and routed by the
+stock OpenROAD flow on sg13g2_stdcell at 100 MHz (``flow/encoder/``, bench
+``encoder_flow``, run A). Its constraints budget the ports from a clock edge at
+its clk pin, which is the clock buffer's output CLK that the comparators share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 22 30
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing, antenna and DRC violations (the kit's DRC deck without its
+       chip density rules)
+     - @ENC_VIOLATIONS@
+     - 0, met
+   * - Worst slack, slow Liberty (1.08 V, 125 C), 5% derate
+     - @ENC_SLOW@ ns (hold); setup @ENC_SLOW_SETUP@ ns
+     - 0, met
+   * - Worst slack, fast Liberty (1.32 V, -40 C), 5% derate
+     - @ENC_FAST@ ns (hold)
+     - 0, met
+   * - Power at the typical corner on the conversion ramp's activity
+     - @ENC_POWER@ mW
+     - with the core, 8 mW at tt
+   * - Cell area, cells
+     - 4,008 um2, 313 cells
+     -
+   * - Die, core
+     - 141 um by 141 um, 101 um by 101 um inside the power ring
+     -
+   * - Self-checking bench failures, unknown output bits after reset
+     - 0, 0
+     - 0, met
+
+.. list-table:: Port budgets
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Ports
+     - Budget from the rising clk edge
+     - Reason
+   * - fine[15:0], coarse[2:0]
+     - 0 to 4 ns
+     - the comparators decide on the rising edge (0.87 ns at most in the
+       comparator bench at ss_hot with 1 mV inputs) and hold until the next;
+       the encoder samples them on the falling edge
+   * - rst_n
+     - 0 to 2 ns
+     - released by a register on the rising edge
+   * - code[5:0], ovr, unr
+     - 0 to 5 ns
+     - half a period for the receiving logic's wires and setup, 10 fF each
+
+The power figure comes from an Icarus run of the routed netlist on the ideal
+comparator bits of the conversion ramp, read into OpenSTA as a VCD; the netlist
+has no delays there, so glitches are not counted. The bench ``encoder`` checks
+the RTL against the bit-true model in Icarus 13 and reads every output bit
+after reset with all other inputs unknown.
 
 Plots
 -----

@@ -386,6 +386,54 @@ def test_feedforward_record_missing_or_garbled_fails(tmp_path):
         characterise.read_feedforward(path, vin, 30e6)
 
 
+def feedforward_triples(path, vin, real_by_frequency, frequencies=(1e6, 15.5e6, 30e6)):
+    """Write the record of one AC run of three points for each VIN: names, then three rows"""
+    names = characterise.FEEDFORWARD_NAMES
+    lines = []
+    for index, value in enumerate(vin):
+        lines.append(" ".join(names))
+        for frequency, real in zip(frequencies, real_by_frequency):
+            row = [frequency, value]
+            for j in range(4):
+                row += [real[j][index], 2 * np.pi * frequency * 1e-13 * (j + 1)]
+            lines.append(" ".join(f"{number:.10e}" for number in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_feedforward_triples_split_by_frequency(tmp_path):
+    print("splitting rows at 1, 15.5 and 30 MHz for two VIN values into the low and high tables")
+    vin = [0.60, 0.605]
+    low = [[1e-4, 2e-4], [3e-4, 4e-4], [5e-4, 6e-4], [7e-4, 8e-4]]
+    middle = [[0.0, 0.0] for _ in range(4)]
+    high = [[-1e-4, -2e-4], [-3e-4, -4e-4], [-5e-4, -6e-4], [-7e-4, -8e-4]]
+    path = tmp_path / "feedforward.txt"
+    feedforward_triples(path, vin, (low, middle, high))
+    (low_real, low_capacitance), (high_real, high_capacitance) = \
+        characterise.read_feedforward_pair(path, vin, 1e6, 30e6)
+    assert low_real == pytest.approx(np.array(low), abs=1e-12)
+    assert high_real == pytest.approx(np.array(high), abs=1e-12)
+    assert high_capacitance[:, 0] == pytest.approx([1e-13, 2e-13, 3e-13, 4e-13], rel=1e-9)
+    assert low_capacitance[:, 1] == pytest.approx([1e-13, 2e-13, 3e-13, 4e-13], rel=1e-9)
+
+
+def test_feedforward_triples_missing_or_swapped_fail(tmp_path):
+    print("checking a lost row, swapped low and high rows and a wrong middle frequency")
+    vin = [0.60, 0.605]
+    table = [[1e-4, 2e-4] for _ in range(4)]
+    path = tmp_path / "feedforward.txt"
+    feedforward_triples(path, vin, (table, table, table))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(CharacteriseError, match="not three"):
+        characterise.read_feedforward_pair(path, vin, 1e6, 30e6)
+    feedforward_triples(path, vin, (table, table, table), frequencies=(30e6, 15.5e6, 1e6))
+    with pytest.raises(CharacteriseError, match="not at"):
+        characterise.read_feedforward_pair(path, vin, 1e6, 30e6)
+    feedforward_triples(path, vin, (table, table, table), frequencies=(1e6, 10e6, 30e6))
+    with pytest.raises(CharacteriseError, match="not at"):
+        characterise.read_feedforward_pair(path, vin, 1e6, 30e6)
+
+
 def test_vin_grid_must_rise(tmp_path):
     print("checking that a grid that falls or stands still fails")
     grid = characterise.feedforward_grid()

@@ -40,7 +40,7 @@ xaverage p0 n0 p1 n1 p2 n2 p3 n3 p4 n4 p5 n5 p6 n6 p7 n7 p8 n8 p9 n9 p10 n10 p11
 * Without it the operating point needs gmin stepping through the averaging ring
 .nodeset @NODESET@
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -2,7 +2,7 @@ Folders for the model: feedforward from VIN into the held folder outputs
 * Ladder, folders and compensation cell wired as the core, bias from the bias cell, the
 * references and VIN driven by ideal sources. Each folder output is held by an ideal source
 * at its DC voltage at mid-range, so that the current each folder draws from its two holding
-* sources against VIN is its own, with no ring and no node pole. One AC point at
+* sources against VIN is its own, with no ring and no node pole. An AC point at
 * @FREQUENCY@ Hz for each VIN gives the folder's transconductance (real part) and the charge
 * it passes from VIN into its outputs (imaginary part): the pairs' common-source nodes,
 * their gate capacitance, the attenuator's RC, the taps below VREFN and the compensation.
@@ -34,7 +34,7 @@ xcompensation VIN F0P F0N F1P F1N F2P F2N F3P F3N compensation
 * about six times the CPU time
 .nodeset @NODESET@
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,22 +43,17 @@ set wr_vecnames
 set appendwrite
 save @SAVE@
 
-* Step VIN and run one AC point at each
+* Step VIN and run the low and the high frequency at each, on one operating point
 * The branch current of a holding source is the current it takes in from its node, so
-* I_jN - I_jP of the currents the folder draws is i(vholdjP) - i(vholdjN)
+* I_jN - I_jP of the currents the folder draws is i(vholdjP) - i(vholdjN). ngspice's
+* "lin 2" gives one point only, so each VIN adds three rows: the low frequency, their
+* mean and the high frequency.
 foreach vin_value @VIN_VALUES@
 alter vin dc = $vin_value
-ac lin 1 @FREQUENCY@ @FREQUENCY@
-let vin_dc = $vin_value
+ac lin 3 @LOW_FREQUENCY@ @FREQUENCY@
+let vin_dc = 0 * real(frequency) + $vin_value
 @DIFFERENCES@
 wrdata feedforward.txt @COLUMNS@
-destroy
-
-* Repeat at a low frequency for the real part's fall
-ac lin 1 @LOW_FREQUENCY@ @LOW_FREQUENCY@
-let vin_dc = $vin_value
-@DIFFERENCES@
-wrdata feedforward_low.txt @COLUMNS@
 destroy
 end
 .endc

@@ -27,7 +27,7 @@ xcore VIN refp_source refn_source clkin ibias fine0 fine1 fine2 fine3 fine4 fine
 * Current into F3P out of F3N, for the impedance alone
 iinject xcore.F3N xcore.F3P dc 0 ac 0
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -47,7 +47,7 @@ xtailbottom tailmiddle VBN 0 0 @TAIL_BOTTOM@
 eload loadend 0 F3P 0 1
 xloadcopy vdd loadend 0 @LOAD@
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale

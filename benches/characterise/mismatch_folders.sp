@@ -20,7 +20,7 @@ vloadend loadend 0 @LOAD_END@
 * Separate instances
 @INSTANCES@
 
-.options reltol=1e-3
+.options reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale

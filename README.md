@@ -155,6 +155,8 @@ reason is written beside it.
 | `model` | yield_pct, sndr_30mhz_db, sndr_49mhz_db, offset_n28_mv, sigma_scale_97 | the model's 1,000 instances at the corner, from block simulations and mismatch runs there |
 | `model_nominal` | sndr_30mhz_nominal_db, sndr_49mhz_nominal_db | the model's instance without mismatch, from the nominal block simulations |
 | `folder_impedance` | node_ohm, node_pole_hz, gm_dc_us, gm_300mhz, gm_600mhz | folder 3's node impedance and transconductance against frequency; no row reads it |
+| `encoder` | failures, reset_unknown_bits | cocotb bench on `rtl/encoder.sv` in Icarus 13 against the bit-true model: both sides of every transition, bubbles at every segment edge and swapped neighbours, both range ends, coarse errors up to half a segment, the one-cycle latency and 4,000 seeded random words and inputs; then a reset test that reads the outputs with reset low and every other input unknown |
+| `encoder_flow` | violations, slack_slow_ns, slack_fast_ns, power_mw | the stock OpenROAD flow on sg13g2_stdcell (`flow/encoder/`), the kit's DRC deck on its GDS, OpenSTA one Liberty corner at a time with a 5% derate, and power at the typical corner from an Icarus run of the routed netlist on the conversion ramp |
 | `comparator`, `comparator_offset`, `avgring`, `clkbuf`, `encoder_cosim` | block figures | block benches for design work; no row reads them |
 
 The design review and its tests are in the guide Design review, and the design
