@@ -4,89 +4,137 @@ CI time
 The whole of ``.ci/run`` (user plus system time of ``time .ci/run``) may use
 at most 12 times the CPU time of one ``conversion`` run at tt alone on the same
 machine. Machines differ in speed, so the budget is a ratio: on a two-core
-machine it finishes inside the 120 minutes of a CI run. These are the measured
-times; each figure names its run, and CPU times grow by up to a quarter when
-every core is busy, so the load beside each run is given.
+machine it finishes inside the 120 minutes of a CI run. This machine's speed
+drifts too (the same conversion run took 13.1 CPU minutes in one session and
+16.8 in the next), so each ratio below sets a CI run beside a solo run made
+right after it, nothing else running.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 25 35
+   :widths: 34 22 22 22
 
-   * - Run
-     - CPU time
-     - How it was measured
-   * - One ``conversion`` run at tt alone: the ramp, then the model's block
-       simulations and its instance without mismatch
-     - 13.1 minutes (781.2 s user, 2.8 s system)
-     - ``/usr/bin/time`` around ``signoff sim ... conversion --corner tt`` on a
-       clean clone of commit 586f5be, nothing else on the machine
-   * - ``.ci/run`` as a whole
-     - 156.4 minutes (155.3 user, 1.1 system), 22.6 minutes of wall time
-     - ``time .ci/run`` on a clean clone of commit 586f5be with an empty HOME
-       and a copy of the shared folder beside it, nothing else on the machine
-   * - Ratio
-     - 11.97 of the 12 allowed
-     -
-   * - ``.ci/run`` of the final commit
-     - @FINAL@
-     - the same, on a clean clone of the final commit
+   * - Commit
+     - ``.ci/run``, CPU minutes
+     - Conversion at tt alone, CPU minutes
+     - Ratio
+   * - 4b45144 (this landing)
+     - 198.5 (196.9 user, 1.7 system), 31.7 minutes of wall time
+     - 18.0 (1078.1 s user, 3.8 s system)
+     - 11.01
+   * - 61b00b5, with the encoder's bench, flow and faults
+     - 204.4 (202.8 user, 1.6 system), 31.5 minutes of wall time
+     - 16.8 (1003.3 s user, 3.5 s system)
+     - 12.18, over the budget
+   * - 586f5be, before the encoder's bench, flow and faults
+     - 156.4 (155.3 user, 1.1 system), 22.6 minutes of wall time
+     - 13.1 (781.2 s user, 2.8 s system)
+     - 11.97
 
-Where the time goes. The model's figures are its scripts' own CPU counts in the
-same CI run; the others were measured as each row says.
+Each CI run is ``time .ci/run`` on a clean clone with an empty HOME and a copy
+of the shared folder beside it; each solo run is ``/usr/bin/time`` around
+``signoff sim signoff/ditvane.toml conversion --corner tt`` in that clone after
+its CI run ended.
+
+Where the time goes
+-------------------
+
+CPU times of one run each, from the benches' own counts in the CI run of
+commit 4b45144 unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 28 16 56
 
    * - Bench
      - Runs
      - CPU time a run
    * - ``conversion``
      - 5 corners
-     - 13.1 minutes alone (above); of it the model's nominal block
-       simulations 30 s and the model itself under a second
+     - 18.0 minutes alone (above); of it the model's nominal block
+       simulations 25 to 50 s
    * - ``offset``
      - 60 samples
-     - 64 s: six samples at ss_hot, three at a time, took 383 s (``signoff
-       sim ... offset --samples 6``); a run of 1 ns took 12 s, so about 9 s a
-       sample goes to reading the netlist with its mismatch sections before
-       the analysis starts
+     - about 65 s: three samples at ss_hot took 195 s with KLU against 213 s
+       with the Sparse solver (``signoff sim ... offset --samples 3``, three
+       at a time); about 9 s a sample go to reading the netlist with its
+       mismatch sections
    * - ``model``
      - 5 corners
-     - about 100 s: nominal block simulations 26 s, mismatch runs 54 s (the
-       latch transient 39 s), the Monte Carlo 17 to 27 s
+     - about 2 minutes: nominal block simulations 26 s, mismatch runs 68 s (the
+       latch transient 48 s), the Monte Carlo 22 to 27 s (tt)
    * - ``model_nominal``
      - 5 corners
-     - about 30 s, nearly all block simulations
+     - 25 to 50 s, nearly all block simulations
    * - ``sine_crossings``
      - 2 corners
-     - about 2 minutes: the transistor transient about 90 s (wall time of a
-       run alone), the model's block simulations 31 s
+     - about 2 minutes: the transistor transient and the model's block
+       simulations
+   * - ``encoder_flow``
+     - once
+     - 198 s alone (178.4 s user, 19.1 s system); two threads took 218 s
+       for the same result
+   * - ``encoder``
+     - once
+     - 10 s
    * - ``folders_dc``, ``headroom``, ``folder_ac``
      - 5, 2 and 1
-     - about 30 s each (wall time of a run alone)
+     - 31.5 s (folders_dc at tt), 18.9 s (headroom at ss_hot) and 35.8 s
+       (folder_ac at ss_hot), each alone through ``signoff sim``
    * - faults
-     - 96 s of wall time
-     - ``long_ring_segment`` reruns folders_dc at five corners;
-       ``swapped_folder_taps`` is not run while its row misses
+     - 138 s of wall time in ``signoff/ditvane.toml``, 22 s in
+       ``signoff/folders.toml``
+     - ``long_ring_segment`` reruns folders_dc at five corners,
+       ``uninverted_wrap`` the encoder bench and ``reference_gate_on_vin``
+       the layout and LVS; ``swapped_folder_taps`` is not run while its row
+       misses
    * - ``signoff/folders.toml``
      - DRC, LVS, PEX, folder_ac
-     - 73 s (wall time of the whole run)
+     - about 2 minutes of wall time for the whole run
    * - ``make test``, ``make layout extracted``
      - once
-     - 55 s of tests and 61 s of layout and extraction (wall time)
+     - about 90 s of tests and 60 s of layout and extraction (wall time)
 
-Four settings keep the budget. One ramp serves the codes, the power and the
-agreement, so the agreement adds the model's short block simulations to each
-conversion run and no ramp of its own. The offset search takes eight decisions
-with its bracket check folded in, 85 ns against 123 ns, and lets its steps grow
-to 0.5 ns between clock edges, as the conversion deck does. The model's
-mismatch runs are DC runs of many instances and one short transient of the
-latches. The faults sit on the short benches folders_dc and model_nominal.
-The extracted folders are simulated with their parallel fingers merged into
-``m`` devices, and the long decks use gear steps, reltol 1e-3 and the Sparse
-solver; trapezoidal steps took 0.69 of gear's CPU time but stopped four offset
-runs with 'timestep too small'.
+Settings that keep the budget
+-----------------------------
 
-On a machine of 2 cores the same CI would take about 80 minutes of wall time,
-inside the 120 minutes that a CI run may take.
+One ramp serves the codes, the power and the agreement, so the agreement adds
+the model's short block simulations to each conversion run and no ramp of its
+own. The offset search takes eight decisions with its bracket check folded in,
+lets its steps grow to 0.5 ns between clock edges, stops 0.8 ns after its last
+level is set (81 ns) and runs on KLU. The model's mismatch runs are DC runs of
+many instances and one short transient of forty latches. The model's DC and AC
+block simulations and folders_dc run on KLU, and each feedforward point takes
+its low and high frequency from one operating point; on the nominal block
+simulations at tt that took 31 s against 44 s, with every parameter within
+1.4e-6 of the old one and the same SNDR. The encoder's flow runs on one
+thread. The faults sit on short benches. The extracted folders are simulated
+with their parallel fingers merged into ``m`` devices, and the long decks use
+gear steps and reltol 1e-3.
+
+Tried and not kept:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Change
+     - Why it was dropped
+   * - Twenty latches in place of forty in the model's mismatch runs
+     - The latch sigma read 9.08 mV in place of 9.88 mV at ss_cold, and the
+       yield moved from 81.2% to 83.7% (CI run of commit 61b00b5): the latch's
+       offset is not averaged by the ring, so its estimate matters more than
+       its size suggests.
+   * - First clock edge of the offset search at 1 ns in place of 5 ns
+     - One of six samples at ss_hot moved by 3/16 LSB.
+   * - Trapezoidal steps in the long decks
+     - 0.69 of gear's CPU time, but four offset runs stopped with 'timestep
+       too small'.
+   * - KLU on the clock transient of the model's block simulations
+     - It moved the aperture delay by 1.8%; the transient keeps the Sparse
+       solver.
+   * - Lower placement density in the encoder's flow (0.30, 0.38)
+     - No CPU saved against 0.45.
+
+On a machine of 2 cores at this machine's speed the same CI would take about
+100 minutes of wall time with both cores busy, inside the 120 minutes that a
+CI run may take.

@@ -31,8 +31,8 @@ Ports
      - single-ended input, 0.65 V to 1.05 V, from a 75 ohm source
    * - VREFP, VREFN
      - in
-     - ladder ends, 1.05 V and 0.65 V; the ladder is 394 ohm (tt), so the
-       reference sources 1.0 mA
+     - ladder ends, 1.05 V and 0.65 V; the ladder is 394 ohm between them
+       (tt), and VREFP sources 1.0 mA
    * - CLKIN
      - in
      - 100 MHz clock, 50 ohm source, 50 ps edges
@@ -104,7 +104,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one ``.ci/run`` on a clean clone of commit
-@RUN@ (run A) unless its row names another run. Corners are tt (1.2 V, 27 C),
+4b45144 (run A) unless its row names another run. Corners are tt (1.2 V, 27 C),
 ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C) and ff_hot
 (1.32 V, 85 C), with rppd at wcs on the slow corners and bcs on the fast ones.
 Min and max are over the five corners where the row ran at all five, typ is
@@ -164,11 +164,11 @@ tt. The source column says what was simulated:
      - 8 at tt, met
    * - Encoder power at the ramp's activity
      -
-     - @ENC_POWER@
+     - 0.244
      -
      - mW
      - flow, tt
-     - with the core, 8 at tt: @POWER_SUM@
+     - with the core, 8 at tt: 7.06, met
    * - Folder 3 bandwidth, ss_hot
      -
      - 699
@@ -251,18 +251,25 @@ tt. The source column says what was simulated:
      - 164
      - 218
      - uV rms
-     - .noise, estimate
+     - schematic, .noise, estimate
+     -
+   * - Clock jitter at the sampling instant
+     -
+     - 0.14
+     -
+     - ps rms
+     - schematic, .noise, estimate
      -
    * - Encoder setup and hold slack, slow and fast Liberty, 5% derate
-     - @ENC_SLACK_MIN@
+     - 0.296
      -
      -
      - ns
      - flow
-     - 0, @ENC_SLACK_STATUS@
+     - 0, met
    * - Encoder area
      -
-     - @ENC_AREA@
+     - 4,008
      -
      - um2
      - flow
@@ -307,7 +314,7 @@ Unmet rows
    * - SNDR at 30 MHz
      - 33 dB
      - 26.3 dB at ss_cold, worst 20.4 dB at ff_hot
-     - Offsets cost 3 to 11 dB, and even the instance without mismatch
+     - Offsets cost 5.5 to 11 dB, and even the instance without mismatch
        misses at three corners.
    * - SNDR at 30 MHz without mismatch (project row)
      - 33 dB
@@ -343,16 +350,16 @@ its clk pin, which is the clock buffer's output CLK that the comparators share.
      - Limit
    * - Routing, antenna and DRC violations (the kit's DRC deck without its
        chip density rules)
-     - @ENC_VIOLATIONS@
+     - 0
      - 0, met
    * - Worst slack, slow Liberty (1.08 V, 125 C), 5% derate
-     - @ENC_SLOW@ ns (hold); setup @ENC_SLOW_SETUP@ ns
+     - 0.704 ns (hold); setup 0.764 ns
      - 0, met
    * - Worst slack, fast Liberty (1.32 V, -40 C), 5% derate
-     - @ENC_FAST@ ns (hold)
+     - 0.296 ns (hold)
      - 0, met
    * - Power at the typical corner on the conversion ramp's activity
-     - @ENC_POWER@ mW
+     - 0.244 mW
      - with the core, 8 mW at tt
    * - Cell area, cells
      - 4,008 um2, 313 cells
@@ -392,17 +399,18 @@ after reset with all other inputs unknown.
 Plots
 -----
 
-Each plot is drawn by a committed script from the run folders of run A
-(``make datasheet-plots RUN=build/signoff/ditvane RUN_LABEL=commit``, about
-3.5 CPU minutes, outside CI); the model plots rerun the model on the
-parameters that each model bench kept in its folder. Titles name the source
-and the run.
+Each plot but the layout is drawn by a committed script from the run folders
+of run A (``make datasheet-plots RUN=build/signoff/ditvane RUN_LABEL=commit``,
+about 3.5 CPU minutes, outside CI, and ``benches/plot_conversion.py`` for the
+codes); the model plots rerun the model on the parameters that each model
+bench kept in its folder. Titles or captions name the source and the run.
 
 .. image:: conversion_tt.png
    :width: 600
 
 Codes against input on the conversion ramp at tt, transistors with the folders
-extracted (``benches/plot_conversion.py``, ``make conversion``).
+extracted, run A (``benches/plot_conversion.py``; ``make conversion`` draws it
+from a run of its own).
 
 .. image:: folding_tt.png
    :width: 600

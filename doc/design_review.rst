@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, and a second reading of
 the plan added three cases (R1 to R3). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it with its result. Figures
 are from ``signoff run`` inside ``.ci/run`` on a clean clone of commit
-586f5be, with the folders extracted and every other block from its schematic,
+4b45144 (the run of the guide CI time), with the folders extracted and every other block from its schematic,
 unless a row says otherwise. "Not built yet" means that the part that would
 carry the test does not exist, and the item is listed in ``signoff/pending``.
 
@@ -74,10 +74,12 @@ Findings of the first review
    * - DR6
      - The encoder draws nothing in d_cosim, so the power row misses it.
      - major
-     - A project row on ``conversion.power_mw`` with 8 mW less the encoder's
-       OpenROAD power.
-     - Not built yet: the encoder flow gives that term. The decoder's power
-       test fails when a current term is dropped (``tests/test_measure.py``).
+     - A goal on the sum of ``conversion.power_mw`` at tt and the encoder's
+       power after the stock OpenROAD flow, at most 8 mW.
+     - ``encoder_flow``: 0.244 mW at the typical corner on the conversion
+       ramp's activity; goal power_with_encoder_mw 7.06 mW with the core's
+       6.81 mW, met. The decoder's power test fails when a current term is
+       dropped (``tests/test_measure.py``).
    * - DR7
      - A 400 ohm ladder passes 0.6 to 0.8 LSB of feedthrough at 30 MHz.
      - major
@@ -346,7 +348,8 @@ Findings of the review of the closed corners and the drawn folders
        bench of its own; the model's mismatch runs are DC runs and one short
        latch transient; faults on short rows; the offset search in eight
        decisions within 85 ns.
-     - The guide CI time: 156.4 CPU minutes for ``.ci/run`` against 13.1 for one conversion run alone, 11.97 times.
+     - The guide CI time: 198.5 CPU minutes for ``.ci/run`` against 18.0
+       for one conversion run alone, 11.01 times (commit 4b45144).
    * - DR30
      - The fine signals fold from about n = -40 to 92, but the coarse
        thermometer stops at c = 0 below T16 and c = 3 above T48, so 0.575 V
@@ -389,5 +392,6 @@ Findings of the review of the closed corners and the drawn folders
      - ``model``: transition 28 spreads by 10.5 mV at ss_hot and 5.24 mV at ss_cold against the offset
        row's 8.10 mV and 3.60 mV from 30 samples (11.3 mV and 5.44 mV in
        the run of commit 6f44e26, before the attenuator and the compensation
-       changed the draws; a 30-sample sigma is good to about 13%);
-       sigma_scale_97 0.73 at ss_cold.
+       changed the draws; a 30-sample sigma is good to about 13%); 18
+       samples at ss_hot drawn with signoff's seed 2 read 11.9 mV, so the
+       30 samples of the row drew low; sigma_scale_97 0.73 at ss_cold.

@@ -125,8 +125,9 @@ crossings (results below and in the README).
 Results
 -------
 
-From ``signoff run`` inside ``.ci/run`` on a clean clone of commit 586f5be,
-folders extracted:
+From ``signoff run`` inside ``.ci/run`` on a clean clone of commit 4b45144,
+folders extracted (the run of the guide CI time; the run of commit 586f5be gave
+the same figures):
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +189,9 @@ holds every crossing within 0.02 LSB. The sine is harder: the model misses by
 model_sine_agreement). Its offset spread lies 30% (ss_hot) and 46% (ss_cold) above the transistor
 row's 30 samples in this run, where the run of commit 6f44e26, with other
 draws, read 11.3 mV and 5.44 mV against the model's 10.8 mV and 5.17 mV; a
-30-sample sigma is good to about 13%. Yield and SNDR
+30-sample sigma is good to about 13%; 18 samples at ss_hot drawn with
+signoff's seed 2 (``signoff sim ... offset --seed 2`` on commit f85d2d0, stopped
+after 18 of 30) read 11.9 mV, so the row's 30 samples drew low and the model's
+mismatch part stands. Yield and SNDR
 miss for the offsets, and the nominal SNDR misses at three corners for the
 folders' dynamic error on a slewing input (failure note tail_charge).

@@ -9,6 +9,10 @@ coarse comparators find the segment, and a SystemVerilog encoder merges them int
 the output code one clock cycle later. There is no track-and-hold: the
 comparators sample the continuous folding signals.
 
+If you integrate Ditvane, read the datasheet (`doc/datasheet.rst`): ports,
+timing, the transfer with its overrange bands, the electrical characteristics
+over the five corners, the encoder's figures and the main plots.
+
 ```
               VREFP 1.05 V
                 |
@@ -24,7 +28,7 @@ IBIAS 20 uA --[bias]--VBN ------------------------------------------- folder tai
 ## Results
 
 Every figure below was made by `signoff run` inside `.ci/run` on a clean clone
-of commit 586f5be (22.6 minutes of wall time, exit 0). The folding amplifiers
+of commit 4b45144 (31.7 minutes of wall time, exit 0). The folding amplifiers
 are simulated extracted from their layout (Magic's capacitance, fingers
 merged); every other block is its schematic with estimated wire loads, and the
 routes between blocks are marked estimates in `spice/core.spice`. Rows marked
@@ -38,7 +42,7 @@ on the fast ones.
 |---|---|---|---|---|---|---|---|
 | Missing codes on the ramp | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Largest code error (LSB) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Supply power (mW), ladder included | 8 | 6.81 | | | | | met; the encoder's share is not counted yet |
+| Supply power (mW), ladder included, encoder left out | 8 | 6.81 | | | | | met |
 | Folder 3 bandwidth (MHz) | 600 | | 699 | | | | met, here and in `signoff/folders.toml` |
 | Transition offset sigma (mV), 30 samples | 1.3 | | 8.10 | 3.60 | | | missed after three recorded attempts |
 | Yield, 1,000 instances (%), model | 97 | 23.4 | 1.8 | 81.2 | 30.8 | 0 | missed at ss_cold, the row's corner |
@@ -53,7 +57,13 @@ on the fast ones.
 | Codes against their own transitions (samples), project row | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Model against transistors, 30 MHz sine ring crossings (LSB RMS), project row | 0.3 | | 0.307 | 0.211 | | | missed at ss_hot |
 | SNDR at 30 MHz without mismatch (dB), model, project row | 33 | 33.9 | 26.3 | 32.0 | 35.9 | 31.4 | missed at three corners |
-| Encoder bench, reset test and flow | | | | | | | not built yet |
+| Encoder bench failures | 0 | 0 | | | | | met |
+| Encoder output bits unknown after reset | 0 | 0 | | | | | met |
+| Encoder routing and DRC violations (flow) | 0 | 0 | | | | | met |
+| Encoder worst slack, slow Liberty, 5% derate (ns, flow) | 0 | 0.704 | | | | | met |
+| Encoder worst slack, fast Liberty, 5% derate (ns, flow) | 0 | 0.296 | | | | | met |
+| Encoder power on the ramp's activity (mW, flow), stretch | | 0.244 | | | | | recorded |
+| Supply power with the encoder (mW), goal | 8 | 7.06 | | | | | met |
 
 The drawn folders pass the kit's DRC with no error and match their schematic in
 LVS (`signoff/folders.toml`, SIGNOFF PASS in the same CI run); the core is
@@ -65,7 +75,8 @@ which bring every code back at the cold corners, put more current on each load
 and lowered it further. Three recorded attempts (the guide Offset attempts)
 left 11.3 mV and 5.44 mV; this run's 30 samples read 8.10 mV and 3.60 mV,
 where the model's 1,000 instances spread transition 28 by 10.5 mV and
-5.24 mV (a 30-sample sigma is good to about 13%). The yield would reach 97%
+5.24 mV (a 30-sample sigma is good to about 13%; 18 samples at ss_hot with
+another seed read 11.9 mV). The yield would reach 97%
 at ss_cold with every offset and error at 0.73 of its drawn sigma
 (sigma_scale_97, model). Offset trimming is the planned route to the limit.
 
@@ -180,11 +191,33 @@ You can rerun the model on a saved parameter set without the simulations:
 `benches/model_nominal.py`). Each model bench leaves the parameters of its run
 in its folder as `parameters.json`.
 
+## Encoder flow
+
+The encoder goes through the stock OpenROAD flow on sg13g2_stdcell
+(`flow/encoder/`) on a 141 um die at 100 MHz. The `encoder_flow` bench runs the
+flow, then the kit's DRC deck without its chip density rules; it times the
+final layout with its parasitics in OpenSTA one Liberty corner at a time with a
+5% derate, both clock edges, setup and hold, and takes power at the typical
+corner from an Icarus run of the routed netlist on the conversion ramp. The
+power goal adds that power to the conversion bench's at tt (the guide Design
+review, DR6).
+
+| Figure | Value |
+|---|---|
+| Routing, antenna and DRC violations | 0 |
+| Worst slack, slow Liberty (a hold check; worst setup 0.764 ns) | 0.704 ns |
+| Worst slack, fast Liberty (a hold check) | 0.296 ns |
+| Power at typical on the ramp's activity | 0.244 mW |
+| Cell area, cells | 4,008 um2, 313 |
+
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog,
-Verilator, KLayout, Magic and `signoff`, the project's sign-off command.
-`.ci/run` installs the Debian packages that the machine lacks. Two commands do
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13,
+Verilator, KLayout, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, and `signoff`, the project's sign-off command. `.ci/run`
+installs the Debian packages that the machine lacks and stops when one of the
+others is missing (Debian's Icarus is older than 13); the Python packages,
+cocotb among them, come from PyPI. Two commands do
 the rest on a fresh machine:
 
 | Command | What it does |
@@ -201,11 +234,17 @@ Other targets:
 | `make vdsat-table` | sweeps the saturation voltages of the folder devices into `sizing/vdsat.csv` for the headroom bench; run it after any size change |
 | `make compensation` | runs `model_nominal` at the five corners and sweeps the compensation capacitors on the model (`sizing/compensation.py`) |
 | `make crossed` | runs each block's shortest bench at six crossed corners (the guide Crossed corners) |
+| `make datasheet-plots RUN=build/signoff/ditvane RUN_LABEL=commit` | redraws the datasheet's plots in `doc/` from the folders of a finished `signoff run` (about 3.5 CPU minutes); the model plots rerun the model on the parameters each model bench kept |
 
 `.ci/run` builds everything, runs `make test`, draws and extracts the folders,
 and then runs `signoff run` on `signoff/ditvane.toml` (every row of the
 specification, the folders extracted) and on `signoff/folders.toml` (DRC, LVS,
-extraction and the bandwidth row of the drawn folders). The last line of each
+extraction and the bandwidth row of the drawn folders). Each configuration also
+plants its faults in copies of the project: an interpolation segment ten times
+too long (caught by ring_crossings), a folder-1 pair on the wrong tap (aimed at
+sndr_nominal, listed while that row misses), the ring's wrap neighbour taken
+uninverted in the encoder (caught by encoder_bench) and a pair's reference gate
+wired to VIN in the layout (caught by LVS). The last line of each
 run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, each row with its
 reason and best figure.
