@@ -61,7 +61,8 @@ commit 4b45144 unless a row says otherwise.
    * - ``model``
      - 5 corners
      - about 2 minutes: nominal block simulations 26 s, mismatch runs 68 s (the
-       latch transient 48 s), the Monte Carlo 22 to 27 s (tt)
+       latch transient 48 s) and the Monte Carlo 26.5 s at tt; 22.2 s for the
+       Monte Carlo at ss_hot
    * - ``model_nominal``
      - 5 corners
      - 25 to 50 s, nearly all block simulations
@@ -71,11 +72,12 @@ commit 4b45144 unless a row says otherwise.
        simulations
    * - ``encoder_flow``
      - once
-     - 198 s alone (178.4 s user, 19.1 s system); two threads took 218 s
-       for the same result
+     - 198 s alone (178.4 s user, 19.1 s system, ``python3
+       benches/encoder_flow.py`` by hand with one thread); two threads took
+       218 s for the same result
    * - ``encoder``
      - once
-     - 10 s
+     - 9.5 s (8.9 s user, 0.6 s system, ``signoff sim`` by hand)
    * - ``folders_dc``, ``headroom``, ``folder_ac``
      - 5, 2 and 1
      - 31.5 s (folders_dc at tt), 18.9 s (headroom at ss_hot) and 35.8 s
@@ -104,9 +106,10 @@ lets its steps grow to 0.5 ns between clock edges, stops 0.8 ns after its last
 level is set (81 ns) and runs on KLU. The model's mismatch runs are DC runs of
 many instances and one short transient of forty latches. The model's DC and AC
 block simulations and folders_dc run on KLU, and each feedforward point takes
-its low and high frequency from one operating point; on the nominal block
-simulations at tt that took 31 s against 44 s, with every parameter within
-1.4e-6 of the old one and the same SNDR. The encoder's flow runs on one
+its low and high frequency from one operating point. The model bench's
+nominal block simulations at tt took 26.4 s in the CI run of commit 4b45144
+against 43.9 s in that of 61b00b5, and 31.0 s in one run alone, with every
+parameter within 1.4e-6 of the old one and the same SNDR. The encoder's flow runs on one
 thread. The faults sit on short benches. The extracted folders are simulated
 with their parallel fingers merged into ``m`` devices, and the long decks use
 gear steps and reltol 1e-3.

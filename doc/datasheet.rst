@@ -381,7 +381,8 @@ its clk pin, which is the clock buffer's output CLK that the comparators share.
    * - fine[15:0], coarse[2:0]
      - 0 to 4 ns
      - the comparators decide on the rising edge (0.87 ns at most in the
-       comparator bench at ss_hot with 1 mV inputs) and hold until the next;
+       comparator bench at ss_hot with 1 mV inputs, schematic, one ``signoff
+       sim`` run by hand on commit f24f5a1) and hold until the next;
        the encoder samples them on the falling edge
    * - rst_n
      - 0 to 2 ns
