@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Folder bandwidth and ladder feedthrough"""
+"""Folder bandwidth at every in-range crossing and ladder feedthrough"""
 import math
 import os
 import sys
@@ -8,17 +8,37 @@ import numpy as np
 
 import wrdata
 
-LOW_FILE = "folder_ac_28.txt"
-HIGH_FILE = "folder_ac_60.txt"
 LADDER_FILE = "folder_ac_op.txt"
 
-# Feedthrough frequency and full scale in LSB
+# Crossings n = 4 ... 60 inside the range; folder j crosses where n / 4 mod 4 is j
+CROSSINGS = tuple(range(4, 64, 4))
+FOLDERS = 4
+
+# Crossing and tap of the input and feedthrough figures
+REFERENCE_CROSSING = 28
+
+# Feedthrough and delay frequency, full scale in LSB
 FEED_FREQUENCY = 30e6
 FULL_SCALE_LSB = 64
+
+# A dip at least this deep below the corner level, with a rise after it, is a near-null
+NULL_DEPTH_DB = 3.0
 
 
 class BandwidthError(Exception):
     """A file, a column or a corner is missing or unreadable"""
+
+
+def crossing_file(crossing):
+    """Return the name of the sweep file at a crossing"""
+    return f"folder_ac_{crossing}.txt"
+
+
+def folder_of(crossing):
+    """Return the folder whose output crosses zero at transition n"""
+    if crossing % 4 != 0:
+        raise BandwidthError(f"transition {crossing} is no folder crossing")
+    return (crossing // 4) % FOLDERS
 
 
 def read_columns(path):
@@ -33,24 +53,29 @@ def column(columns, name, path):
     return columns[name]
 
 
-def read_curves(path, names):
-    """Return frequency and the named magnitude columns of an AC file"""
+def read_sweep(path, folder):
+    """Return frequency, the folder's response over VIN, VIN over the source and the tap ratio"""
     columns = read_columns(path)
     frequency = column(columns, "frequency", path)
     if frequency.size < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise BandwidthError(f"{path}: frequency is not a rising positive sweep")
-    curves = [column(columns, name, path) for name in names]
-    for name, curve in zip(names, curves):
+    response = (column(columns, f"real{folder}", path)
+                + 1j * column(columns, f"imag{folder}", path))
+    source = column(columns, "input_real", path) + 1j * column(columns, "input_imag", path)
+    tap = column(columns, "tap", path)
+    for name, curve in (("response", np.abs(response)), ("input", np.abs(source)), ("tap", tap)):
         if np.any(curve <= 0):
-            raise BandwidthError(f"{path}: magnitude {name} is not positive")
-    return frequency, curves
+            raise BandwidthError(f"{path}: magnitude of {name} is not positive")
+    return frequency, response, source, tap
 
 
-def corner_frequency(frequency, magnitude):
+def corner_frequency(frequency, magnitude, to_end=False):
     """Return the -3 dB frequency against the lowest-frequency magnitude.
 
     The corner lies between the first two points that straddle the low-frequency
-    magnitude over sqrt(2). It is interpolated in dB against log frequency.
+    magnitude over sqrt(2). It is interpolated in dB against log frequency. With
+    to_end a response that never falls 3 dB gives the sweep's last frequency;
+    without it that is an error.
     """
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.asarray(magnitude, dtype=float)
@@ -65,6 +90,8 @@ def corner_frequency(frequency, magnitude):
     level = magnitude[0] / math.sqrt(2)
     below = np.nonzero(magnitude < level)[0]
     if below.size == 0:
+        if to_end:
+            return float(frequency[-1])
         raise BandwidthError(f"magnitude never falls 3 dB below {magnitude[0]:.4g} "
                              f"up to {frequency[-1]:.4g} Hz")
     after = below[0]
@@ -81,6 +108,38 @@ def corner_frequency(frequency, magnitude):
     return float(corner)
 
 
+def peaking_db(frequency, magnitude, corner):
+    """Return the highest rise over the low-frequency magnitude below the corner, in dB"""
+    inside = np.asarray(frequency) <= corner
+    return float(20 * np.log10(np.max(np.asarray(magnitude)[inside]) / magnitude[0]))
+
+
+def first_null(frequency, magnitude):
+    """Return (frequency, depth in dB) of the first near-null, or None.
+
+    A near-null is a local minimum at least NULL_DEPTH_DB below the corner level
+    that the response rises from again by the same amount.
+    """
+    magnitude = np.asarray(magnitude, dtype=float)
+    decibel = 20 * np.log10(magnitude / magnitude[0])
+    floor = -3.0 - NULL_DEPTH_DB
+    for index in range(1, decibel.size - 1):
+        if decibel[index] <= floor and decibel[index] <= decibel[index - 1] \
+                and decibel[index] < decibel[index + 1]:
+            if np.max(decibel[index:]) >= decibel[index] + NULL_DEPTH_DB:
+                return float(frequency[index]), float(decibel[index])
+    return None
+
+
+def delay_at(frequency, response, point):
+    """Return the phase delay of a complex response at point, without its low-frequency sign"""
+    phase = np.unwrap(np.angle(response))
+    # Remove only the sign, a whole multiple of pi; the lag at the lowest frequency is delay too
+    sign = math.pi * round(phase[0] / math.pi)
+    lag = sign - float(np.interp(math.log10(point), np.log10(frequency), phase))
+    return lag / (2 * math.pi * point)
+
+
 def value_at(frequency, magnitude, point):
     """Return the magnitude at point, interpolated against log frequency"""
     if not frequency[0] <= point <= frequency[-1]:
@@ -89,11 +148,12 @@ def value_at(frequency, magnitude, point):
     return float(np.interp(math.log10(point), np.log10(frequency), magnitude))
 
 
-def lower_bandwidth(bandwidths):
-    """Return the lowest of the bandwidths"""
+def worst_crossing(bandwidths):
+    """Return (crossing, bandwidth) of the lowest bandwidth in {crossing: bandwidth}"""
     if not bandwidths:
         raise BandwidthError("no bandwidths")
-    return min(bandwidths)
+    crossing = min(bandwidths, key=lambda key: (bandwidths[key], key))
+    return crossing, bandwidths[crossing]
 
 
 def read_ladder(path):
@@ -104,43 +164,75 @@ def read_ladder(path):
     return float(ohm[0])
 
 
+def measure_crossing(folder, crossing):
+    """Return the figures of one crossing and its sweep"""
+    path = os.path.join(folder, crossing_file(crossing))
+    print(f"reading {path}", file=sys.stderr)
+    frequency, response, source, tap = read_sweep(path, folder_of(crossing))
+    magnitude = np.abs(response)
+    from_source = np.abs(response * source)
+    corner = corner_frequency(frequency, magnitude, to_end=True)
+    result = {
+        "frequency": frequency,
+        "source": source,
+        "tap": tap,
+        "gain": float(from_source[0]),
+        "bandwidth": corner,
+        "source_bandwidth": corner_frequency(frequency, from_source, to_end=True),
+        "peaking_db": peaking_db(frequency, magnitude, corner),
+        "null": first_null(frequency, magnitude),
+        "delay": delay_at(frequency, response, FEED_FREQUENCY),
+    }
+
+    # Report the crossing
+    # Progress shares the log that is parsed for figures, so no progress line holds " = ".
+    end = " (no -3 dB point inside the sweep)" if corner >= frequency[-1] else ""
+    null = result["null"]
+    null_text = f", near-null {null[1]:.1f} dB at {null[0] / 1e6:.0f} MHz" if null else ""
+    print(f"crossing {crossing:2d}, folder {folder_of(crossing)}: {corner / 1e6:.1f} MHz{end} "
+          f"from VIN, {result['source_bandwidth'] / 1e6:.1f} MHz from the source, "
+          f"peaking {result['peaking_db']:.2f} dB{null_text}, "
+          f"delay {result['delay'] * 1e12:.1f} ps at {FEED_FREQUENCY / 1e6:.0f} MHz",
+          file=sys.stderr)
+    return result
+
+
 def measure(folder):
     """Return the figures in print order from the bench's files in folder"""
-    low_path = os.path.join(folder, LOW_FILE)
-    high_path = os.path.join(folder, HIGH_FILE)
+    crossings = {crossing: measure_crossing(folder, crossing) for crossing in CROSSINGS}
     ladder_path = os.path.join(folder, LADDER_FILE)
-
-    # Read the sweeps at n = 28 and n = 60
-    # Progress shares the log that is parsed for figures, so no progress line holds " = ".
-    print(f"reading {low_path}", file=sys.stderr)
-    frequency_28, (gain_28, source, tap) = read_curves(low_path, ["gain", "input", "tap"])
-    print(f"reading {high_path}", file=sys.stderr)
-    frequency_60, (gain_60,) = read_curves(high_path, ["gain"])
     print(f"reading {ladder_path}", file=sys.stderr)
     ladder_ohm = read_ladder(ladder_path)
 
-    # Find the corners
-    bw_28 = corner_frequency(frequency_28, gain_28)
-    print(f"crossing 28: {bw_28 / 1e6:.1f} MHz", file=sys.stderr)
-    bw_60 = corner_frequency(frequency_60, gain_60)
-    print(f"crossing 60: {bw_60 / 1e6:.1f} MHz", file=sys.stderr)
-    input_bw = corner_frequency(frequency_28, source)
-    print(f"input: {input_bw / 1e6:.1f} MHz", file=sys.stderr)
+    # Pick the worst crossing from the VIN node and from the source
+    worst, bandwidth = worst_crossing({n: c["bandwidth"] for n, c in crossings.items()})
+    _, source_bandwidth = worst_crossing({n: c["source_bandwidth"] for n, c in crossings.items()})
+    delays = [c["delay"] for c in crossings.values()]
+    print(f"worst crossing {worst}: {bandwidth / 1e6:.1f} MHz", file=sys.stderr)
 
-    # Take the feedthrough at the mid tap for a full-scale input
-    ratio = value_at(frequency_28, tap, FEED_FREQUENCY)
-    print(f"mid tap over input at {FEED_FREQUENCY / 1e6:.0f} MHz: {ratio:.4g}, "
-          f"ladder {ladder_ohm:.1f} ohm", file=sys.stderr)
+    # Take the input and the feedthrough at the mid tap for a full-scale input
+    reference = crossings[REFERENCE_CROSSING]
+    frequency = reference["frequency"]
+    input_bw = corner_frequency(frequency, np.abs(reference["source"]))
+    ratio = value_at(frequency, reference["tap"], FEED_FREQUENCY)
+    print(f"input: {input_bw / 1e6:.1f} MHz; mid tap over input at "
+          f"{FEED_FREQUENCY / 1e6:.0f} MHz: {ratio:.4g}, ladder {ladder_ohm:.1f} ohm",
+          file=sys.stderr)
 
     # Take the coupling from the ladder model of Low Power Folding A/D Converters,
     # section 6.1, where Vmid / Vin = (pi / 4) f R C
     coupling = 4 * ratio / (math.pi * FEED_FREQUENCY * ladder_ohm)
 
     figures = [
-        ("bw_mhz", lower_bandwidth([bw_28, bw_60]) / 1e6),
-        ("bw_28_mhz", bw_28 / 1e6),
-        ("bw_60_mhz", bw_60 / 1e6),
-        ("gain_db", 20 * math.log10(gain_28[0])),
+        ("bw_mhz", bandwidth / 1e6),
+        ("worst_crossing", float(worst)),
+        ("bw_source_mhz", source_bandwidth / 1e6),
+    ]
+    figures += [(f"bw_{n}_mhz", c["bandwidth"] / 1e6) for n, c in crossings.items()]
+    figures += [
+        ("peaking_db", max(c["peaking_db"] for c in crossings.values())),
+        ("delay_spread_ps", (max(delays) - min(delays)) * 1e12),
+        ("gain_db", 20 * math.log10(reference["gain"])),
         ("input_bw_mhz", input_bw / 1e6),
         ("feedthrough_lsb", ratio * FULL_SCALE_LSB),
         ("coupling_pf", coupling * 1e12),
