@@ -232,8 +232,8 @@ schematic.
      - None in the bench; the offsets shrink.
      - The DR8 case stays in ``tests/test_offset_bench.py``. In the CI run
        every sample prints a figure; during attempts 1 and 2 one sample of 30
-       at ss_hot (sample 23) did not, and the attempts record gives those
-       sigmas over the others.
+       at ss_hot (sample 23) did not, and the records Offset attempts 1 and 2
+       give those sigmas over the others.
    * - DR19
      - CI checks its tools but installs none.
      - moderate

@@ -15,4 +15,4 @@ most of the folder node, grows as the load falls.
 **Fix.** None in the folders for attempt 1: the comparator's input capacitance
 is held to 29 fF by neutralising its pair, inside what the present folders carry
 (635 MHz). The slope that a lower load gives through the interpolation ring is
-left to the ring-ratio attempt (Offset attempts, section The folder trade).
+left to the ring-ratio attempt (the record Offset attempt 1, section The folder trade).
