@@ -45,10 +45,11 @@ aout [ovrbit unrbit codebit5 codebit4 codebit3 codebit2 codebit1 codebit0] [ovr 
 * Loosen reltol to 1e-3 and let steps grow to 0.5 ns between edges for this long run:
 * 1e-4 took 1.6 times the CPU time on 60 ns of an early core with behavioural stand-in
 * folders, and 20 ps steps 2.4 times on 60 ns of this core
-* Use the Sparse solver: on 215 ns of this core at tt it took 0.84 of the CPU time of KLU
-* with the same codes. Trapezoidal steps took 0.69, but an offset run at ss_cold stopped
-* with 'timestep too small' under them, so the long runs keep gear
-.options method=gear reltol=1e-3 sparse
+* Use KLU: the Sparse solver stopped at tt with 'timestep too small' at 245 ns, after a
+* singular pivot on the attenuator's string, where KLU runs through. Trapezoidal steps took
+* 0.69 of the CPU time, but an offset run at ss_cold stopped with 'timestep too small'
+* under them, so the long runs keep gear
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 save ovr unr code5 code4 code3 code2 code1 code0 vdd#branch vrefp#branch vbiassupply#branch

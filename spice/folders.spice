@@ -3,13 +3,15 @@
 + B4 B8 B12 B16 B20 B24 B28 B32 B36 B40 B44 F0P F0N F1P F1N F2P F2N F3P F3N VBN VDD VSS
 
 * Bias the tail cascodes
-* VBC is one long diode above ground, so every tail bottom sits near VDS = 0.22 V (tt) to
-* 0.27 V (ss_hot) and the tails need about 0.3 V in all. A 10 uA unit mirrored through
-* the PMOS pair feeds the diode; the 10u x 10u gate capacitor holds VBC still.
+* VBC is one long diode above ground, so every tail bottom sits near VDS = 0.27 V at ss_hot
+* and the tails need about 0.4 V in all. A 10 uA unit mirrored through the PMOS pair feeds
+* the diode; the 10u x 10u gate capacitor holds VBC still. The diode is 2.8 um long because
+* the short cascodes need more VGS than long ones: at 2 um the bottoms sat 14 mV below
+* their VDSAT at ss_hot with the top of the range on the input.
 xcasref pref VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 xcasmirror pref pref VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 xcassource VBC pref VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-xcasdiode VBC VBC VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+xcasdiode VBC VBC VSS VSS sg13_lv_nmos w=1u l=2.8u ng=1
 xcasfilter VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 
 * Sizes shared by all folders
@@ -22,13 +24,22 @@ xcasfilter VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 * Pairs: w = 60u l = 0.2u ng = 4, about 0.7 uA/um per device at a crossing. The width is
 * set by the offset: 12 um2 a device, 1.1 mV of VT sigma, and the lower current density
 * narrows the transition, so the slope at the comparators rose by a sixth against 48 um
-* pairs (folder_ac, ss_hot, extracted). Drain capacitance caps it: 698 MHz at ss_hot.
+* pairs (folder_ac, ss_hot, extracted). Their drains are most of each folder node, whose own
+* pole sits near 580 MHz at ss_hot (extracted); the compensation capacitors lift the
+* crossings above it. Shorter pairs of the same aspect ratio would free the node, but their
+* VT sigma and threshold cost more than they give (records Folder bandwidth attempts 1
+* and 2).
 * Length stays at 0.2 um, because a longer pair has less VGS and the pairs gated at 1.05 V
 * would leave saturation at the low supply: 72 um by 0.3 um pairs, beside l = 4 um tail
 * bottoms, read -43 mV on the headroom bench at fast, 1.08 V, 85 C.
-* Tails: eight 10 uA units (bottom w = 32u l = 2u on VBN) under a w = 64u l = 2u cascode,
+* Tails: eight 10 uA units (bottom w = 32u l = 2u on VBN) under a w = 16u l = 0.3u cascode,
 * about 87 uA. All tails are equal, so a common change of tail current scales the fold and
-* moves no crossing.
+* moves no crossing. The cascode is short and narrow to keep each common-source node small.
+* With VIN on, that node follows VIN and its charge flows into one output; the pairs
+* alternate their outputs, so one pair's charge is left over wherever an odd number have
+* VIN on, and those crossings lag the others. A 64u by 2u cascode put about 80 fF on the
+* node with the pair sources, this one about 35 fF (AC of one pair at ss_hot, schematic).
+* Its output resistance is lower, which the crossing rows of folders_dc cover.
 * Loads: rppd w = 8u l = 15.0u, 0.50 kohm. At a crossing each load carries 4.5 tails, so
 * I_t R_L is held to 0.044 V for the headroom of the pairs gated at 1.05 V. The tightest
 * case is fast transistors at 1.08 V and 85 C, where VGS is least: 6 mV of margin there
@@ -46,7 +57,7 @@ xcasfilter VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 * at 1.0 LSB RMS against 0.9 LSB for the rest. Faster taps need more charge from VIN: the
 * string draws 36 to 44 uA at 1.0 V (ss_hot to ff_cold), which in the 75 ohm source moves
 * every transition up, by 0.29 to 0.36 LSB at VREFN and 0.46 to 0.56 LSB at VREFP over the
-* corners (folders_dc), and the tap gates now load VIN: folder_bw fell from 773 to 699 MHz.
+* corners (folders_dc).
 * A tenth of the resistance, 20 kohm, reached 1024 MHz to 166 MHz but lost code 63 on the
 * conversion ramp at tt: transition 63 lay 0.87 LSB above its place against the source, and
 * the ramp's last sample lies 0.75 LSB above it. Holding it down by the tap fit at 20 or
@@ -90,47 +101,47 @@ xload0n VDD F0N VSS rppd w=8u l=15.0u
 * Pair on B32 below the range, VIN side on F0N
 xf0b2in F0N VIN f0b2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0b2ref F0P B32 f0b2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0b2tc f0b2s VBC f0b2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0b2tc f0b2s VBC f0b2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0b2tb f0b2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on B16 below the range, VIN side on F0P
 xf0b1in F0P VIN f0b1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0b1ref F0N B16 f0b1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0b1tc f0b1s VBC f0b1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0b1tc f0b1s VBC f0b1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0b1tb f0b1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T0, VIN side on F0N
 xf0k0in F0N VIN f0k0s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0k0ref F0P T0 f0k0s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0k0tc f0k0s VBC f0k0tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0k0tc f0k0s VBC f0k0tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0k0tb f0k0tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T16, VIN side on F0P
 xf0k1in F0P VIN f0k1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0k1ref F0N T16 f0k1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0k1tc f0k1s VBC f0k1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0k1tc f0k1s VBC f0k1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0k1tb f0k1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T32, VIN side on F0N
 xf0k2in F0N VIN f0k2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0k2ref F0P T32 f0k2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0k2tc f0k2s VBC f0k2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0k2tc f0k2s VBC f0k2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0k2tb f0k2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T48, VIN side on F0P
 xf0k3in F0P VIN f0k3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0k3ref F0N T48 f0k3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0k3tc f0k3s VBC f0k3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0k3tc f0k3s VBC f0k3tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0k3tb f0k3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T64, VIN side on F0N
 xf0k4in F0N VIN f0k4s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0k4ref F0P T64 f0k4s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0k4tc f0k4s VBC f0k4tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0k4tc f0k4s VBC f0k4tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0k4tb f0k4tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair for n = 80 above the range, VIN side on F0P
 xf0a1in F0P A16 f0a1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0a1ref F0N T64 f0a1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0a1tc f0a1s VBC f0a1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0a1tc f0a1s VBC f0a1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0a1tb f0a1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair for n = 96 above the range, VIN side on F0N
 xf0a2in F0N A32 f0a2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf0a2ref F0P T64 f0a2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf0a2tc f0a2s VBC f0a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf0a2tc f0a2s VBC f0a2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf0a2tb f0a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 1
@@ -139,47 +150,47 @@ xload1n VDD F1N VSS rppd w=8u l=15.0u
 * Pair on B44 below the range, VIN side on F1P
 xf1b3in F1P VIN f1b3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1b3ref F1N B44 f1b3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1b3tc f1b3s VBC f1b3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1b3tc f1b3s VBC f1b3tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1b3tb f1b3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on B28 below the range, VIN side on F1N
 xf1b2in F1N VIN f1b2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1b2ref F1P B28 f1b2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1b2tc f1b2s VBC f1b2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1b2tc f1b2s VBC f1b2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1b2tb f1b2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on B12 below the range, VIN side on F1P
 xf1b1in F1P VIN f1b1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1b1ref F1N B12 f1b1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1b1tc f1b1s VBC f1b1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1b1tc f1b1s VBC f1b1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1b1tb f1b1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T4, VIN side on F1N
 xf1k0in F1N VIN f1k0s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1k0ref F1P T4 f1k0s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1k0tc f1k0s VBC f1k0tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1k0tc f1k0s VBC f1k0tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1k0tb f1k0tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T20, VIN side on F1P
 xf1k1in F1P VIN f1k1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1k1ref F1N T20 f1k1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1k1tc f1k1s VBC f1k1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1k1tc f1k1s VBC f1k1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1k1tb f1k1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T36, VIN side on F1N
 xf1k2in F1N VIN f1k2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1k2ref F1P T36 f1k2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1k2tc f1k2s VBC f1k2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1k2tc f1k2s VBC f1k2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1k2tb f1k2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T52, VIN side on F1P
 xf1k3in F1P VIN f1k3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1k3ref F1N T52 f1k3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1k3tc f1k3s VBC f1k3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1k3tc f1k3s VBC f1k3tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1k3tb f1k3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair for n = 68 above the range, VIN side on F1N
 xf1a1in F1N A4 f1a1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1a1ref F1P T64 f1a1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1a1tc f1a1s VBC f1a1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1a1tc f1a1s VBC f1a1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1a1tb f1a1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair for n = 84 above the range, VIN side on F1P
 xf1a2in F1P A20 f1a2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf1a2ref F1N T64 f1a2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf1a2tc f1a2s VBC f1a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf1a2tc f1a2s VBC f1a2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf1a2tb f1a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 2
@@ -188,47 +199,47 @@ xload2n VDD F2N VSS rppd w=8u l=15.0u
 * Pair on B40 below the range, VIN side on F2P
 xf2b3in F2P VIN f2b3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2b3ref F2N B40 f2b3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2b3tc f2b3s VBC f2b3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2b3tc f2b3s VBC f2b3tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2b3tb f2b3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on B24 below the range, VIN side on F2N
 xf2b2in F2N VIN f2b2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2b2ref F2P B24 f2b2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2b2tc f2b2s VBC f2b2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2b2tc f2b2s VBC f2b2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2b2tb f2b2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on B8 below the range, VIN side on F2P
 xf2b1in F2P VIN f2b1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2b1ref F2N B8 f2b1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2b1tc f2b1s VBC f2b1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2b1tc f2b1s VBC f2b1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2b1tb f2b1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T8, VIN side on F2N
 xf2k0in F2N VIN f2k0s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2k0ref F2P T8 f2k0s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2k0tc f2k0s VBC f2k0tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2k0tc f2k0s VBC f2k0tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2k0tb f2k0tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T24, VIN side on F2P
 xf2k1in F2P VIN f2k1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2k1ref F2N T24 f2k1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2k1tc f2k1s VBC f2k1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2k1tc f2k1s VBC f2k1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2k1tb f2k1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T40, VIN side on F2N
 xf2k2in F2N VIN f2k2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2k2ref F2P T40 f2k2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2k2tc f2k2s VBC f2k2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2k2tc f2k2s VBC f2k2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2k2tb f2k2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T56, VIN side on F2P
 xf2k3in F2P VIN f2k3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2k3ref F2N T56 f2k3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2k3tc f2k3s VBC f2k3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2k3tc f2k3s VBC f2k3tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2k3tb f2k3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair for n = 72 above the range, VIN side on F2N
 xf2a1in F2N A8 f2a1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2a1ref F2P T64 f2a1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2a1tc f2a1s VBC f2a1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2a1tc f2a1s VBC f2a1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2a1tb f2a1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair for n = 88 above the range, VIN side on F2P
 xf2a2in F2P A24 f2a2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf2a2ref F2N T64 f2a2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf2a2tc f2a2s VBC f2a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf2a2tc f2a2s VBC f2a2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf2a2tb f2a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 * Folder 3
@@ -237,47 +248,47 @@ xload3n VDD F3N VSS rppd w=8u l=15.0u
 * Pair on B36 below the range, VIN side on F3P
 xf3b3in F3P VIN f3b3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3b3ref F3N B36 f3b3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3b3tc f3b3s VBC f3b3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3b3tc f3b3s VBC f3b3tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3b3tb f3b3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on B20 below the range, VIN side on F3N
 xf3b2in F3N VIN f3b2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3b2ref F3P B20 f3b2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3b2tc f3b2s VBC f3b2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3b2tc f3b2s VBC f3b2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3b2tb f3b2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on B4 below the range, VIN side on F3P
 xf3b1in F3P VIN f3b1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3b1ref F3N B4 f3b1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3b1tc f3b1s VBC f3b1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3b1tc f3b1s VBC f3b1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3b1tb f3b1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T12, VIN side on F3N
 xf3k0in F3N VIN f3k0s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3k0ref F3P T12 f3k0s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3k0tc f3k0s VBC f3k0tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3k0tc f3k0s VBC f3k0tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3k0tb f3k0tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T28, VIN side on F3P
 xf3k1in F3P VIN f3k1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3k1ref F3N T28 f3k1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3k1tc f3k1s VBC f3k1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3k1tc f3k1s VBC f3k1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3k1tb f3k1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T44, VIN side on F3N
 xf3k2in F3N VIN f3k2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3k2ref F3P T44 f3k2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3k2tc f3k2s VBC f3k2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3k2tc f3k2s VBC f3k2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3k2tb f3k2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair on T60, VIN side on F3P
 xf3k3in F3P VIN f3k3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3k3ref F3N T60 f3k3s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3k3tc f3k3s VBC f3k3tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3k3tc f3k3s VBC f3k3tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3k3tb f3k3tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair for n = 76 above the range, VIN side on F3N
 xf3a1in F3N A12 f3a1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3a1ref F3P T64 f3a1s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3a1tc f3a1s VBC f3a1tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3a1tc f3a1s VBC f3a1tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3a1tb f3a1tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 * Pair for n = 92 above the range, VIN side on F3P
 xf3a2in F3P A28 f3a2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
 xf3a2ref F3N T64 f3a2s VSS sg13_lv_nmos w=60u l=0.2u ng=4
-xf3a2tc f3a2s VBC f3a2tx VSS sg13_lv_nmos w=64u l=2u ng=8
+xf3a2tc f3a2s VBC f3a2tx VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xf3a2tb f3a2tx VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=4
 
 .ends folders
