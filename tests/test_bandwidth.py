@@ -16,8 +16,8 @@ import bandwidth  # noqa: E402
 
 SCRIPT = os.path.join(ROOT, "benches", "bandwidth.py")
 
-# Sweep of the bench, 40 points a decade from 1 MHz to 10 GHz
-FREQUENCY = np.logspace(6, 10, 161)
+# Sweep of the bench, 20 points a decade from 1 MHz to 10 GHz
+FREQUENCY = np.logspace(6, 10, 81)
 
 # Crossings and files as the deck writes them, spelled out apart from the script
 CROSSINGS = list(range(4, 64, 4))
