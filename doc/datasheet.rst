@@ -28,7 +28,10 @@ Ports
      - Function
    * - VIN
      - in
-     - single-ended input, 0.65 V to 1.05 V, from a 75 ohm source
+     - single-ended input, 0.65 V to 1.05 V, from a 75 ohm source; draws
+       23 to 29 uA at 0.65 V and 36 to 44 uA at 1.0 V into the folders'
+       attenuator, which moves every transition up by that current times the
+       source resistance (0.3 to 0.5 LSB at 75 ohm)
    * - VREFP, VREFN
      - in
      - ladder ends, 1.05 V and 0.65 V; the ladder is 394 ohm between them
@@ -78,14 +81,14 @@ LSB up to VREFN + (k + 1) LSB.
      - Flags
    * - 0.65 V to 1.05 V
      - 0 to 63
-     - low
-   * - 0.60 V to 0.65 V
+     - low; UNR stays high for the first 0.4 to 0.6 LSB, where the code is 0
+   * - 0.606 V to 0.65 V
      - 0
      - UNR high
    * - 1.05 V to 1.10 V
      - 63
      - OVR high
-   * - below 0.60 V or above 1.10 V
+   * - below 0.603 V to 0.606 V, or above 1.10 V
      - wraps
      - low
 
@@ -94,17 +97,26 @@ comparators can tell the segment only up to half a segment (50 mV) beyond
 either end. Further out the encoder picks the wrong segment, so the code wraps
 and both flags are low. The model with ideal block parameters reads 23 at
 0.597 V and 40 at 1.103 V, half an LSB beyond the band, and 20 at 0.578 V and
-44 at 1.128 V (``tests/test_overrange.py``). The band's ends are folded
-transitions themselves: in that model the UNR band ends 0.1 mV inside 0.60 V
-and the OVR band 1.4 mV beyond 1.10 V, and offsets move both ends as they move
-any transition. Keep the input inside 0.60 V to 1.10 V, or clamp it ahead of
-VIN, if your system must flag every overrange.
+44 at 1.128 V (``tests/test_overrange.py``).
+
+The band's ends are folded transitions themselves (n = -8 and n = 0 for UNR),
+so they move as every transition does. On transistors driven from the 75 ohm
+source, without mismatch, the UNR band ends at 0.6027 V (ff_cold) to
+0.6057 V (ss_hot) at the source, and inputs from 0.600 V up to there read a
+wrapped code near 23 with both flags low. UNR stays high up to 0.6526 V to
+0.6538 V, 0.4 to 0.6 LSB above 0.65 V, where the code is 0 (folder 0 and 2
+crossings of a DC sweep from 0.585 V at the five corners, folders extracted,
+ideal references, on commit 4d22fd3). Most of the move is VIN's DC current
+through the source; offsets move both ends further. In the model the OVR
+band ends 1.4 mV beyond 1.10 V. Keep the input inside 0.606 V to 1.10 V at a
+75 ohm source, or clamp it ahead of VIN, if your system must flag every
+overrange.
 
 Electrical characteristics
 --------------------------
 
 Every figure below comes from one ``.ci/run`` on a clean clone of commit
-4b45144 (run A) unless its row names another run. Corners are tt (1.2 V, 27 C),
+4d22fd3 (run B) unless its row names another run. Corners are tt (1.2 V, 27 C),
 ss_hot (1.08 V, 85 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C) and ff_hot
 (1.32 V, 85 C), with rppd at wcs on the slow corners and bcs on the fast ones.
 Min and max are over the five corners where the row ran at all five, typ is
@@ -156,9 +168,9 @@ tt. The source column says what was simulated:
      - extracted
      - 1, met
    * - Supply power, ladder included
-     - 5.92
-     - 6.81
-     - 7.80
+     - 5.85
+     - 6.79
+     - 7.82
      - mW
      - extracted
      - 8 at tt, met
@@ -168,74 +180,74 @@ tt. The source column says what was simulated:
      -
      - mW
      - flow, tt
-     - with the core, 8 at tt: 7.06, met
-   * - Folder 3 bandwidth, ss_hot
+     - with the core, 8 at tt: 7.03, met
+   * - Folding amplifier bandwidth, worst crossing, ss_hot
      -
-     - 699
+     - 632
      -
      - MHz
      - extracted
      - 600, met
    * - Input bandwidth from the 75 ohm source, ss_hot
      -
-     - 832
+     - 1024
      -
      - MHz
      - extracted
      -
    * - Ladder feedthrough at T32, 30 MHz full scale, ss_hot
      -
-     - 0.13
+     - 0.14
      -
      - LSB
      - extracted
      -
    * - Transition offset sigma, 30 samples, ss_hot and ss_cold
-     - 3.60
+     - 3.92
      -
-     - 8.10
+     - 7.94
      - mV
      - extracted
      - 1.3, missed
    * - Yield, 1,000 instances, ss_cold
      -
-     - 81.2
+     - 82.5
      -
      - %
      - model
      - 97, missed
    * - SNDR at 30 MHz, median of 1,000 instances
-     - 20.4
-     - 25.0
-     - 26.3
+     - 18.0
+     - 23.2
+     - 25.1
      - dB
      - model
      - 33, missed
    * - SNDR at 49 MHz, median of 1,000 instances
-     - 16.4
-     - 22.8
-     - 24.6
+     - 13.1
+     - 17.8
+     - 21.4
      - dB
      - model
      - 33, stretch, missed
    * - SNDR at 30 MHz without mismatch
-     - 26.3
-     - 33.9
-     - 35.9
+     - 22.2
+     - 27.4
+     - 30.1
      - dB
      - model
-     - 33, missed at 3 corners
+     - 33, missed
    * - Model against transistors, ramp transitions (RMS)
-     - 0.004
+     - 0.003
+     - 0.003
      - 0.005
-     - 0.018
      - LSB
      - model and extracted
      - 0.3, met
    * - Model against transistors, 30 MHz sine crossings (RMS), ss_hot and ss_cold
-     - 0.211
+     - 0.292
      -
-     - 0.307
+     - 0.312
      - LSB
      - model and extracted
      - 0.3, missed at ss_hot
@@ -276,7 +288,7 @@ tt. The source column says what was simulated:
      -
    * - Folding core area (drawn folders)
      -
-     - 61,116
+     - 57,402
      -
      - um2
      - layout
@@ -297,40 +309,43 @@ Unmet rows
 
    * - Row
      - Limit
-     - Best figure (run A)
+     - Best figure (run B)
      - Why
    * - Transition offset sigma
      - 1.3 mV
-     - 8.10 mV at ss_hot, 3.60 mV at ss_cold
+     - 7.94 mV at ss_hot, 3.92 mV at ss_cold
      - Headroom caps the slope of the fold at the comparators, so the pairs'
        and the comparators' own offsets reach the transitions almost
-       undivided. Three recorded attempts (the guide Offset attempts) left it
-       far above the limit. Offset trimming is the planned route.
+       undivided. Three recorded attempts (the guide Offset attempts and its
+       records) left it far above the limit. Offset trimming is the planned
+       route.
    * - Yield at 1.08 V, ss_cold
      - 97%
-     - 81.2%
+     - 82.5%
      - Follows the offset. The offsets would have to shrink to 0.73 of their
        drawn sigmas for 97% (sigma_scale_97, model).
    * - SNDR at 30 MHz
      - 33 dB
-     - 26.3 dB at ss_cold, worst 20.4 dB at ff_hot
-     - Offsets cost 5.5 to 11 dB, and even the instance without mismatch
-       misses at three corners.
+     - 25.1 dB at ss_cold, worst 18.0 dB at ss_hot
+     - Offsets cost 3.7 to 5.8 dB, and even the instance without mismatch
+       misses at every corner.
    * - SNDR at 30 MHz without mismatch (project row)
      - 33 dB
-     - 33.9 dB at tt, 35.9 dB at ff_cold; 26.3 dB at ss_hot
+     - 30.1 dB at ff_cold, 27.4 dB at tt; worst 22.2 dB at ss_hot
      - On a slewing input the charge of each pair's common-source node
        reaches the folder outputs and moves the crossings by region (failure
-       note tail_charge). The compensation capacitors are worth 5.5 dB at
-       ss_hot; the rest needs the planned track-and-hold.
+       note tail_charge). The compensation capacitors that hold the folders'
+       bandwidth at every crossing lag the crossings of half the regions
+       (failure note folder_bandwidth_crossings); the planned track-and-hold
+       removes the slewing input.
    * - Sine crossings, model against transistors (project row)
      - 0.3 LSB
-     - 0.307 LSB at ss_hot, 0.211 LSB at ss_cold
+     - 0.312 LSB at ss_hot, 0.292 LSB at ss_cold
      - The model's small-signal feedforward table cannot hold a term in the
        square of the input's slope (failure note model_sine_agreement).
    * - Stretch rows: SNDR at 49 MHz, yield of 99%
      - 33 dB, 99%
-     - 24.6 dB at ff_cold; 81.2% at ss_cold
+     - 21.4 dB at ff_cold; 82.5% at ss_cold
      - Follow the rows above; stretch rows gate nothing.
 
 Encoder
@@ -338,7 +353,7 @@ Encoder
 
 The encoder (``rtl/encoder.sv``) is synthesised and placed and routed by the
 stock OpenROAD flow on sg13g2_stdcell at 100 MHz (``flow/encoder/``, bench
-``encoder_flow``, run A). Its constraints budget the ports from a clock edge at
+``encoder_flow``, run B). Its constraints budget the ports from a clock edge at
 its clk pin, which is the clock buffer's output CLK that the comparators share.
 
 .. list-table::
@@ -401,7 +416,7 @@ Plots
 -----
 
 Each plot but the layout is drawn by a committed script from the run folders
-of run A (``make datasheet-plots RUN=build/signoff/ditvane RUN_LABEL=commit``,
+of run B (``make datasheet-plots RUN=build/signoff/ditvane RUN_LABEL=commit``,
 about 3.5 CPU minutes, outside CI, and ``benches/plot_conversion.py`` for the
 codes); the model plots rerun the model on the parameters that each model
 bench kept in its folder. Titles or captions name the source and the run.
@@ -410,7 +425,7 @@ bench kept in its folder. Titles or captions name the source and the run.
    :width: 600
 
 Codes against input on the conversion ramp at tt, transistors with the folders
-extracted, run A (``benches/plot_conversion.py``; ``make conversion`` draws it
+extracted, run B (``benches/plot_conversion.py``; ``make conversion`` draws it
 from a run of its own).
 
 .. image:: folding_tt.png
@@ -430,7 +445,7 @@ transition.
 DNL and INL of the median instance (by SNDR at 30 MHz) at tt and at the slow
 corner of lower yield, static, with one sigma of every transition over the
 1,000 instances as a band (model, ``benches/plot_linearity.py``). At tt the
-median instance has two missing codes, a worst INL of -2.4 LSB and
+median instance has three missing codes, a worst INL of -3.0 LSB and
 transitions that spread by 1.0 to 1.2 LSB.
 
 .. image:: sndr_frequency.png
@@ -451,9 +466,9 @@ each corner reaches 97% is the model bench's sigma_scale_97: 0.73 at ss_cold,
 .. image:: folders_layout.png
    :width: 600
 
-The drawn folders, 501 um by 123 um (``layout/folders.py``, ``make
+The drawn folders, 468 um by 123 um (``layout/folders.py``, ``make
 layout-picture``), clean in DRC and matching their schematic in LVS
-(``signoff/folders.toml``, run A).
+(``signoff/folders.toml``, run B).
 
 How the figures are made
 ------------------------
@@ -463,7 +478,9 @@ holds each figure to the specification. The conversion bench drives the whole
 converter, encoder included through d_cosim, with a ramp from VREFN to VREFP
 over 128 clock periods through 75 ohm, then runs the model's instance without
 mismatch on the same samples and compares the transitions that both sides
-interpolate from the comparators' latch inputs. The offset bench searches
+interpolate from the comparators' latch inputs. The folder_ac bench takes
+the folders' -3 dB point from the VIN node at each of the 15 in-range
+crossings and reports the worst. The offset bench searches
 transition 28 by successive approximation on one mismatch sample a run. The
 model benches take their parameters from block simulations at the corner and
 run 1,000 instances. The README's results table lists every row with its

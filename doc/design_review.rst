@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was designed, and a second reading of
 the plan added three cases (R1 to R3). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it with its result. Figures
 are from ``signoff run`` inside ``.ci/run`` on a clean clone of commit
-4b45144 (the run of the guide CI time), with the folders extracted and every other block from its schematic,
-unless a row says otherwise. "Not built yet" means that the part that would
+4b45144, with the folders extracted and every other block from its schematic,
+unless a row says otherwise; the folders' tail cascodes and compensation
+capacitors changed after that run (DR34). "Not built yet" means that the part that would
 carry the test does not exist, and the item is listed in ``signoff/pending``.
 
 Findings of the first review
@@ -47,10 +48,11 @@ Findings of the first review
        bandwidth; the offset attempts traded this capacitance against the pair
        width.
      - ``folder_ac`` at ss_hot with the ring and all 19 comparators attached in
-       tracking (row ``folder_bw``): 699 MHz with the folders extracted, met in
-       both configurations. The compensation capacitors feed VIN through to
-       the outputs, which lifts this figure while the node's own pole falls
-       to 533 MHz (``characterise``).
+       tracking (row ``folder_bw``), every in-range crossing: 632 MHz at the
+       worst (n = 20) with the folders extracted, met in both configurations
+       (CI run of commit 4d22fd3). The compensation capacitors feed VIN through
+       to the outputs, which lifts the crossings above the node's own pole of
+       about 580 MHz (DR34).
    * - DR4
      - A pair gated at 1.05 V falls into triode at ss_hot.
      - major
@@ -273,8 +275,8 @@ schematic.
      - Confirmed: the extra pairs halved I_t R_L. The ring ratio (600 ohm
        segments) and a lower pair current density (60 um pairs) recovered
        part of the slope; no bleed sources.
-     - ``folder_ac`` at ss_hot: -15.5 dB (0.17 V/V) at n = 28, bandwidth 699 MHz
-       (extracted).
+     - ``folder_ac`` at ss_hot: -15.5 dB (0.17 V/V) at n = 28 (extracted, CI
+       run of commit 4d22fd3).
    * - DR24
      - The fold-amplitude rule lets a zero-yield design through.
      - major
@@ -395,3 +397,23 @@ Findings of the review of the closed corners and the drawn folders
        changed the draws; a 30-sample sigma is good to about 13%); 18
        samples at ss_hot drawn with signoff's seed 2 read 11.9 mV, so the
        30 samples of the row drew low; sigma_scale_97 0.73 at ss_cold.
+
+Findings of the review of the model and the encoder
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR34
+     - Bandwidth judged at two crossings; n = 8 read 163 MHz.
+     - critical
+     - Every crossing judged; short tail cascodes; compensation on the other
+       outputs.
+     - ``folder_bw``, ss_hot: 632 MHz at n = 20, met (CI run of commit
+       4d22fd3).

@@ -242,7 +242,7 @@ their command; "extracted" is the drawn core through Magic with capacitance,
      - Result
      - Source
    * - Size
-     - 501.1 x 122.8 um, 61,116 um2
+     - 468.4 x 123.4 um, 57,402 um2
      - ``signoff run signoff/folders.toml``, folders.area_um2
    * - Cells
      - 567 (176 schematic devices)
@@ -254,20 +254,20 @@ their command; "extracted" is the drawn core through Magic with capacitance,
      - 176 devices and 40 ports match
      - same run
    * - Wiring capacitance
-     - 4,217 fF in all
-     - ``signoff run``, folders.wiring_fF
+     - 3,120 fF in all
+     - extracted netlist, every capacitor
    * - Folder outputs F0P ... F3N
-     - 64.5 to 70.4 fF each, 4.2 fF of it between P and N
+     - 63.9 to 69.6 fF each, 4.0 fF of it between P and N
      - extracted netlist, every capacitor on the net
    * - VIN
-     - 191 fF
+     - 188 fF
      - same
    * - Attenuator taps A4 ... A32
-     - 9.5 to 37.9 fF each: A4 9.5 fF, A20 9.6 fF, A8 17.0 fF, A24 13.0 fF;
-       the taps of folders 0 and 3 (A12, A16, A28, A32) 31.3 to 37.9 fF
+     - 9.7 to 36.2 fF each: A4 11.3 fF, A20 9.7 fF, A8 17.0 fF, A24 13.0 fF;
+       the taps of folders 0 and 3 (A12, A16, A28, A32) 31.1 to 36.2 fF
      - same
    * - Extracted MOS
-     - 769 (every finger one device), 45 of them dummies
+     - 553 (every finger one device), 45 of them dummies
      - extracted netlist
 
 Rows on the folders at their corners:
@@ -280,24 +280,24 @@ Rows on the folders at their corners:
      - Extracted
      - Schematic
      - Run
-   * - folder_bw at ss_hot (row: at least 600 MHz)
-     - 699.4 MHz
-     - 921.6 MHz
+   * - folder_bw at ss_hot, worst crossing (row: at least 600 MHz)
+     - 631.7 MHz (n = 20)
+     - 596.6 MHz (n = 20)
      - extracted: ``signoff run signoff/folders.toml -j 2``; schematic:
        ``signoff sim signoff/ditvane.toml folder_ac --corner ss_hot
        --schematic``
    * - folder_ac bw_60_mhz, input_bw_mhz at ss_hot
-     - 1068.5, 831.5 MHz
-     - 1287.3, 932.1 MHz
+     - 2148.1, 1024.4 MHz
+     - 2580.2, 1165.8 MHz
      - same runs
    * - attenuator_ac a4_bw_mhz ... a32_bw_mhz at ss_hot
-     - 935.6, 210.2, 159.1, 140.6, 136.9, 130.9, 128.1, 127.4 MHz
-     - 1250.5, 248.3, 190.0, 170.3, 166.9, 162.5, 161.8, 161.7 MHz
+     - 941.7, 207.2, 156.7, 138.6, 135.0, 129.3, 126.7, 126.0 MHz
+     - 1251.6, 244.6, 187.1, 167.7, 164.5, 160.2, 159.4, 159.3 MHz
      - ``signoff sim signoff/ditvane.toml attenuator_ac --corner ss_hot``,
        with and without ``--schematic``
    * - headroom at ss_hot (row: at least 0 mV)
-     - 46.3 mV, xf1b3tb at VIN = 1.025 V
-     - 46.3 mV, xf1b3tb at VIN = 1.025 V
+     - 41.9 mV, xf1b3tb at VIN = 1.025 V
+     - 41.9 mV, xf1b3tb at VIN = 1.025 V
      - ``signoff sim signoff/ditvane.toml headroom --corner ss_hot``, with and
        without ``--schematic``
    * - folders_dc folder and ring shift at tt

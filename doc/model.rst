@@ -125,9 +125,8 @@ crossings (results below and in the README).
 Results
 -------
 
-From ``signoff run`` inside ``.ci/run`` on a clean clone of commit 4b45144,
-folders extracted (the run of the guide CI time; the run of commit 586f5be gave
-the same figures):
+From ``signoff run`` inside ``.ci/run`` on a clean clone of commit 4d22fd3,
+folders extracted (the run of the guide CI time):
 
 .. list-table::
    :header-rows: 1
@@ -140,58 +139,56 @@ the same figures):
      - ff_cold
      - ff_hot
    * - yield_pct (row: at least 97 at ss_cold)
-     - 23.4
-     - 1.8
-     - 81.2
-     - 30.8
+     - 23.1
+     - 1.7
+     - 82.5
+     - 31.9
      - 0
    * - sndr_30mhz_db, median (row: at least 33)
-     - 25.0
-     - 20.8
-     - 26.3
-     - 26.2
-     - 20.4
+     - 23.2
+     - 18.0
+     - 25.1
+     - 24.9
+     - 18.1
    * - sndr_30mhz_nominal_db (row: at least 33)
-     - 33.9
-     - 26.3
-     - 32.0
-     - 35.9
-     - 31.4
-   * - offset_n28_mv (transistors, 30 samples: 8.10 at ss_hot, 3.60 at
+     - 27.4
+     - 22.2
+     - 28.8
+     - 30.1
+     - 24.0
+   * - offset_n28_mv (transistors, 30 samples: 7.94 at ss_hot, 3.92 at
        ss_cold)
      - 7.20
      - 10.5
      - 5.24
-     - 6.53
+     - 6.54
      - 14.7
    * - sigma_scale_97
-     - 0.46
+     - 0.48
      - 0.30
      - 0.73
-     - 0.51
-     - 0.16
+     - 0.49
+     - 0.19
    * - conversion.rms_lsb, model against transistors (row: at most 0.3)
+     - 0.003
      - 0.005
-     - 0.018
-     - 0.013
+     - 0.005
+     - 0.005
      - 0.004
-     - 0.006
    * - sine_crossings.rms_lsb (row: at most 0.3 at the slow corners)
      -
-     - 0.307
-     - 0.211
+     - 0.312
+     - 0.292
      -
      -
 
 The ramp's transitions agree to a hundredth of an LSB: at DC the model's fit
 holds every crossing within 0.02 LSB. The sine is harder: the model misses by
-0.307 LSB at ss_hot, where the folders' dynamic error is largest (failure note
-model_sine_agreement). Its offset spread lies 30% (ss_hot) and 46% (ss_cold) above the transistor
-row's 30 samples in this run, where the run of commit 6f44e26, with other
-draws, read 11.3 mV and 5.44 mV against the model's 10.8 mV and 5.17 mV; a
-30-sample sigma is good to about 13%; 18 samples at ss_hot drawn with
-signoff's seed 2 (``signoff sim ... offset --seed 2`` on commit f85d2d0, stopped
-after 18 of 30) read 11.9 mV, so the row's 30 samples drew low and the model's
-mismatch part stands. Yield and SNDR
-miss for the offsets, and the nominal SNDR misses at three corners for the
-folders' dynamic error on a slewing input (failure note tail_charge).
+0.312 LSB at ss_hot, where the folders' dynamic error is largest (failure note
+model_sine_agreement). Its offset spread lies 32% (ss_hot) and 34% (ss_cold)
+above the transistor row's 30 samples in this run, where the run of commit
+6f44e26, with other draws, read 11.3 mV and 5.44 mV against the model's
+10.8 mV and 5.17 mV; a 30-sample sigma is good to about 13%, so the model's
+mismatch part stands. Yield and SNDR miss for the offsets, and the nominal SNDR
+misses at every corner for the folders' dynamic error on a slewing input
+(failure notes tail_charge and folder_bandwidth_crossings).

@@ -7,8 +7,9 @@ xtail TAIL VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=3
 
 * First stage input pair
 * 6.3 um2 a device, 1.6 mV of VT sigma, 2.2 mV for the pair, 15 uA a device.
-* The folder bandwidth caps the area, and the folders' 60 um pairs took most of it: the
-* extracted folders keep 698 MHz at ss_hot with this pair (folder_ac in CI, commit 6f44e26)
+* The folder bandwidth caps the area, and the folders' 60 um pairs took most of it: with
+* this pair the extracted folders reach 632 MHz at their worst crossing at ss_hot
+* (folder_ac in CI, commit 4d22fd3)
 xinp FIRSTN INP TAIL VSS sg13_lv_nmos w=21u l=0.3u ng=2
 xinn FIRSTP INN TAIL VSS sg13_lv_nmos w=21u l=0.3u ng=2
 

@@ -45,12 +45,47 @@ of capacitor side.
 
 Each row is ``signoff sim`` of ``folder_ac`` (signoff/folders.toml) and of
 ``model_nominal`` (signoff/ditvane.toml) on a scratch copy of commit 245eed0
-with the change, folders drawn and extracted. The kept design then read, in
-the same way on the committed netlists: ``folders_dc`` within 0.32 LSB at all
-five corners (0.31 LSB of folder shift at ss_hot, 0.32 LSB of ring shift at
-ff_hot), ``headroom`` +42 mV at ss_hot and +6.5 mV at fast, 1.08 V, 85 C, and
-the model's yield at ss_cold 82.5% with the 4u by 4u capacitors (81.2% at
-commit 4b45144).
+with the change, folders drawn and extracted.
+
+The kept design, committed as 4d22fd3, read in its ``.ci/run`` on a clean
+clone (the guide CI time), folders extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Commit 4d22fd3
+     - Commit 4b45144
+   * - Folding amplifier bandwidth, worst crossing, ss_hot
+     - 632 MHz (n = 20), met in both configurations
+     - 163 MHz (n = 8), judged then at n = 28 and 60 alone
+   * - Codes and largest error, five corners
+     - 0 missing, 1 LSB, met
+     - 0 missing, 1 LSB, met
+   * - Ring and folder crossing shifts, worst of five corners
+     - 0.32 LSB, 0.31 LSB, met
+     - 0.32 LSB, 0.30 LSB, met
+   * - Headroom, ss_hot and fast at 1.08 V, 85 C
+     - +42 mV, +6.5 mV, met
+     - +46 mV, +7.4 mV, met
+   * - Power at tt, with the encoder
+     - 6.79 mW, 7.03 mW, met
+     - 6.81 mW, 7.06 mW, met
+   * - Transition offset sigma, ss_hot and ss_cold
+     - 7.94 mV, 3.92 mV
+     - 8.10 mV, 3.60 mV
+   * - Yield at ss_cold (model)
+     - 82.5%
+     - 81.2%
+   * - SNDR at 30 MHz, median, worst corner (model)
+     - 18.0 dB (ss_hot)
+     - 20.4 dB (ff_hot)
+   * - SNDR at 30 MHz without mismatch, tt and worst corner (model)
+     - 27.4 dB, 22.2 dB (ss_hot)
+     - 33.9 dB, 26.3 dB (ss_hot)
+   * - Sine crossings, model against transistors, ss_hot and ss_cold
+     - 0.312 LSB, 0.292 LSB
+     - 0.307 LSB, 0.211 LSB
 
 What the figures say. The row is met at every crossing, at a price in the
 nominal SNDR: the capacitors on the other outputs lag the crossings of the

@@ -21,7 +21,8 @@ own pole, about 576 MHz at ss_hot, leaves no room for either.
 charge to about 35 fF (AC of one pair at ss_hot, schematic), with a 2.8 um VBC
 diode to keep the tail bottoms saturated. The compensation capacitors moved to
 each folder's other output and shrank to 5.5 um by 5.5 um, where they lift
-every crossing above the node's pole. The bench now judges every crossing. The
+every crossing above the node's pole. The bench now judges every crossing:
+632 MHz at the worst, n = 20 (CI run of commit 4d22fd3). The
 records Folder bandwidth attempts 1 to 3 give the steps, what each cost, and
 why shorter pairs were not kept.
 

@@ -74,3 +74,11 @@ crossings most. A folder's dynamic error scales as its node charge over its
 tail current, and a third of it, what 33 dB at ss_hot would need, is out of
 reach of the power and offset budgets. The track-and-hold planned ahead of the
 folders removes the slewing input altogether.
+
+**Undone for the bandwidth row.** Placed on those outputs, the capacitors
+added to the leftover charge in the small-signal response and held crossings
+n = 4 to 16 and 36 to 48 below the bandwidth row. The folders now have short
+tail cascodes, which feed about 35 fF forward instead of about 80 fF, and the
+capacitors sit on each folder's other output at about 45 fF, so the nominal
+SNDR at 30 MHz reads 22.2 dB at ss_hot and 27.4 dB at tt (CI run of commit
+4d22fd3; failure note folder_bandwidth_crossings).

@@ -28,7 +28,7 @@ IBIAS 20 uA --[bias]--VBN ------------------------------------------- folder tai
 ## Results
 
 Every figure below was made by `signoff run` inside `.ci/run` on a clean clone
-of commit 4b45144 (31.7 minutes of wall time, exit 0). The folding amplifiers
+of commit 4d22fd3 (17.5 minutes of wall time, exit 0). The folding amplifiers
 are simulated extracted from their layout (Magic's capacitance, fingers
 merged); every other block is its schematic with estimated wire loads, and the
 routes between blocks are marked estimates in `spice/core.spice`. Rows marked
@@ -42,52 +42,52 @@ on the fast ones.
 |---|---|---|---|---|---|---|---|
 | Missing codes on the ramp | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Largest code error (LSB) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Supply power (mW), ladder included, encoder left out | 8 | 6.81 | | | | | met |
-| Folder 3 bandwidth (MHz) | 600 | | 699 | | | | met, here and in `signoff/folders.toml` |
-| Transition offset sigma (mV), 30 samples | 1.3 | | 8.10 | 3.60 | | | missed after three recorded attempts |
-| Yield, 1,000 instances (%), model | 97 | 23.4 | 1.8 | 81.2 | 30.8 | 0 | missed at ss_cold, the row's corner |
-| SNDR at 30 MHz, median (dB), model | 33 | 25.0 | 20.8 | 26.3 | 26.2 | 20.4 | missed |
-| Model against transistors, ramp transitions (LSB RMS) | 0.3 | 0.005 | 0.018 | 0.013 | 0.004 | 0.006 | met |
-| SNDR at 49 MHz, median (dB), model, stretch | 33 | 22.8 | 16.4 | 23.3 | 24.6 | 17.7 | missed, gates nothing |
-| Yield at 1.08 V (%), model, stretch | 99 | | 1.8 | 81.2 | | | missed, gates nothing |
-| Ring crossing shift (LSB), project row | 0.5 | 0.27 | 0.30 | 0.22 | 0.22 | 0.32 | met |
-| Folder crossing shift (LSB), project row | 0.5 | 0.27 | 0.30 | 0.22 | 0.22 | 0.26 | met |
-| Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | 0.035 | met |
-| Least VDS - VDSAT in the folders (mV), project row | 0 | | 46 | | | 7.4 at 1.08 V | met |
+| Supply power (mW), ladder included, encoder left out | 8 | 6.79 | | | | | met |
+| Folding amplifier bandwidth, worst crossing (MHz) | 600 | | 632 | | | | met at n = 20, here and in `signoff/folders.toml` |
+| Transition offset sigma (mV), 30 samples | 1.3 | | 7.94 | 3.92 | | | missed after three recorded attempts |
+| Yield, 1,000 instances (%), model | 97 | 23.1 | 1.7 | 82.5 | 31.9 | 0 | missed at ss_cold, the row's corner |
+| SNDR at 30 MHz, median (dB), model | 33 | 23.2 | 18.0 | 25.1 | 24.9 | 18.1 | missed |
+| Model against transistors, ramp transitions (LSB RMS) | 0.3 | 0.003 | 0.005 | 0.005 | 0.005 | 0.004 | met |
+| SNDR at 49 MHz, median (dB), model, stretch | 33 | 17.8 | 13.1 | 19.9 | 21.4 | 14.1 | missed, gates nothing |
+| Yield at 1.08 V (%), model, stretch | 99 | | 1.7 | 82.5 | | | missed, gates nothing |
+| Ring crossing shift (LSB), project row | 0.5 | 0.27 | 0.31 | 0.22 | 0.22 | 0.32 | met |
+| Folder crossing shift (LSB), project row | 0.5 | 0.27 | 0.31 | 0.22 | 0.22 | 0.27 | met |
+| Crossing move from VDD to 1.20 V (LSB), project row | 0.1 | | | | | 0.036 | met |
+| Least VDS - VDSAT in the folders (mV), project row | 0 | | 42 | | | 6.5 at 1.08 V | met |
 | Codes against their own transitions (samples), project row | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Model against transistors, 30 MHz sine ring crossings (LSB RMS), project row | 0.3 | | 0.307 | 0.211 | | | missed at ss_hot |
-| SNDR at 30 MHz without mismatch (dB), model, project row | 33 | 33.9 | 26.3 | 32.0 | 35.9 | 31.4 | missed at three corners |
+| Model against transistors, 30 MHz sine ring crossings (LSB RMS), project row | 0.3 | | 0.312 | 0.292 | | | missed at ss_hot |
+| SNDR at 30 MHz without mismatch (dB), model, project row | 33 | 27.4 | 22.2 | 28.8 | 30.1 | 24.0 | missed |
 | Encoder bench failures | 0 | 0 | | | | | met |
 | Encoder output bits unknown after reset | 0 | 0 | | | | | met |
 | Encoder routing and DRC violations (flow) | 0 | 0 | | | | | met |
 | Encoder worst slack, slow Liberty, 5% derate (ns, flow) | 0 | 0.704 | | | | | met |
 | Encoder worst slack, fast Liberty, 5% derate (ns, flow) | 0 | 0.296 | | | | | met |
 | Encoder power on the ramp's activity (mW, flow), stretch | | 0.244 | | | | | recorded |
-| Supply power with the encoder (mW), goal | 8 | 7.06 | | | | | met |
+| Supply power with the encoder (mW), goal | 8 | 7.03 | | | | | met |
 
 The drawn folders pass the kit's DRC with no error and match their schematic in
 LVS (`signoff/folders.toml`, SIGNOFF PASS in the same CI run); the core is
-501 um by 123 um (61,116 um2).
+468 um by 123 um (57,402 um2).
 
 The offset, and with it yield and SNDR, is far from its limits. Headroom caps
 the slope of the fold at the comparators, and the pairs beyond the range ends,
 which bring every code back at the cold corners, put more current on each load
 and lowered it further. Three recorded attempts (the guide Offset attempts)
-left 11.3 mV and 5.44 mV; this run's 30 samples read 8.10 mV and 3.60 mV,
+left 11.3 mV and 5.44 mV; this run's 30 samples read 7.94 mV and 3.92 mV,
 where the model's 1,000 instances spread transition 28 by 10.5 mV and
-5.24 mV (a 30-sample sigma is good to about 13%; 18 samples at ss_hot with
-another seed read 11.9 mV). The yield would reach 97%
+5.24 mV (a 30-sample sigma is good to about 13%). The yield would reach 97%
 at ss_cold with every offset and error at 0.73 of its drawn sigma
 (sigma_scale_97, model). Offset trimming is the planned route to the limit.
 
-SNDR misses even without mismatch at ss_hot, ss_cold and ff_hot. On a slewing
-input the charge of each pair's common-source node reaches the folder outputs
-and delays the crossings by region; compensation capacitors between VIN and the
-folder outputs (cell `compensation`) are worth 5.5 dB at ss_hot on the model
-(`make compensation`: 20.8 dB without them, 26.3 dB with them), a ten times
-faster attenuator for the pairs above the range took the lag out of the top of
-the range, and what is left needs the planned track-and-hold (failure notes
-tail_charge and attenuator_lag). Every
+SNDR misses even without mismatch, at every corner. On a slewing input the
+charge of each pair's common-source node reaches the folder outputs and delays
+the crossings by region (failure note tail_charge). The folder node's own pole
+lies near 580 MHz at ss_hot, so the folders meet their bandwidth row at every
+crossing only with the compensation capacitors (cell `compensation`) on the
+outputs where they lift the crossings, and there they lag the crossings of
+half the regions, which costs nominal SNDR (failure note
+folder_bandwidth_crossings, records Folder bandwidth attempts 1 to 3). The
+planned track-and-hold removes the slewing input. Every
 unmet row is listed in `signoff/pending` with its best figure, and so is every
 part not built yet.
 
@@ -96,14 +96,15 @@ Other figures of the same run:
 | Figure | Value | Bench and corner |
 |---|---|---|
 | Folder 3 gain from VIN, n = 28 | -15.5 dB | folder_ac, ss_hot |
-| Input bandwidth from the 75 ohm source | 832 MHz | folder_ac, ss_hot |
-| Ladder feedthrough at T32, 30 MHz full scale | 0.13 LSB | folder_ac, ss_hot |
-| Coupling from VIN into the ladder | 0.20 pF | folder_ac, ss_hot |
-| Folder power, ladder power | 3.85 mW, 1.21 mW | folders_dc, tt |
-| Power at ss_hot, ss_cold, ff_cold, ff_hot | 5.93, 5.92, 7.78, 7.80 mW | conversion |
-| Transition 28 spread (mV), model, tt to ff_hot | 7.20, 10.5, 5.24, 6.53, 14.7 | model |
-| sigma_scale_97, tt to ff_hot | 0.46, 0.30, 0.73, 0.51, 0.16 | model |
-| SNDR at 49 MHz without mismatch (dB), tt to ff_hot | 30.3, 21.1, 27.5, 34.3, 27.2 | model_nominal |
+| Folding amplifier bandwidth from the 75 ohm source, worst crossing | 432 MHz | folder_ac, ss_hot |
+| Input bandwidth from the 75 ohm source | 1024 MHz | folder_ac, ss_hot |
+| Ladder feedthrough at T32, 30 MHz full scale | 0.14 LSB | folder_ac, ss_hot |
+| Coupling from VIN into the ladder | 0.21 pF | folder_ac, ss_hot |
+| Folder power, ladder power | 3.83 mW, 1.21 mW | folders_dc, tt |
+| Power at ss_hot, ss_cold, ff_cold, ff_hot | 5.90, 5.85, 7.77, 7.82 mW | conversion |
+| Transition 28 spread (mV), model, tt to ff_hot | 7.20, 10.5, 5.24, 6.54, 14.7 | model |
+| sigma_scale_97, tt to ff_hot | 0.48, 0.30, 0.73, 0.49, 0.19 | model |
+| SNDR at 49 MHz without mismatch (dB), tt to ff_hot | 21.1, 13.8, 22.3, 24.7, 16.3 | model_nominal |
 
 ![Codes against input at typical](doc/conversion_tt.png)
 
@@ -134,8 +135,8 @@ code of the sample taken at rising edge k is valid after edge k + 1.
 | Cell | File | Function |
 |---|---|---|
 | ladder | `spice/ladder.spice` | 16 rppd segments of 4 LSB, 394 ohm in all, and a string of 26 equal segments from VREFN to VSS for the taps B4 to B44 below the range |
-| folders | `spice/folders.spice`, `layout/folders.py` | four folding amplifiers of nine equal weak-inversion pairs each: four (folder 0: five) on the ladder taps, two or three on the taps below VREFN, two above VREFP on a 25 kohm rppd attenuator of VIN; cascoded tails, rppd loads; drawn, as the guide Folding amplifiers layout describes |
-| compensation | `spice/compensation.spice` | four cmim capacitors of about 100 fF from VIN into one output of each folder, against the charge of the pairs' common-source nodes |
+| folders | `spice/folders.spice`, `layout/folders.py` | four folding amplifiers of nine equal weak-inversion pairs each: four (folder 0: five) on the ladder taps, two or three on the taps below VREFN, two above VREFP on a 25 kohm rppd attenuator of VIN; tails under short cascodes, rppd loads; drawn, as the guide Folding amplifiers layout describes |
+| compensation | `spice/compensation.spice` | four cmim capacitors of about 45 fF from VIN into one output of each folder, which lift every crossing's bandwidth above the folder node's own pole |
 | interp | `spice/interp.spice` | ring of 32 rppd segments of 600 ohm, fourfold interpolation |
 | comparator | `spice/comparator.spice` | two-stage NMOS preamp with rppd loads and a neutralised input pair, StrongARM latch, SR output latch |
 | avgring | `spice/avgring.spice` | rppd averaging ring of 5 kohm segments on the 16 fine preamp outputs |
@@ -156,7 +157,7 @@ reason is written beside it.
 |---|---|---|
 | `conversion` | missing_codes, max_error_lsb, power_mw, code_mismatches, rms_lsb | the whole converter on a 128-sample ramp, encoder in d_cosim; then the model without mismatch on the same samples. Both sides locate each transition by interpolating the sampled latch inputs in VIN; code_mismatches counts the codes that differ from the code their own transitions imply |
 | `sine_crossings` | rms_lsb | ladder, folders, ring and comparators in tracking, a 30 MHz sine of 31.5 LSB amplitude; the ring crossings of transitions 2 to 62, labelled by transition and direction, against the model's; the time difference times the sine's slope |
-| `folder_ac` | bw_mhz, gain_db, input_bw_mhz, feedthrough_lsb | AC from VIN to folder 3 with the ring and all comparators in tracking |
+| `folder_ac` | bw_mhz, worst_crossing, bw_source_mhz, bw_4_mhz ... bw_60_mhz, gain_db, input_bw_mhz, feedthrough_lsb | AC from the VIN node to every folder with the ring and all comparators in tracking, VIN at each in-range crossing n = 4 to 60; each crossing's -3 dB point against its own gain at 1 MHz (the sweep's end where it never falls 3 dB), bw_mhz the worst, with the figure from the source, the peaking and the delay at 30 MHz printed beside it |
 | `offset` | vos_mv | transition n = 28 by a bench-side successive approximation of eight decisions over +-8 LSB, one mismatch sample a run; a result at either end gives no figure |
 | `folders_dc` | folder_shift_lsb, ring_shift_lsb, supply_shift_lsb | DC sweep of ladder, folders and ring; crossings against the taps |
 | `attenuator_ac` | a4_bw_mhz ... a32_bw_mhz, a4_ratio ... a32_ratio, input_current_ua | AC from the VIN node to each tap of the folders' attenuator with VIN at 1.0 V, ring and comparators in tracking: each tap's -3 dB point against its own low-frequency ratio; no row reads it |
@@ -173,7 +174,9 @@ reason is written beside it.
 The design review and its tests are in the guide Design review, and the design
 failures met on the way in `doc/failures/`.
 The attempts to lower the transition offset, with their predictions and
-recorded runs, are in the guide Offset attempts.
+recorded runs, are in the guide Offset attempts and its records in
+`doc/attempts/`, which also holds the steps that brought the folders' bandwidth
+to every crossing.
 
 ## Model
 
