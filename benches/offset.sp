@@ -47,8 +47,9 @@ bideal videal 0 v = {vrefn} + 28*({vrefp} - {vrefn})/64
 * Let steps grow to 0.5 ns between edges, as the conversion deck does: six samples at
 * ss_hot found the same levels as with 0.2 ns in 5% less CPU time.
 * Use reltol 3e-3: four samples at ss_hot and four at ss_cold found the same levels as
-* with 1e-3 in 0.78 of its CPU time, and 1e-3 had found the nominal level at tt of 1e-4
-* in 60% of the time. Use KLU: three samples at ss_hot and six at ss_cold found the same
+* with 1e-3 in 0.78 of its CPU time, and 59 of the 60 samples of a CI run did (the other
+* moved by one step, 1/16 LSB); 1e-3 had found the nominal level at tt of 1e-4 in 60% of
+* the time. Use KLU: three samples at ss_hot and six at ss_cold found the same
 * levels as with the Sparse solver in 0.92 of its CPU time. Trapezoidal steps stopped one
 * sample of 30 at ss_cold with 'timestep too small'
 .options method=gear reltol=3e-3 klu

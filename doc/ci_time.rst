@@ -17,7 +17,15 @@ right after it, nothing else running.
      - ``.ci/run``, CPU minutes
      - Conversion at tt alone, CPU minutes
      - Ratio
-   * - 4b45144 (this landing)
+   * - 0cdcdf0 (this landing)
+     - 106.6 (105.2 user, 1.4 system), 17.9 minutes of wall time
+     - 11.11 (663.6 s user, 3.0 s system)
+     - 9.60
+   * - 4d22fd3, the folders repaired, every crossing judged
+     - 108.2 (106.9 user, 1.3 system), 17.5 minutes of wall time
+     - 8.39 (501.4 s user, 2.2 s system)
+     - 12.90, over the budget
+   * - 4b45144
      - 198.5 (196.9 user, 1.7 system), 31.7 minutes of wall time
      - 18.0 (1078.1 s user, 3.8 s system)
      - 11.01
@@ -33,7 +41,13 @@ right after it, nothing else running.
 Each CI run is ``time .ci/run`` on a clean clone with an empty HOME and a copy
 of the shared folder beside it; each solo run is ``/usr/bin/time`` around
 ``signoff sim signoff/ditvane.toml conversion --corner tt`` in that clone after
-its CI run ended.
+its CI run ended. Between the runs of 4d22fd3 and 0cdcdf0 the offset search
+went to reltol 3e-3 and folder_ac to 20 points a decade (commit b429156). The
+figures are the same but for folder_bw (631.73 MHz against 631.71 MHz) and one
+offset sample of 60: sample 19 at ss_hot read 26.76 mV against 27.15 mV, one
+step of the search, which moved the sigma at ss_hot from 7.94 mV to 7.90 mV. The two solo runs of the same deck took 8.39 and 11.11 CPU
+minutes within an hour, so a single pair of runs reads the ratio to about a
+fifth.
 
 Where the time goes
 -------------------
@@ -79,9 +93,10 @@ commit 4b45144 unless a row says otherwise.
      - once
      - 9.5 s (8.9 s user, 0.6 s system, ``signoff sim`` by hand)
    * - ``folders_dc``, ``headroom``, ``folder_ac``
-     - 5, 2 and 1
-     - 31.5 s (folders_dc at tt), 18.9 s (headroom at ss_hot) and 35.8 s
-       (folder_ac at ss_hot), each alone through ``signoff sim``
+     - 5, 2 and 1 in each configuration
+     - 17.1 s (folders_dc at tt), 11.9 s (headroom at ss_hot) and 38.5 s
+       (folder_ac at ss_hot, fifteen crossings at 40 points a decade), each
+       through ``signoff sim`` beside six other benches, on commit 4d22fd3
    * - faults
      - 138 s of wall time in ``signoff/ditvane.toml``, 22 s in
        ``signoff/folders.toml``
@@ -103,7 +118,10 @@ One ramp serves the codes, the power and the agreement, so the agreement adds
 the model's short block simulations to each conversion run and no ramp of its
 own. The offset search takes eight decisions with its bracket check folded in,
 lets its steps grow to 0.5 ns between clock edges, stops 0.8 ns after its last
-level is set (81 ns) and runs on KLU. The model's mismatch runs are DC runs of
+level is set (81 ns) and runs on KLU at reltol 3e-3 (eight samples found the
+same levels as at 1e-3 in 0.78 of the CPU time, and 59 of the 60 of the CI
+run). folder_ac sweeps its fifteen
+crossings at 20 points a decade. The model's mismatch runs are DC runs of
 many instances and one short transient of forty latches. The model's DC and AC
 block simulations and folders_dc run on KLU, and each feedforward point takes
 its low and high frequency from one operating point. The model bench's

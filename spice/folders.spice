@@ -42,8 +42,8 @@ xcasfilter VSS VBC VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 * Its output resistance is lower, which the crossing rows of folders_dc cover.
 * Loads: rppd w = 8u l = 15.0u, 0.50 kohm. At a crossing each load carries 4.5 tails, so
 * I_t R_L is held to 0.044 V for the headroom of the pairs gated at 1.05 V. The tightest
-* case is fast transistors at 1.08 V and 85 C, where VGS is least: 6 mV of margin there
-* against 46 mV at ss_hot (headroom bench, extracted).
+* case is fast transistors at 1.08 V and 85 C, where VGS is least: 6.5 mV of margin there
+* against 42 mV at ss_hot (headroom bench, extracted).
 
 * Attenuate VIN for the pairs above the range
 * A pair that compares alpha VIN with T64 crosses at VIN = T64 / alpha, so tap Am of this
