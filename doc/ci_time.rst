@@ -17,7 +17,11 @@ right after it, nothing else running.
      - ``.ci/run``, CPU minutes
      - Conversion at tt alone, CPU minutes
      - Ratio
-   * - 0cdcdf0 (this landing)
+   * - aedf697 (this landing; comments and this guide after 0cdcdf0)
+     - 121.2 (119.8 user, 1.4 system), 19.4 minutes of wall time
+     - 10.95 (654.6 s user, 2.7 s system)
+     - 11.07
+   * - 0cdcdf0
      - 106.6 (105.2 user, 1.4 system), 17.9 minutes of wall time
      - 11.11 (663.6 s user, 3.0 s system)
      - 9.60
@@ -47,7 +51,7 @@ figures are the same but for folder_bw (631.73 MHz against 631.71 MHz) and one
 offset sample of 60: sample 19 at ss_hot read 26.76 mV against 27.15 mV, one
 step of the search, which moved the sigma at ss_hot from 7.94 mV to 7.90 mV. The two solo runs of the same deck took 8.39 and 11.11 CPU
 minutes within an hour, so a single pair of runs reads the ratio to about a
-fifth.
+fifth. The run of aedf697 gave every figure of the run of 0cdcdf0.
 
 Where the time goes
 -------------------
