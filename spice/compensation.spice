@@ -11,7 +11,7 @@
 * dynamic error: it lags the crossings of the odd regions against the others, and the
 * nominal SNDR at 30 MHz falls by about 1.2 dB a micrometre of side (model_nominal).
 * 5.5u x 5.5u cmim, about 45 fF: folder_ac at ss_hot, extracted, read a worst crossing of
-* 632 MHz (n = 20), against 571 MHz for 5u x 5u and 806 MHz for 6u x 6u.
+* 632 MHz (n = 20), against 571 MHz for 5u x 5u and 805 MHz for 6u x 6u.
 * cmim: 1.5 fF/um2; the bottom plate (MINUS) goes on VIN, the low-impedance side.
 xcompensate0 F0P VIN cap_cmim w=5.5u l=5.5u
 xcompensate1 F1N VIN cap_cmim w=5.5u l=5.5u

@@ -16,13 +16,14 @@ node's own pole stays near 580 MHz at ss_hot, so the compensation capacitors
 moved to each folder's other output, where their feedforward lifts every
 crossing above it, and were sized for the worst crossing.
 
-Prediction. With 64 um cascodes the capacitors on the other outputs had lifted
-every crossing of the extracted folders to 735 MHz or more at 4u by 4u; with
-the short cascodes the leftover charge no longer props up the crossings where
-it adds, so a larger capacitor is needed, about 5u by 5u. The crossing rows of
-``folders_dc`` stay within 0.35 LSB, since the pairs and their thresholds are
-unchanged, and the nominal SNDR falls by about a decibel for each micrometre
-of capacitor side.
+Prediction, from the runs made before this attempt. With 64 um cascodes the
+capacitors on the other outputs had lifted the eight crossings swept then
+(n = 4, 8, 12, 16, 20, 28, 44 and 60) of the extracted folders to 735 MHz or
+more at 4u by 4u. With the short cascodes in the schematic, 4u by 4u read
+544 MHz at n = 20, so a larger capacitor is needed, about 5u by 5u. The
+crossing rows of ``folders_dc`` stay within 0.35 LSB, since the pairs and their
+thresholds are unchanged. The capacitor's cost in nominal SNDR was not
+predicted; the table gives it.
 
 .. list-table::
    :header-rows: 1
