@@ -17,7 +17,11 @@ right after it, nothing else running.
      - ``.ci/run``, CPU minutes
      - Conversion at tt alone, CPU minutes
      - Ratio
-   * - aedf697 (this landing; comments and this guide after 0cdcdf0)
+   * - 406f3f9 (this landing; comments and documents after aedf697)
+     - 115.9 (114.6 user, 1.3 system), 18.7 minutes of wall time
+     - 9.34 (557.9 s user, 2.6 s system)
+     - 12.41, over the budget
+   * - aedf697 (comments and this guide after 0cdcdf0)
      - 121.2 (119.8 user, 1.4 system), 19.4 minutes of wall time
      - 10.95 (654.6 s user, 2.7 s system)
      - 11.07
@@ -51,7 +55,10 @@ figures are the same but for folder_bw (631.73 MHz against 631.71 MHz) and one
 offset sample of 60: sample 19 at ss_hot read 26.76 mV against 27.15 mV, one
 step of the search, which moved the sigma at ss_hot from 7.94 mV to 7.90 mV. The two solo runs of the same deck took 8.39 and 11.11 CPU
 minutes within an hour, so a single pair of runs reads the ratio to about a
-fifth. The run of aedf697 gave every figure of the run of 0cdcdf0.
+fifth. The runs of aedf697 and 406f3f9 gave every figure of the run of
+0cdcdf0. The three pairs on the same netlists and benches read 9.60, 11.07 and
+12.41; the last is over the budget, and no further cut was made and measured
+after it.
 
 Where the time goes
 -------------------
